@@ -1,0 +1,96 @@
+"""Cell builder: layouts and schematic netlists from a sizing file."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from wesmi import kit as kits
+from wesmi.magic import Cell, MagicError
+from wesmi.pcell import PCellError
+from wesmi.primitives.guard_ring import GuardRing, enclose
+from wesmi.primitives.hbt_quad import PORTS as QUAD_PORTS, HbtQuad
+from wesmi.primitives.hbt_unit import PORTS as UNIT_PORTS, HbtUnit
+
+GROUPS = {"hbt_quad": (HbtQuad, QUAD_PORTS), "hbt_unit": (HbtUnit, UNIT_PORTS)}
+
+
+class SizingError(ValueError):
+    """A sizing entry names an unknown primitive or key, or is malformed."""
+
+
+def read_sizing(path: Path) -> dict:
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read sizing file {path}: {error}") from error
+    if not data:
+        raise SizingError(f"sizing file {path} names no cell")
+    for name, entry in data.items():
+        if not isinstance(entry, dict) or "primitive" not in entry:
+            raise SizingError(f"{path}: [{name}] has no primitive")
+    return data
+
+
+def ringed(ports):
+    """Ports of a group inside a guard ring, where the substrate is gnd."""
+    kept = [port for port in ports if port != "sub"]
+    return tuple(kept if "gnd" in kept else kept + ["gnd"])
+
+
+def build_cell(name: str, entry: dict, kit, build: Path):
+    """Draw cell NAME and write its GDS and its netlist under BUILD."""
+    entry = dict(entry)
+    primitive = entry.pop("primitive")
+    ring = entry.pop("guard_ring", None)
+    if primitive not in GROUPS:
+        raise SizingError(f"[{name}] names primitive '{primitive}', which wesmi does not have")
+    group_class, ports = GROUPS[primitive]
+    try:
+        group = group_class(name=name, **entry)
+    except TypeError as error:
+        raise SizingError(f"[{name}]: {error}") from error
+
+    # Draw the group, and its ring where the sizing asks for one
+    cell = Cell(name)
+    drawn = group.draw(cell, kit, build / "pcell", standalone=ring is None)
+    if ring is None:
+        netlist = group.netlist()
+    else:
+        unknown = set(ring) - {"spacing", "ring"}
+        if unknown or "spacing" not in ring:
+            raise SizingError(f"[{name}] guard_ring takes spacing and ring, not {sorted(unknown)}")
+        enclose(cell, drawn, GuardRing(ring.get("ring", 0.5)), ring["spacing"])
+        netlist = group.netlist(ports=ringed(ports), nets={"sub": "gnd"})
+
+    gds = cell.write(build / "gds" / f"{name}.gds", build / "magic" / name, kit)
+    spice = build / "netlist" / f"{name}.spice"
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(netlist)
+    return gds, spice
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Build layouts and netlists from sizing files.")
+    parser.add_argument("sizing", nargs="+", type=Path)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--only", nargs="*", default=None, help="cells to build")
+    args = parser.parse_args(argv)
+
+    try:
+        kit = kits.load()
+        for path in args.sizing:
+            for name, entry in read_sizing(path).items():
+                if args.only is not None and name not in args.only:
+                    continue
+                print(f"build: {name} from {path}", flush=True)
+                gds, spice = build_cell(name, entry, kit, args.build.resolve())
+                print(f"build: {name} wrote {gds.name} and {spice.name}", flush=True)
+    except (kits.KitError, SizingError, PCellError, MagicError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Layout primitives, each with its layout and its schematic netlist."""
