@@ -26,8 +26,11 @@ DEVICES = {
 ROWS = (("D", "Q5", "Q6", "Q7", "Q8", "D"),
         ("D", "Q6", "Q5", "Q8", "Q7", "D"))
 
-# Channel tracks outward from each row, emitters nearest on metal4
-CHANNEL = (("tail_a", "m4"), ("tail_b", "m4"), ("out_p", "m3"), ("out_n", "m3"), ("gnd", "m3"))
+# Channel tracks outward from each row, emitters nearest on metal4. The lower
+# row takes each pair in the other order, so that both sides of a pair see the
+# same neighbours and the same strap lengths over the whole quad.
+CHANNELS = ((("tail_a", "m4"), ("tail_b", "m4"), ("out_p", "m3"), ("out_n", "m3"), ("gnd", "m3")),
+            (("tail_b", "m4"), ("tail_a", "m4"), ("out_n", "m3"), ("out_p", "m3"), ("gnd", "m3")))
 
 # Top-to-bottom joins on metal5, at the ring strip left of each column
 JOINS = {1: "out_p", 2: "tail_a", 4: "tail_b", 5: "out_n"}
@@ -89,7 +92,7 @@ class HbtQuad:
         def track_y(row, net):
             sense = 1 if row == 0 else -1
             first = max(collector.y1, -collector.y0) + FIRST_TRACK_GAP
-            index = [name for name, _ in CHANNEL].index(net)
+            index = [name for name, _ in CHANNELS[row]].index(net)
             return row_y[row] + sense * (first + index * PITCH)
 
         lo_y = {"lo_p": middle + PITCH // 2, "lo_n": middle - PITCH // 2}
@@ -152,7 +155,7 @@ class HbtQuad:
         # Run the channel and LO tracks
         left, right = boundary_x(1) - WIRE // 2, boundary_x(5) + WIRE // 2
         for row in (0, 1):
-            for net, layer in CHANNEL:
+            for net, layer in CHANNELS[row]:
                 if net == "gnd":
                     horizontal(cell, layer, track_y(row, net),
                                column_x(0) - WIRE // 2, column_x(5) + WIRE // 2)
@@ -174,7 +177,7 @@ class HbtQuad:
 
         # Label the ports
         middle_x = snap((left + right) / 2)
-        for net, layer in CHANNEL:
+        for net, layer in CHANNELS[0]:
             if net != "gnd" or standalone:
                 cell.label(net, layer, Box.around(middle_x, track_y(0, net), 400, 400))
         for net, y in lo_y.items():

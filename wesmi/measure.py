@@ -1,0 +1,102 @@
+"""Measurements on extracted netlists."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+class MeasureError(ValueError):
+    """An input is missing, garbled or cannot give the figure."""
+
+
+def spice_number(text: str) -> float:
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SCALE.get(suffix, 1.0)
+
+
+def subcircuit(text: str, cell: str) -> list:
+    """Return the element lines of subcircuit CELL, continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    raise MeasureError(f"the netlist holds no complete subcircuit {cell}")
+
+
+def net_capacitance(text: str, cell: str) -> dict:
+    """Sum, for each net of CELL, every capacitor that touches it, in farads."""
+    totals = {}
+    for line in subcircuit(text, cell):
+        if line[0] not in "cC":
+            continue
+        words = line.split()
+        if len(words) < 4:
+            raise MeasureError(f"capacitor line '{line}' has no value")
+        value = spice_number(words[3].split("=")[-1])
+        if value < 0:
+            raise MeasureError(f"capacitor line '{line}' is negative")
+        for net in words[1:3]:
+            totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def balance_pct(totals: dict, first: str, second: str) -> float:
+    """Return the difference of two nets' capacitances over their mean, in percent."""
+    for net in (first, second):
+        if net not in totals:
+            raise MeasureError(f"net {net} has no capacitance in the netlist")
+    mean = (totals[first] + totals[second]) / 2
+    if mean <= 0:
+        raise MeasureError(f"nets {first} and {second} have no capacitance to compare")
+    return 100 * abs(totals[first] - totals[second]) / mean
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Capacitance balance of net pairs in a cell.")
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--pair", nargs=3, action="append", required=True,
+                        metavar=("FIGURE", "NET", "NET"))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.netlist is None:
+            raise MeasureError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+        try:
+            text = Path(args.netlist).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read {args.netlist}: {error}") from error
+        totals = net_capacitance(text, args.cell)
+        for figure, first, second in args.pair:
+            print(f"{figure}_balance_pct = {balance_pct(totals, first, second):.4g}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
