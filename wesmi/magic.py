@@ -20,6 +20,15 @@ class MagicError(ValueError):
     """A shape is malformed or off grid, or Magic failed."""
 
 
+def on_grid(*values):
+    """Refuse a coordinate that is not a whole number of nm on the drawing grid."""
+    for value in values:
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise MagicError(f"coordinate {value!r} is not a whole number of nm")
+        if value % GRID_NM:
+            raise MagicError(f"coordinate {value} nm is off the {GRID_NM} nm grid")
+
+
 @dataclass(frozen=True)
 class Box:
     """A rectangle in nanometres."""
@@ -29,11 +38,7 @@ class Box:
     y1: int
 
     def __post_init__(self):
-        for value in (self.x0, self.y0, self.x1, self.y1):
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise MagicError(f"box {self} has a coordinate that is not a whole number of nm")
-            if value % GRID_NM:
-                raise MagicError(f"box {self} is off the {GRID_NM} nm grid")
+        on_grid(self.x0, self.y0, self.x1, self.y1)
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise MagicError(f"box {self} has no area: its width or height is zero or negative")
 
@@ -97,7 +102,7 @@ class Cell:
 
     def place(self, footprint: Footprint, x: int, y: int, mirror: bool = False):
         """Place a PCell with its origin at X, Y, mirrored about the x axis if asked."""
-        Box(x, y, x + GRID_NM, y + GRID_NM)
+        on_grid(x, y)
         self.sources[footprint.cell] = footprint.gds
         self.instances.append((footprint.cell, x, y, mirror))
 
@@ -120,8 +125,13 @@ class Cell:
     def tcl(self, gds: Path) -> str:
         lines = [f"# {self.name}, written by wesmi.magic",
                  "crashbackups stop", "drc off", "gds readonly true", "gds rescale false"]
+        lines += ["if {[catch {"]
         lines += [f"gds read {path}" for path in self.sources.values()]
-        lines += [f"load {self.name} -silent", "if {[catch {"]
+
+        # Stop if a PCell was not read, since getcell would place an empty cell
+        for cell in self.sources:
+            lines.append(f"if {{[cellname list exists {cell}] eq 0}} {{ error {{{cell} was not read}} }}")
+        lines.append(f"load {self.name} -silent")
 
         # Place the PCells
         for cell, x, y, mirror in self.instances:
@@ -152,6 +162,10 @@ class Cell:
         gds.parent.mkdir(parents=True, exist_ok=True)
         for stale in (workdir / f"{self.name}.mag", gds):
             stale.unlink(missing_ok=True)
+
+        missing = [str(path) for path in self.sources.values() if not Path(path).is_file()]
+        if missing:
+            raise MagicError(f"{self.name} places cells from missing GDS files: {', '.join(missing)}")
 
         script = workdir / f"{self.name}.tcl"
         script.write_text(self.tcl(gds))

@@ -1,0 +1,33 @@
+"""Shared fixtures for the wesmi tests."""
+
+from pathlib import Path
+
+import pytest
+
+from wesmi import kit as kits
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return kits.load()
+
+
+@pytest.fixture(scope="session")
+def cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("pcell")
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory, kit):
+    """Build every primitive cell of the project's sizing file once."""
+    from wesmi.build import build_cell, read_sizing
+
+    build = tmp_path_factory.mktemp("build")
+    cells = {}
+    for name, entry in read_sizing(ROOT / "sizing" / "primitives.toml").items():
+        print(f"building {name}")
+        cells[name] = build_cell(name, entry, kit, build)
+    return cells

@@ -1,0 +1,57 @@
+"""Capacitance balance of extracted netlists."""
+
+import pytest
+
+from conftest import CASES
+from wesmi.measure import MeasureError, balance_pct, main, net_capacitance, spice_number
+
+CASE = CASES / "quad_capacitance.spice"
+
+
+def test_spice_numbers_take_their_suffix():
+    assert spice_number("2e-15") == pytest.approx(2e-15)
+    assert spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert spice_number("3MEG") == pytest.approx(3e6)
+    assert spice_number("2m") == pytest.approx(2e-3)
+    assert spice_number("1.5fF") == pytest.approx(1.5e-15)
+    for bad in ("", "f", "1.2.3", "abc", "1.5x", "2 f"):
+        with pytest.raises(MeasureError):
+            spice_number(bad)
+
+
+def test_net_totals_match_the_hand_sums():
+    totals = net_capacitance(CASE.read_text(), "quad")
+    assert totals["out_p"] == pytest.approx(3e-15)
+    assert totals["out_n"] == pytest.approx(4e-15)
+    assert totals["gnd"] == pytest.approx(4.5e-15)
+
+
+def test_balance_is_the_difference_over_the_mean_in_either_order():
+    totals = net_capacitance(CASE.read_text(), "quad")
+    expected = 100 * 1 / 3.5
+    assert balance_pct(totals, "out_p", "out_n") == pytest.approx(expected)
+    assert balance_pct(totals, "out_n", "out_p") == pytest.approx(expected)
+    assert balance_pct(totals, "lo_p", "lo_n") == pytest.approx(100 * 0.5 / 1.25)
+
+
+def test_missing_net_subcircuit_and_garbled_value_fail():
+    text = CASE.read_text()
+    with pytest.raises(MeasureError, match="tail_a"):
+        balance_pct(net_capacitance(text, "quad"), "tail_a", "out_p")
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        net_capacitance(text, "absent")
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        net_capacitance(text.replace("1.5f", "1.5x f"), "quad")
+    with pytest.raises(MeasureError, match="no value"):
+        net_capacitance(text.replace("Cw2 out_p lo_p 1f", "Cw2 out_p lo_p"), "quad")
+    with pytest.raises(MeasureError, match="no complete subcircuit"):
+        net_capacitance(text.replace(".ends quad", ""), "quad")
+
+
+def test_command_prints_figures_and_fails_without_a_netlist(tmp_path, capsys, monkeypatch):
+    assert main(["--netlist", str(CASE), "--cell", "quad", "--pair", "out", "out_p", "out_n"]) == 0
+    assert capsys.readouterr().out.strip() == "out_balance_pct = 28.57"
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main(["--cell", "quad", "--pair", "out", "out_p", "out_n"]) == 2
+    assert main(["--netlist", str(tmp_path / "absent.spice"), "--cell", "quad",
+                 "--pair", "out", "out_p", "out_n"]) == 2

@@ -1,0 +1,65 @@
+# wesmi
+
+wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block will be the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist from the intended connectivity, and hands both to `signoff`, which judges the cells after RC extraction.
+
+This release holds the first primitives and the flow under them. The mixer, its benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+
+## What you need
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, DRC deck, Magic technology, ngspice models |
+| KLayout with its Python module | PCell export, layout checks and pictures |
+| Magic 8.3 | Drawing, GDS output and extraction |
+| ngspice 45, Netgen | Simulation and LVS, both run by `signoff` |
+| `signoff` | The project's sign-off command |
+| Python 3.11 with pip | The library itself, and pytest from PyPI for the tests |
+
+`signoff` is a tool that the project needs and does not ship. It runs DRC, LVS, extraction, the benches and the fault entries of each configuration in `signoff/`, and its last line is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
+
+Every tool and package that the plan names is on the machine image or is served by PyPI, so nothing stands in for a missing one. xschem and OpenVAF are not used yet.
+
+## Quick start
+
+From a fresh clone, two commands do all the set-up.
+
+```
+make          # build every layout and netlist, then run signoff on every configuration
+make test     # install the test requirements and run the unit tests
+```
+
+`make layouts` alone builds the cells into `build/gds/` and `build/netlist/`. The CI script `.ci/run` runs the tests, the build and `signoff run` on every configuration, and prints `signoff/pending` last.
+
+## Cells
+
+The primitive cells are listed in `sizing/primitives.toml`, which drives both the layout and the netlist of each cell.
+
+| Cell | Primitive | What it is |
+|---|---|---|
+| `hbt_quad` | `hbt_quad` | Common-centroid switching quad Q5 to Q8, two npn13G2 units of Nx = 2 for each device, with end dummies |
+| `hbt_quad_nx1` | `hbt_quad` | The same quad with units of Nx = 1 |
+| `hbt_quad_ring` | `hbt_quad` and `guard_ring` | The default quad inside its contacted guard ring |
+| `guard_ring` | `hbt_unit` and `guard_ring` | A 0.5 um guard ring at 1 um from a single npn13G2 of Nx = 1 |
+| `guard_ring_wide` | `hbt_unit` and `guard_ring` | A 1 um guard ring at 2 um from a single npn13G2 of Nx = 4 |
+
+`doc/primitives.rst` describes the cells, their ports and their signed-off figures.
+
+## Sizing files
+
+A sizing file has one table for each cell. The key `primitive` names the Python class that draws it, the other keys are that class's sizes, and an optional `guard_ring = { spacing = 1.0, ring = 0.5 }` encloses the group in a guard ring at that spacing from its Activ, in um.
+
+```
+python3 -m wesmi.build sizing/primitives.toml --only hbt_quad
+```
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder and the measurements |
+| `sizing/` | Sizing files |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | Configurations, the locked limits files and `pending` |
+| `tests/` | Unit tests, with `tests/cases/` for inputs written here and `tests/faults/` for the fault patches |
+| `doc/` | User guide pages and reports |
+| `.ci/run` | The CI script |
