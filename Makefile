@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIZING := sizing/primitives.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts signoff test clean
+.PHONY: all layouts signoff test figures clean
 
 all: layouts signoff
 
@@ -23,3 +23,10 @@ test:
 
 clean:
 	rm -rf build spec
+
+FIGURES := hbt_quad,hbt_quad_ring,guard_ring
+
+figures: layouts
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layouts.py \
+		-rd gds=build/gds -rd cells=$(FIGURES) -rd out=doc/images \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
