@@ -55,7 +55,7 @@ The guard ring is a closed Activ and pSD ring with contacts along its whole leng
 
 .. image:: images/hbt_quad_ring.png
 
-Inside a ring the group's substrate is `gnd`, so the ringed cell has no `sub` port. At the default spacing of 1 um from the PCell Activ, the ring lies 0.8 um outside the PCell's own pSD, as the plan asks of a guard ring. The kit's DRC deck passes the ringed quad at spacings of 0.22, 0.4 and 0.55 um as well, but below 0.2 um the ring's Activ enters the PCell's pSD, and below 0.21 um it breaks the Activ space rule.
+Inside a ring the group's substrate is `gnd`, so the ringed cell has no `sub` port. At the default spacing of 1 um from the PCell Activ, the ring lies 0.8 um outside the PCell's own pSD, as the plan asks of a guard ring. In runs of `signoff run signoff/primitives.toml --only drc` on 21 December 2026 with the sizing file edited, the kit's DRC deck also passed the ringed quad at spacings of 0.22, 0.4 and 0.55 um, but below 0.2 um the ring's Activ enters the PCell's pSD, and below 0.21 um it breaks the Activ space rule.
 
 The ring refuses a width below 0.3 um, which has no room for a contact with its 0.07 um Activ enclosure, and `enclose` refuses a negative spacing.
 
