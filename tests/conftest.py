@@ -1,4 +1,4 @@
-"""Shared fixtures for the wesmi tests."""
+"""Shared fixtures for the wesmi tests"""
 
 from pathlib import Path
 

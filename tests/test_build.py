@@ -1,8 +1,8 @@
-"""Sizing files and the cell builder."""
+"""Sizing files and the cell builder"""
 
 import pytest
 
-from wesmi.build import SizingError, build_cell, main, read_sizing, ringed
+from wesmi.build import SizingError, build_cell, main, read_sizing
 
 
 def write(tmp_path, text):
@@ -29,11 +29,6 @@ def test_unknown_primitive_and_keys_are_refused(tmp_path, kit):
         build_cell("cell", {"primitive": "hbt_quad", "width": 2}, kit, tmp_path)
     with pytest.raises(SizingError, match="guard_ring takes"):
         build_cell("cell", {"primitive": "hbt_unit", "guard_ring": {"gap": 1}}, kit, tmp_path)
-
-
-def test_ringed_ports_drop_the_substrate():
-    assert ringed(("c", "b", "e", "sub")) == ("c", "b", "e", "gnd")
-    assert ringed(("out", "gnd", "sub")) == ("out", "gnd")
 
 
 def test_main_reports_errors_with_a_nonzero_exit(tmp_path, capsys):

@@ -1,4 +1,4 @@
-"""Substrate guard ring."""
+"""Substrate guard ring"""
 
 import shutil
 import subprocess
@@ -9,8 +9,9 @@ import pytest
 from conftest import ROOT
 from wesmi.build import build_cell, read_sizing
 from wesmi.magic import Box, Cell, MagicError
-from wesmi.primitives.guard_ring import GuardRing, enclose
+from wesmi.primitives.guard_ring import GuardRing, enclose, ringed_netlist, ringed_ports
 from wesmi.primitives.hbt_quad import Drawn
+from wesmi.primitives.hbt_unit import HbtUnit
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -85,3 +86,14 @@ def test_negative_spacing_is_refused():
     enclose(Cell("zero"), drawn, GuardRing(), 0.0)
     with pytest.raises(MagicError, match="negative"):
         enclose(Cell("negative"), drawn, GuardRing(), -0.005)
+
+
+def test_ringed_ports_drop_the_substrate():
+    assert ringed_ports(("c", "b", "e", "sub")) == ("c", "b", "e", "gnd")
+    assert ringed_ports(("out", "gnd", "sub")) == ("out", "gnd")
+
+
+def test_ringed_netlist_puts_the_bulk_on_gnd():
+    text = ringed_netlist(HbtUnit(nx=2))
+    assert ".subckt hbt_unit c b e gnd\n" in text
+    assert "XQ1 c b e gnd npn13G2 Nx=2" in text

@@ -1,9 +1,10 @@
-"""Common-centroid HBT quad."""
+"""Common-centroid HBT quad"""
 
 import klayout.db as db
 import pytest
 
 from wesmi.pcell import PCellError
+from wesmi.primitives.guard_ring import ringed_netlist
 from wesmi.primitives.hbt_quad import DEVICES, PORTS, ROWS, HbtQuad
 
 
@@ -47,8 +48,8 @@ def test_netlist_follows_the_intended_connectivity():
 
 
 def test_ringed_netlist_ties_the_substrate_to_gnd():
-    text = HbtQuad().netlist(ports=PORTS[:-1], nets={"sub": "gnd"})
-    assert " sub " not in text
+    text = ringed_netlist(HbtQuad())
+    assert " sub " not in text and not text.rstrip().endswith("sub")
     assert ".subckt hbt_quad out_p out_n lo_p lo_n tail_a tail_b gnd\n" in text
 
 

@@ -1,4 +1,4 @@
-"""Kit lookup."""
+"""Kit lookup"""
 
 import pytest
 

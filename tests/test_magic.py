@@ -1,4 +1,4 @@
-"""Magic Tcl writer."""
+"""Magic Tcl writer"""
 
 import klayout.db as db
 import pytest

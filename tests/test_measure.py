@@ -1,4 +1,4 @@
-"""Capacitance balance of extracted netlists."""
+"""Capacitance balance of extracted netlists"""
 
 import pytest
 

@@ -1,4 +1,4 @@
-"""PCell parameters and export."""
+"""PCell parameters and export"""
 
 import pytest
 

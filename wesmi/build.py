@@ -1,4 +1,4 @@
-"""Cell builder: layouts and schematic netlists from a sizing file."""
+"""Cell builder"""
 
 import argparse
 import sys
@@ -8,11 +8,11 @@ from pathlib import Path
 from wesmi import kit as kits
 from wesmi.magic import Cell, MagicError
 from wesmi.pcell import PCellError
-from wesmi.primitives.guard_ring import GuardRing, enclose
-from wesmi.primitives.hbt_quad import PORTS as QUAD_PORTS, HbtQuad
-from wesmi.primitives.hbt_unit import PORTS as UNIT_PORTS, HbtUnit
+from wesmi.primitives.guard_ring import GuardRing, enclose, ringed_netlist
+from wesmi.primitives.hbt_quad import HbtQuad
+from wesmi.primitives.hbt_unit import HbtUnit
 
-GROUPS = {"hbt_quad": (HbtQuad, QUAD_PORTS), "hbt_unit": (HbtUnit, UNIT_PORTS)}
+GROUPS = {"hbt_quad": HbtQuad, "hbt_unit": HbtUnit}
 
 
 class SizingError(ValueError):
@@ -32,12 +32,6 @@ def read_sizing(path: Path) -> dict:
     return data
 
 
-def ringed(ports):
-    """Ports of a group inside a guard ring, where the substrate is gnd."""
-    kept = [port for port in ports if port != "sub"]
-    return tuple(kept if "gnd" in kept else kept + ["gnd"])
-
-
 def build_cell(name: str, entry: dict, kit, build: Path):
     """Draw cell NAME and write its GDS and its netlist under BUILD."""
     entry = dict(entry)
@@ -45,9 +39,8 @@ def build_cell(name: str, entry: dict, kit, build: Path):
     ring = entry.pop("guard_ring", None)
     if primitive not in GROUPS:
         raise SizingError(f"[{name}] names primitive '{primitive}', which wesmi does not have")
-    group_class, ports = GROUPS[primitive]
     try:
-        group = group_class(name=name, **entry)
+        group = GROUPS[primitive](name=name, **entry)
     except TypeError as error:
         raise SizingError(f"[{name}]: {error}") from error
 
@@ -61,7 +54,7 @@ def build_cell(name: str, entry: dict, kit, build: Path):
         if unknown or "spacing" not in ring:
             raise SizingError(f"[{name}] guard_ring takes spacing and ring, not {sorted(unknown)}")
         enclose(cell, drawn, GuardRing(ring.get("ring", 0.5)), ring["spacing"])
-        netlist = group.netlist(ports=ringed(ports), nets={"sub": "gnd"})
+        netlist = ringed_netlist(group)
 
     gds = cell.write(build / "gds" / f"{name}.gds", build / "magic" / name, kit)
     spice = build / "netlist" / f"{name}.spice"

@@ -1,4 +1,4 @@
-"""Process kit paths."""
+"""Process kit paths"""
 
 import os
 from dataclasses import dataclass

@@ -1,4 +1,4 @@
-"""Magic Tcl writer."""
+"""Magic Tcl writer"""
 
 import subprocess
 from dataclasses import dataclass

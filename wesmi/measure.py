@@ -1,4 +1,4 @@
-"""Measurements on extracted netlists."""
+"""Measurements on extracted netlists"""
 
 import argparse
 import os

@@ -1,4 +1,4 @@
-"""PCell export to GDS."""
+"""PCell export to GDS"""
 
 import hashlib
 import json

@@ -1,6 +1,6 @@
-"""SG13_dev PCell export, run inside klayout -zz."""
+"""SG13_dev PCell export"""
 
-# Globals device, params, cell and out come from klayout's -rd options.
+# Run inside klayout -zz, which sets device, params, cell and out from its -rd options.
 import json
 import sys
 

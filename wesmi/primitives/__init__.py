@@ -1,1 +1,1 @@
-"""Layout primitives, each with its layout and its schematic netlist."""
+"""Layout primitives"""

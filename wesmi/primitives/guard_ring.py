@@ -1,4 +1,4 @@
-"""Contacted substrate guard ring."""
+"""Contacted substrate guard ring"""
 
 from dataclasses import dataclass
 
@@ -59,3 +59,14 @@ def enclose(cell: Cell, drawn, ring: GuardRing, spacing: float) -> Box:
             cuts(cell, "v1", x, y)
             cuts(cell, "v2", x, y)
     return outer
+
+
+def ringed_ports(ports):
+    """Ports of a group inside a guard ring, where the substrate is gnd."""
+    kept = [port for port in ports if port != "sub"]
+    return tuple(kept if "gnd" in kept else kept + ["gnd"])
+
+
+def ringed_netlist(group) -> str:
+    """Write the group's netlist with its substrate tied to the ring's gnd."""
+    return group.netlist(ports=ringed_ports(group.ports), nets={"sub": "gnd"})

@@ -1,4 +1,4 @@
-"""Common-centroid npn13G2 switching quad."""
+"""Common-centroid npn13G2 switching quad"""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,8 +8,12 @@ from wesmi.kit import Kit
 from wesmi.magic import Box, Cell
 from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, vertical
 
+# Width of the PCell's own ptap ring, which neighbouring units share
 PCELL_RING = 500
+
+# Metal2 pad height on a 0.24 um PCell bar, 0.21 um clear of the emitter plate
 BAR_PAD = 280
+EMITTER_PAD = 150
 BASE_OFFSET = 500
 FIRST_TRACK_GAP = 740
 PORTS = ("out_p", "out_n", "lo_p", "lo_n", "tail_a", "tail_b", "gnd", "sub")
@@ -48,6 +52,7 @@ class HbtQuad:
     """Q5 to Q8 of the micromixer, each two PCell units, in two rows with end dummies."""
     name: str = "hbt_quad"
     nx: int = 2
+    ports = PORTS
 
     def __post_init__(self):
         pcell.check("npn13G2", {"Nx": self.nx})
@@ -75,6 +80,7 @@ class HbtQuad:
         return "\n".join(lines) + "\n"
 
     def draw(self, cell: Cell, kit: Kit, cache: Path, standalone: bool = True) -> Drawn:
+        """Draw the quad with the first dummy's origin at 0, 0; label gnd and sub if STANDALONE."""
         unit = pcell.export("npn13G2", {"Nx": self.nx}, kit, cache)
         ax0, ay0, ax1, ay1 = unit.activ
         pitch = (ax1 - ax0) - PCELL_RING
@@ -91,13 +97,14 @@ class HbtQuad:
 
         def track_y(row, net):
             sense = 1 if row == 0 else -1
-            first = max(collector.y1, -collector.y0) + FIRST_TRACK_GAP
+            first = collector.y1 + FIRST_TRACK_GAP
             index = [name for name, _ in CHANNELS[row]].index(net)
             return row_y[row] + sense * (first + index * PITCH)
 
         lo_y = {"lo_p": middle + PITCH // 2, "lo_n": middle - PITCH // 2}
 
-        def local_y(row, y):
+        def pin_y(row, pin):
+            y = (pin.y0 + pin.y1) / 2
             return snap(row_y[row] + (y if row == 0 else -y))
 
         # Place the units, the lower row mirrored so that its bases face the middle
@@ -113,9 +120,7 @@ class HbtQuad:
                     continue
                 c_net, b_net, e_net = DEVICES[device]
                 x = column_x(column)
-                c_y = local_y(row, (collector.y0 + collector.y1) / 2)
-                b_y = local_y(row, (base.y0 + base.y1) / 2)
-                e_y = local_y(row, (emitter.y0 + emitter.y1) / 2)
+                c_y, b_y, e_y = (pin_y(row, pin) for pin in (collector, base, emitter))
 
                 # Collector up on metal2 to its metal3 track
                 cuts(cell, "v1", x, c_y)
@@ -125,7 +130,7 @@ class HbtQuad:
 
                 # Emitter up on metal3 to its metal4 track
                 cuts(cell, "v2", x, e_y)
-                vertical(cell, "m3", x, e_y - sense * 150, track_y(row, e_net) + sense * WIRE // 2)
+                vertical(cell, "m3", x, e_y - sense * EMITTER_PAD, track_y(row, e_net) + sense * WIRE // 2)
                 cuts(cell, "v3", x, track_y(row, e_net))
 
                 # Base down on metal2 to its LO track, offset so the two rows pass
@@ -140,9 +145,7 @@ class HbtQuad:
         for column in (0, len(ROWS[0]) - 1):
             x = column_x(column)
             for row in (0, 1):
-                c_y = local_y(row, (collector.y0 + collector.y1) / 2)
-                b_y = local_y(row, (base.y0 + base.y1) / 2)
-                e_y = local_y(row, (emitter.y0 + emitter.y1) / 2)
+                c_y, b_y, e_y = (pin_y(row, pin) for pin in (collector, base, emitter))
                 for y in (c_y, b_y):
                     cuts(cell, "v1", x, y)
                     cell.paint("m2", Box.around(x, y, WIRE, BAR_PAD))
@@ -182,6 +185,8 @@ class HbtQuad:
                 cell.label(net, layer, Box.around(middle_x, track_y(0, net), 400, 400))
         for net, y in lo_y.items():
             cell.label(net, "m3", Box.around(middle_x, y, 400, 400))
+        # Label the substrate on pSD over the first dummy's PCell ring, since that
+        # ring has no contact and no metal reaches it
         if standalone:
             patch = Box(ax0, 0, ax0 + PCELL_RING, PCELL_RING)
             cell.paint("psd", patch)

@@ -1,4 +1,4 @@
-"""Single npn13G2 with its terminals on metal."""
+"""Single npn13G2 with its terminals on metal"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +16,7 @@ class HbtUnit:
     """One npn13G2 PCell, the smallest HBT group that a guard ring can enclose."""
     name: str = "hbt_unit"
     nx: int = 1
+    ports = PORTS
 
     def __post_init__(self):
         pcell.check("npn13G2", {"Nx": self.nx})
@@ -35,6 +36,7 @@ class HbtUnit:
         for port, pin in (("c", "C"), ("b", "B"), ("e", "E")):
             cell.label(port, unit.pins[pin]["layer"].replace("metal", "m"), Box(*unit.pin(pin)))
         ax0, ay0, ax1, ay1 = unit.activ
+        # Label the substrate on pSD over the PCell ring, as the quad does
         if standalone:
             patch = Box(ax0, 0, ax0 + PCELL_RING, PCELL_RING)
             cell.paint("psd", patch)

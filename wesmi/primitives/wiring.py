@@ -1,4 +1,4 @@
-"""Straps, tracks and via cuts."""
+"""Straps, tracks and via cuts"""
 
 from wesmi.magic import Box, GRID_NM
 
