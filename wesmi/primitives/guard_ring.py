@@ -54,7 +54,8 @@ def enclose(cell: Cell, drawn, ring: GuardRing, spacing: float) -> Box:
             y = edge + sense * TAB // 2
             cell.paint("m1", Box(x - WIRE // 2, min(edge, edge + sense * TAB),
                                  x + WIRE // 2, max(edge, edge + sense * TAB)))
-            cell.paint("m2", Box.around(x, y, WIRE, TIE_PAD))
+            for layer in ("m2", "m3"):
+                cell.paint(layer, Box.around(x, y, WIRE, TIE_PAD))
             vertical(cell, "m3", x, y, strap.y1 if sense > 0 else strap.y0)
             cuts(cell, "v1", x, y)
             cuts(cell, "v2", x, y)

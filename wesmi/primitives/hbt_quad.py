@@ -11,7 +11,7 @@ from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, vertica
 # Width of the PCell's own ptap ring, which neighbouring units share
 PCELL_RING = 500
 
-# Metal2 pad height on a 0.24 um PCell bar, 0.21 um clear of the emitter plate
+# Metal2 pad height on a PCell bar, which keeps it 0.21 um or more from the emitter plate
 BAR_PAD = 280
 EMITTER_PAD = 150
 BASE_OFFSET = 500
