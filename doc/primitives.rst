@@ -24,6 +24,8 @@ Neighbouring units share their PCell ptap rings, and the lower row is mirrored s
 
 The lower channel takes each pair of tracks in the opposite order to the upper one. Both sides of every pair therefore see the same neighbours and the same strap lengths, and their extracted wiring capacitance agrees to about 0.01 %. The fault entry `quad_channel_order` puts the lower channel back in the upper order, which leaves the connectivity correct and moves the `out` balance to 15 %.
 
+The via arrays follow the kit's electromigration limit of 0.4 mA per via at 105 C, from the process specification's table of maximum current densities. In the mixer each tail carries 1.5 mA, so an on unit carries up to 0.75 mA. Each collector bar therefore takes four Via1 cuts, about 0.19 mA each at the peak, and every crossing of a collector, emitter or Metal5 strap with its track takes a 2 by 2 array. The straps and tracks are 0.72 um wide, which allows 1.44 mA on Metal2 to Metal5 at 2 mA per um. The kit's PCell carries the current from the emitter fingers to its own Metal2 plate.
+
 .. list-table:: Ports of `hbt_quad`
    :header-rows: 1
 
@@ -78,15 +80,15 @@ The figures below come from `signoff run signoff/primitives.toml` on 21 December
    * - `hbt_quad`
      - pass, 12 devices and 8 ports
      - 958.5
-     - 68.1
+     - 69.0
    * - `hbt_quad_nx1`
      - pass, 12 devices and 8 ports
      - 716.1
-     - 52.9
+     - 54.1
    * - `hbt_quad_ring`
      - pass, 12 devices and 7 ports
      - 1012.9
-     - 60.0
+     - 60.9
    * - `guard_ring`
      - pass, 1 device and 4 ports
      - 91.4
@@ -138,13 +140,13 @@ An ideal pair driven 320 mV apart leaves 1 / (1 + exp(0.32 / VT)) of its current
    * - `hbt_quad_nx1`
      - 0.018 %
      - 0 %
-     - 0.0001 %
+     - 0 %
    * - `hbt_quad_ring`
      - 0.013 %
      - 0 %
      - 0 %
 
-In `hbt_quad` the extracted wiring capacitance is 18.2 fF on each collector net, 8.7 fF on each LO net and 18.6 fF on each tail net. The balance measurement is checked in `tests/test_measure.py` against a small netlist in `tests/cases/` whose sums were worked by hand.
+In `hbt_quad` the extracted wiring capacitance is 18.7 fF on each collector net, 8.7 fF on each LO net and 18.9 fF on each tail net. The balance measurement is checked in `tests/test_measure.py` against a small netlist in `tests/cases/` whose sums were worked by hand.
 
 Faults
 ------
@@ -163,7 +165,7 @@ Faults
    * - Channel order of the lower row
      - The lower channel's tracks in the upper channel's order
      - `spec:quad_balance_out`
-     - caught, 15.5 % against 1 %
+     - caught, 15.1 % against 1 %
 
 `tests/test_guard_ring.py` also builds the ringed quad from the patched sizing file and measures the gap between the ring and the PCell Activ at 0.10 um on all four sides, against 1.00 um without the patch.
 

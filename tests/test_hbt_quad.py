@@ -89,3 +89,18 @@ def test_ringed_quad_labels_gnd_once_and_no_substrate_port(built):
     layout, top = read_top(gds, "hbt_quad_ring")
     names = set(labels(layout, top))
     assert names == set(PORTS) - {"sub"}
+
+
+def test_via_counts_carry_the_switched_current(built):
+    # Each active unit carries up to 0.75 mA, half a 1.5 mA tail, and the kit
+    # allows 0.4 mA per via at 105 C, so its collector needs four Via1 cuts
+    gds, _ = built["hbt_quad"]
+    layout, top = read_top(gds, "hbt_quad")
+    counts = {name: db.Region(top.shapes(layout.layer(*key))).count()
+              for name, key in {"via1": (19, 0), "via2": (29, 0), "via3": (49, 0),
+                                "via4": (66, 0)}.items()}
+    active, dummies = 8, 4
+    assert counts["via1"] == active * (4 + 2) + dummies * (2 + 2)
+    assert counts["via2"] == active * (4 + 4 + 2) + dummies * (2 + 2 + 2)
+    assert counts["via3"] == active * 4 + 2 * 2 * 4
+    assert counts["via4"] == 4 * 2 * 4

@@ -109,3 +109,16 @@ def test_pcell_absent_from_its_gds_stops_magic(kit, cache, tmp_path):
     with pytest.raises(MagicError, match="was not read"):
         cell.write(tmp_path / "wrong.gds", tmp_path / "magic", kit)
     assert not (tmp_path / "wrong.gds").exists()
+
+
+def test_via_arrays_are_centred_and_bounded():
+    from wesmi.primitives.wiring import cuts, span
+
+    cell = Cell("vias")
+    cuts(cell, "v2", 1000, 1000, rows=2, columns=2)
+    centres = sorted(box.center for _, box in cell.cuts)
+    assert centres == [(790, 790), (790, 1210), (1210, 790), (1210, 1210)]
+    assert span(1) == 300 and span(2) == 720 and span(4) == 1560
+    for rows, columns in ((3, 2), (0, 2), (1, 0)):
+        with pytest.raises(ValueError):
+            cuts(cell, "v2", 0, 0, rows=rows, columns=columns)

@@ -6,14 +6,23 @@ from pathlib import Path
 from wesmi import pcell
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell
-from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, vertical
+from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, span, vertical
 
 # Width of the PCell's own ptap ring, which neighbouring units share
 PCELL_RING = 500
 
 # Metal2 pad height on a PCell bar, which keeps it 0.21 um or more from the emitter plate
 BAR_PAD = 280
-EMITTER_PAD = 150
+EMITTER_PAD = 360
+
+# The wide collector pad runs parallel to the emitter plate for over 1 um, where
+# the kit asks 0.24 um of Metal2 space, so it starts just below its cuts and
+# grows away from the plate
+CUT_MARGIN = 105
+
+# Four Via1 cuts on each collector bar keep the on device's 0.75 mA per unit
+# under the kit's 0.4 mA per via at 105 C
+COLLECTOR_CUTS = 4
 BASE_OFFSET = 500
 FIRST_TRACK_GAP = 740
 PORTS = ("out_p", "out_n", "lo_p", "lo_n", "tail_a", "tail_b", "gnd", "sub")
@@ -123,15 +132,17 @@ class HbtQuad:
                 c_y, b_y, e_y = (pin_y(row, pin) for pin in (collector, base, emitter))
 
                 # Collector up on metal2 to its metal3 track
-                cuts(cell, "v1", x, c_y)
-                cell.paint("m2", Box.around(x, c_y, WIRE, BAR_PAD))
+                cuts(cell, "v1", x, c_y, columns=COLLECTOR_CUTS)
+                edges = sorted((c_y - sense * CUT_MARGIN, c_y + sense * (BAR_PAD - CUT_MARGIN)))
+                half = span(COLLECTOR_CUTS) // 2
+                cell.paint("m2", Box(x - half, edges[0], x + half, edges[1]))
                 vertical(cell, "m2", x, c_y, track_y(row, c_net) + sense * WIRE // 2)
-                cuts(cell, "v2", x, track_y(row, c_net))
+                cuts(cell, "v2", x, track_y(row, c_net), rows=2)
 
                 # Emitter up on metal3 to its metal4 track
-                cuts(cell, "v2", x, e_y)
+                cuts(cell, "v2", x, e_y, rows=2)
                 vertical(cell, "m3", x, e_y - sense * EMITTER_PAD, track_y(row, e_net) + sense * WIRE // 2)
-                cuts(cell, "v3", x, track_y(row, e_net))
+                cuts(cell, "v3", x, track_y(row, e_net), rows=2)
 
                 # Base down on metal2 to its LO track, offset so the two rows pass
                 bx = x - sense * BASE_OFFSET
@@ -175,8 +186,8 @@ class HbtQuad:
             for y in ends:
                 if net.startswith("out"):
                     cell.paint("m4", Box.around(x, y, WIRE, WIRE))
-                    cuts(cell, "v3", x, y)
-                cuts(cell, "v4", x, y)
+                    cuts(cell, "v3", x, y, rows=2)
+                cuts(cell, "v4", x, y, rows=2)
 
         # Label the ports
         middle_x = snap((left + right) / 2)

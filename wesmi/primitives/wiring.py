@@ -14,10 +14,20 @@ def snap(value: float) -> int:
     return int(round(value / GRID_NM)) * GRID_NM
 
 
-def cuts(cell, layer, x, y):
-    """Paint two via squares side by side, centred on X, Y."""
-    for offset in (-CUT_PITCH // 2, CUT_PITCH // 2):
-        cell.paint(layer, Box.around(snap(x + offset), snap(y), CUT, CUT))
+def span(count):
+    """Width of a row of COUNT via squares with their metal enclosure."""
+    return count * CUT + (count - 1) * (CUT_PITCH - CUT) + 2 * ENCLOSURE
+
+
+def cuts(cell, layer, x, y, rows=1, columns=2):
+    """Paint a via array of COLUMNS by ROWS squares, centred on X, Y."""
+    if rows not in (1, 2) or columns < 1:
+        raise ValueError(f"a via array of {columns} by {rows} does not fit a {WIRE} nm strap")
+    for column in range(columns):
+        for row in range(rows):
+            dx = (2 * column - (columns - 1)) * CUT_PITCH // 2
+            dy = (2 * row - (rows - 1)) * CUT_PITCH // 2
+            cell.paint(layer, Box.around(snap(x + dx), snap(y + dy), CUT, CUT))
 
 
 def vertical(cell, layer, x, y0, y1, width=WIRE):
