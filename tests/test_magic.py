@@ -122,3 +122,12 @@ def test_via_arrays_are_centred_and_bounded():
     for rows, columns in ((3, 2), (0, 2), (1, 0)):
         with pytest.raises(ValueError):
             cuts(cell, "v2", 0, 0, rows=rows, columns=columns)
+
+
+def test_missing_magic_is_reported(kit, cache, tmp_path, monkeypatch):
+    unit = pcell.export("npn13G2", {"Nx": 1}, kit, cache)
+    cell = Cell("small")
+    cell.place(unit, 0, 0)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MagicError, match="did not write"):
+        cell.write(tmp_path / "small.gds", tmp_path / "magic", kit)

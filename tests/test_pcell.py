@@ -78,3 +78,9 @@ def test_garbled_footprint_is_refused(kit, cache):
     record.write_text('{"activ": null, "pins": {}}')
     with pytest.raises(pcell.PCellError, match="lacks"):
         pcell.export("npn13G2", {"Nx": 3}, kit, cache)
+
+
+def test_missing_klayout_is_reported(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pcell.PCellError, match="klayout could not export"):
+        pcell.export("npn13G2", {"Nx": 5}, kit, tmp_path / "cache")

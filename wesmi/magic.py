@@ -170,7 +170,11 @@ class Cell:
         script = workdir / f"{self.name}.tcl"
         script.write_text(self.tcl(gds))
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name]
-        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=600)
+        try:
+            result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
+                                    timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise MagicError(f"Magic did not write {gds.name}: {error}") from error
         (workdir / "magic.out").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or DONE not in result.stdout or not gds.is_file():
             errors = [line for line in result.stdout.splitlines() if "error" in line.lower()]

@@ -104,7 +104,10 @@ def export(device: str, params: dict, kit: Kit, cache: Path) -> Footprint:
         command = ["klayout", "-zz", "-r", str(EXPORT_SCRIPT),
                    "-rd", f"device={device}", "-rd", f"params={json.dumps(values)}",
                    "-rd", f"cell={cell}", "-rd", f"out={folder}"]
-        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+        try:
+            result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise PCellError(f"klayout could not export {cell}: {error}") from error
         if result.returncode != 0 or not record.is_file():
             detail = (result.stderr or result.stdout).strip().splitlines()[-3:]
             raise PCellError(f"klayout could not export {cell}: {' '.join(detail)}")
