@@ -172,6 +172,8 @@ Faults
 What is not checked here
 ------------------------
 
-The layout check that proves every HBT group lies inside a guard ring of this shape is not written yet, so nothing but the drawing code puts the ring there. The guard ring cells are measured by no bench, and `signoff` prints them as such. Mismatch is not simulated for the primitives.
+The layout check that proves every HBT group lies inside a guard ring of this shape is not written yet, so nothing but the drawing code puts the ring there. The guard ring cells are measured by no bench, and `signoff` prints them as such. Mismatch is not simulated for the primitives. Electromigration is not checked by any tool here, so the via counts above rest on the drawing code and on `tests/test_hbt_quad.py`, which counts the cuts.
+
+The balance figure compares each net's total capacitance, not how that total divides among the other nets. In the extraction of `hbt_quad` from the run above, `lo_p` couples 0.31 fF to `out_p` and 0.13 fF to `out_n`, and `lo_n` the reverse. That leaves 0.18 fF of differential coupling from the LO into the IF pair. At 2.33 GHz into the 200 ohm loads it carries about 5e-4 of the LO voltage, 66 dB down, and it lies far outside the IF band. Its source in the wiring has not been traced.
 
 Regenerate the pictures with `make figures`, which runs `doc/render_layouts.py` inside `klayout -zz` on the built GDS.
