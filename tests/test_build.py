@@ -27,8 +27,12 @@ def test_unknown_primitive_and_keys_are_refused(tmp_path, kit):
         build_cell("cell", {"primitive": "nothing"}, kit, tmp_path)
     with pytest.raises(SizingError, match="width"):
         build_cell("cell", {"primitive": "hbt_quad", "width": 2}, kit, tmp_path)
-    with pytest.raises(SizingError, match="guard_ring takes"):
+    with pytest.raises(SizingError, match="table of spacing and ring"):
         build_cell("cell", {"primitive": "hbt_unit", "guard_ring": {"gap": 1}}, kit, tmp_path)
+    with pytest.raises(SizingError, match="table of spacing and ring"):
+        build_cell("cell", {"primitive": "hbt_unit", "guard_ring": 1.0}, kit, tmp_path)
+    with pytest.raises(SizingError, match="not a length"):
+        build_cell("cell", {"primitive": "hbt_unit", "guard_ring": {"spacing": "1u"}}, kit, tmp_path)
 
 
 def test_main_reports_errors_with_a_nonzero_exit(tmp_path, capsys):

@@ -50,9 +50,11 @@ def build_cell(name: str, entry: dict, kit, build: Path):
     if ring is None:
         netlist = group.netlist()
     else:
-        unknown = set(ring) - {"spacing", "ring"}
-        if unknown or "spacing" not in ring:
-            raise SizingError(f"[{name}] guard_ring takes spacing and ring, not {sorted(unknown)}")
+        if not isinstance(ring, dict) or set(ring) - {"spacing", "ring"} or "spacing" not in ring:
+            raise SizingError(f"[{name}] guard_ring must be a table of spacing and ring, not {ring}")
+        for key, value in ring.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizingError(f"[{name}] guard_ring {key} = {value!r} is not a length in um")
         enclose(cell, drawn, GuardRing(ring.get("ring", 0.5)), ring["spacing"])
         netlist = ringed_netlist(group)
 

@@ -42,7 +42,7 @@ The primitive cells are listed in `sizing/primitives.toml`, which drives both th
 | `guard_ring` | `hbt_unit` and `guard_ring` | A 0.5 um guard ring at 1 um from a single npn13G2 of Nx = 1 |
 | `guard_ring_wide` | `hbt_unit` and `guard_ring` | A 1 um guard ring at 2 um from a single npn13G2 of Nx = 4 |
 
-`doc/primitives.rst` describes the cells, their ports and their signed-off figures.
+`doc/primitives.rst` describes the cells, their ports and their signed-off figures. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
 
 ## Sizing files
 
