@@ -16,15 +16,15 @@ Both runs below were made on 21 December 2026 on a fresh clone of this release, 
      - CPU time, user and system
      - Unit tests
    * - 8 cores
-     - 52 s
-     - 75 s
-     - 59 passed in 24 s
+     - 51 s
+     - 71 s
+     - 64 passed in 25 s
    * - 2 cores
      - 57 s
-     - 66 s
-     - 59 passed in 23 s
+     - 65 s
+     - 64 passed in 23 s
 
-The primitives configuration alone, `signoff run signoff/primitives.toml`, took 14 s of wall time and 32 s of CPU time on 8 cores in a separate run of the same day. Its CPU time exceeds its wall time, so `signoff` runs some of its steps at once. In the two-core run its checks reported 8 s for DRC and 13 s for the two fault entries, against 5 s and 8 s on 8 cores. Which of its simulations it overlaps was not measured, and the timed run that settles it for the mixer's benches is still to come.
+The primitives configuration alone, `signoff run signoff/primitives.toml`, took 14 s of wall time and 32 s of CPU time on 8 cores in a separate run of the same day. Its CPU time exceeds its wall time, so `signoff` runs some of its steps at once. In the two-core run its checks reported 8 s for DRC and 12 s for the two fault entries, against 5 s and 7 s on 8 cores. Which of its simulations it overlaps was not measured, and the timed run that settles it for the mixer's benches is still to come.
 
 Against the plan
 ----------------
