@@ -8,9 +8,8 @@ import pytest
 
 from conftest import ROOT
 from wesmi.build import build_cell, read_sizing
-from wesmi.magic import Box, Cell, MagicError
+from wesmi.magic import Box, Cell, Drawn, MagicError
 from wesmi.primitives.guard_ring import GuardRing, enclose, ringed_netlist, ringed_ports
-from wesmi.primitives.hbt_quad import Drawn
 from wesmi.primitives.hbt_unit import HbtUnit
 
 ACTIV = (1, 0)

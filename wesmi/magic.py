@@ -1,7 +1,7 @@
 """Magic Tcl writer"""
 
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from wesmi.kit import Kit
@@ -73,6 +73,13 @@ class Box:
 
     def tcl(self):
         return " ".join(f"{value / 1000:.3f}um" for value in (self.x0, self.y0, self.x1, self.y1))
+
+
+@dataclass
+class Drawn:
+    """What a drawn group tells the level above: its Activ extent and its gnd straps."""
+    activ: Box
+    ground_straps: list = field(default_factory=list)
 
 
 def ring_boxes(outer: Box, width: int):

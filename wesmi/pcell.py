@@ -45,6 +45,9 @@ class Length:
             raise PCellError(f"{device} {name}={value} is outside {self.low_nm} to {self.high_nm} nm")
 
 
+# Width of the npn13G2 PCell's own ptap ring, which neighbouring units share
+NPN_RING = 500
+
 # Parameters that wesmi sets, with the ranges of the kit's models
 PARAMETERS = {
     "npn13G2": {"Nx": Integer(1, 10)},

@@ -1,15 +1,12 @@
 """Common-centroid npn13G2 switching quad"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from wesmi import pcell
 from wesmi.kit import Kit
-from wesmi.magic import Box, Cell
+from wesmi.magic import Box, Cell, Drawn
 from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, span, vertical
-
-# Width of the PCell's own ptap ring, which neighbouring units share
-PCELL_RING = 500
 
 # Metal2 pad height on a PCell bar, which keeps it 0.21 um or more from the emitter plate
 BAR_PAD = 280
@@ -50,13 +47,6 @@ JOINS = {1: "out_p", 2: "tail_a", 4: "tail_b", 5: "out_n"}
 
 
 @dataclass
-class Drawn:
-    """What a drawn group tells the level above."""
-    activ: Box
-    ground_straps: list = field(default_factory=list)
-
-
-@dataclass
 class HbtQuad:
     """Q5 to Q8 of the micromixer, each two PCell units, in two rows with end dummies."""
     name: str = "hbt_quad"
@@ -92,9 +82,9 @@ class HbtQuad:
         """Draw the quad with the first dummy's origin at 0, 0; label gnd and sub if STANDALONE."""
         unit = pcell.export("npn13G2", {"Nx": self.nx}, kit, cache)
         ax0, ay0, ax1, ay1 = unit.activ
-        pitch = (ax1 - ax0) - PCELL_RING
-        row_y = (0, 2 * ay0 + PCELL_RING)
-        middle = ay0 + PCELL_RING // 2
+        pitch = (ax1 - ax0) - pcell.NPN_RING
+        row_y = (0, 2 * ay0 + pcell.NPN_RING)
+        middle = ay0 + pcell.NPN_RING // 2
         collector, base, emitter = (Box(*unit.pin(name)) for name in ("C", "B", "E"))
         centre = snap((collector.x0 + collector.x1) / 2)
 
@@ -102,7 +92,7 @@ class HbtQuad:
             return column * pitch + centre
 
         def boundary_x(column):
-            return column * pitch + ax0 + PCELL_RING // 2
+            return column * pitch + ax0 + pcell.NPN_RING // 2
 
         def track_y(row, net):
             sense = 1 if row == 0 else -1
@@ -199,7 +189,7 @@ class HbtQuad:
         # Label the substrate on pSD over the first dummy's PCell ring, since that
         # ring has no contact and no metal reaches it
         if standalone:
-            patch = Box(ax0, 0, ax0 + PCELL_RING, PCELL_RING)
+            patch = Box(ax0, 0, ax0 + pcell.NPN_RING, pcell.NPN_RING)
             cell.paint("psd", patch)
             cell.label("sub", "psd", patch)
 

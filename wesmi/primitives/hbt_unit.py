@@ -5,8 +5,7 @@ from pathlib import Path
 
 from wesmi import pcell
 from wesmi.kit import Kit
-from wesmi.magic import Box, Cell
-from wesmi.primitives.hbt_quad import PCELL_RING, Drawn
+from wesmi.magic import Box, Cell, Drawn
 
 PORTS = ("c", "b", "e", "sub")
 
@@ -38,7 +37,7 @@ class HbtUnit:
         ax0, ay0, ax1, ay1 = unit.activ
         # Label the substrate on pSD over the PCell ring, as the quad does
         if standalone:
-            patch = Box(ax0, 0, ax0 + PCELL_RING, PCELL_RING)
+            patch = Box(ax0, 0, ax0 + pcell.NPN_RING, pcell.NPN_RING)
             cell.paint("psd", patch)
             cell.label("sub", "psd", patch)
         return Drawn(Box(ax0, ay0, ax1, ay1))
