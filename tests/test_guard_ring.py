@@ -46,7 +46,8 @@ def test_ring_is_contacted_and_covered_in_metal1(built):
     activ = db.Region(top.shapes(layout.layer(*ACTIV))).merged()
     metal1 = db.Region(top.shapes(layout.layer(*METAL1))).merged()
     contacts = db.Region(top.shapes(layout.layer(*CONT)))
-    assert activ.count() == 1 and activ.holes() is not None
+    assert activ.count() == 1
+    assert next(activ.each()).holes() == 1
     assert (activ - metal1).is_empty()
     # Every side of the ring carries contacts at a pitch of 0.34 um
     perimeter = activ.bbox().perimeter()

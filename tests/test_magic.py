@@ -21,9 +21,8 @@ def test_box_refuses_off_grid_and_fractional_coordinates():
         Box(0, 0, 10.0, 10)
 
 
-def test_box_mirror_and_grow():
+def test_box_grow_and_tcl():
     box = Box(0, 100, 50, 300)
-    assert box.mirrored() == Box(0, -300, 50, -100)
     assert box.grow(10) == Box(-10, 90, 60, 310)
     assert box.tcl() == "0.000um 0.100um 0.050um 0.300um"
 
@@ -120,7 +119,7 @@ def test_via_arrays_are_centred_and_bounded():
     assert centres == [(790, 790), (790, 1210), (1210, 790), (1210, 1210)]
     assert span(1) == 300 and span(2) == 720 and span(4) == 1560
     for rows, columns in ((3, 2), (0, 2), (1, 0)):
-        with pytest.raises(ValueError):
+        with pytest.raises(MagicError, match="does not fit"):
             cuts(cell, "v2", 0, 0, rows=rows, columns=columns)
 
 

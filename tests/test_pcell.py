@@ -26,15 +26,6 @@ def test_values_are_passed_as_trimmed_strings():
     assert pcell.check("npn13G2", {"Nx": " 2 "}) == {"Nx": "2"}
 
 
-def test_length_checker_refuses_garbled_and_out_of_range():
-    length = pcell.Length(100, 1000)
-    length.check("dev", "w", "0.5u")
-    length.check("dev", "w", "1000n")
-    for bad in ("0.5", "abc", "0.5um", "1.001u", "99n"):
-        with pytest.raises(pcell.PCellError):
-            length.check("dev", "w", bad)
-
-
 def test_unknown_parameter_and_device_are_refused():
     with pytest.raises(pcell.PCellError, match="no parameter 'le'"):
         pcell.check("npn13G2", {"le": "0.9u"})

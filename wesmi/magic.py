@@ -61,16 +61,6 @@ class Box:
     def grow(self, margin):
         return Box(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
 
-    def moved(self, dx, dy):
-        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
-    def mirrored(self):
-        return Box(self.x0, -self.y1, self.x1, -self.y0)
-
-    def union(self, other):
-        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
-                   max(self.x1, other.x1), max(self.y1, other.y1))
-
     def tcl(self):
         return " ".join(f"{value / 1000:.3f}um" for value in (self.x0, self.y0, self.x1, self.y1))
 

@@ -11,7 +11,6 @@ from pathlib import Path
 from wesmi.kit import Kit
 
 EXPORT_SCRIPT = Path(__file__).with_name("pcell_export.py")
-LENGTH = re.compile(r"^\d+(\.\d+)?(u|n)$")
 INTEGER = re.compile(r"^\d+$")
 
 
@@ -30,19 +29,6 @@ class Integer:
         if not self.low <= int(value) <= self.high:
             raise PCellError(f"{device} {name}={value} is outside {self.low} to {self.high}, "
                              f"the range of the kit's model")
-
-
-@dataclass(frozen=True)
-class Length:
-    low_nm: int
-    high_nm: int
-
-    def check(self, device, name, value):
-        if not LENGTH.match(value):
-            raise PCellError(f"{device} {name}='{value}' is not a length such as '0.9u' or '500n'")
-        nanometres = float(value[:-1]) * (1000 if value.endswith("u") else 1)
-        if not self.low_nm <= nanometres <= self.high_nm:
-            raise PCellError(f"{device} {name}={value} is outside {self.low_nm} to {self.high_nm} nm")
 
 
 # Width of the npn13G2 PCell's own ptap ring, which neighbouring units share

@@ -1,6 +1,6 @@
 """Straps, tracks and via cuts"""
 
-from wesmi.magic import Box, GRID_NM
+from wesmi.magic import GRID_NM, Box, MagicError
 
 WIRE = 720
 PITCH = 1200
@@ -22,7 +22,7 @@ def span(count):
 def cuts(cell, layer, x, y, rows=1, columns=2):
     """Paint a via array of COLUMNS by ROWS squares, centred on X, Y."""
     if rows not in (1, 2) or columns < 1:
-        raise ValueError(f"a via array of {columns} by {rows} does not fit a {WIRE} nm strap")
+        raise MagicError(f"a via array of {columns} by {rows} does not fit a {WIRE} nm strap")
     for column in range(columns):
         for row in range(rows):
             dx = (2 * column - (columns - 1)) * CUT_PITCH // 2
