@@ -6,7 +6,7 @@ CI budget
 Timed runs
 ----------
 
-Both runs below were made on 21 December 2026 on a fresh clone of this release, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The second was pinned to two cores with `taskset -c 0,1`.
+Both runs below were made on 21 December 2026 on a fresh clone of this release, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The second was pinned to two cores with `taskset -c 0,1`. A last run on 8 cores, after one test of unused code was removed with that code, took 50 s of wall time with 63 tests passed in 24 s. Its CPU time was not recorded.
 
 .. list-table::
    :header-rows: 1
