@@ -1,6 +1,7 @@
 """Cell builder"""
 
 import argparse
+import importlib
 import sys
 import tomllib
 from pathlib import Path
@@ -9,10 +10,10 @@ from wesmi import kit as kits
 from wesmi.magic import Cell, MagicError
 from wesmi.pcell import PCellError
 from wesmi.primitives.guard_ring import GuardRing, enclose, ringed_netlist
-from wesmi.primitives.hbt_quad import HbtQuad
-from wesmi.primitives.hbt_unit import HbtUnit
 
-GROUPS = {"hbt_quad": HbtQuad, "hbt_unit": HbtUnit}
+# Primitive classes by the name that a sizing file gives, each in its own module
+GROUPS = {"hbt_quad": "HbtQuad", "hbt_unit": "HbtUnit", "hbt_mirror": "HbtMirror",
+          "rppd_array": "RppdArray", "cmim_array": "CmimArray", "lo_route": "LoRoute"}
 
 
 class SizingError(ValueError):
@@ -32,6 +33,14 @@ def read_sizing(path: Path) -> dict:
     return data
 
 
+def primitive_class(primitive: str):
+    """Import the class that draws PRIMITIVE from wesmi.primitives."""
+    if primitive not in GROUPS:
+        raise SizingError(f"wesmi has no primitive '{primitive}'")
+    module = importlib.import_module(f"wesmi.primitives.{primitive}")
+    return getattr(module, GROUPS[primitive])
+
+
 def build_cell(name: str, entry: dict, kit, build: Path):
     """Draw cell NAME and write its GDS and its netlist under BUILD."""
     entry = dict(entry)
@@ -40,7 +49,7 @@ def build_cell(name: str, entry: dict, kit, build: Path):
     if primitive not in GROUPS:
         raise SizingError(f"[{name}] names primitive '{primitive}', which wesmi does not have")
     try:
-        group = GROUPS[primitive](name=name, **entry)
+        group = primitive_class(primitive)(name=name, **entry)
     except TypeError as error:
         raise SizingError(f"[{name}]: {error}") from error
 

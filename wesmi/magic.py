@@ -8,11 +8,12 @@ from wesmi.kit import Kit
 from wesmi.pcell import Footprint
 
 GRID_NM = 5
-METALS = ("m1", "m2", "m3", "m4", "m5")
-CUTS = ("v1", "v2", "v3", "v4", "psc")
+# Magic's metal6 and metal7 are TopMetal1 and TopMetal2, and v5 and v6 the TopVias
+METALS = ("m1", "m2", "m3", "m4", "m5", "m6", "m7")
+CUTS = ("v1", "v2", "v3", "v4", "v5", "v6", "psc")
 DIFFUSIONS = ("psd",)
 LAYER_NAMES = {"m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4", "m5": "metal5",
-               "psd": "psd"}
+               "m6": "metal6", "m7": "metal7", "psd": "psd"}
 DONE = "wesmi-magic done"
 
 

@@ -5,13 +5,15 @@ import json
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from wesmi.kit import Kit
 
 EXPORT_SCRIPT = Path(__file__).with_name("pcell_export.py")
 INTEGER = re.compile(r"^\d+$")
+LENGTH = re.compile(r"^(\d+(?:\.\d*)?|\.\d+)u?$")
+GRID_NM = 5
 
 
 class PCellError(ValueError):
@@ -31,13 +33,53 @@ class Integer:
                              f"the range of the kit's model")
 
 
+@dataclass(frozen=True)
+class Length:
+    """A length in um, given as a number or as a string such as '2u', on the drawing grid."""
+    low: float
+    high: float
+
+    def check(self, device, name, value):
+        match = LENGTH.match(value)
+        if not match:
+            raise PCellError(f"{device} {name}='{value}' is not a length in um")
+        nm = float(match.group(1)) * 1000
+        if abs(nm - round(nm / GRID_NM) * GRID_NM) > 1e-6:
+            raise PCellError(f"{device} {name}={value} is off the {GRID_NM} nm grid")
+        if not self.low <= nm / 1000 <= self.high:
+            raise PCellError(f"{device} {name}={value} is outside {self.low} to {self.high} um, "
+                             f"the range that wesmi draws")
+
+    @staticmethod
+    def text(value):
+        nm = round(float(LENGTH.match(value).group(1)) * 1000)
+        return f"{nm / 1000:g}u"
+
+
 # Width of the npn13G2 PCell's own ptap ring, which neighbouring units share
 NPN_RING = 500
 
-# Parameters that wesmi sets, with the ranges of the kit's models
+# Parameters that wesmi sets, with the ranges of the kit's models and rules.
+# rppd units are always straight (b = 0), and series units are joined in metal.
 PARAMETERS = {
     "npn13G2": {"Nx": Integer(1, 10)},
+    "rppd": {"w": Length(0.5, 50), "l": Length(0.5, 500), "b": Integer(0, 0)},
+    "cmim": {"w": Length(1.14, 75), "l": Length(1.14, 75)},
 }
+
+# rppd model constants of the kit: sheet resistance at tt, width offset and head resistance
+RPPD_SHEET = 260.0
+RPPD_WIDTH_OFFSET = 0.006
+RPPD_HEAD = 35.0
+
+
+def rppd_ohms(w: float, l: float, sheet: float = RPPD_SHEET) -> float:
+    """Return the resistance at 27 C of a straight rppd unit W by L um, as the kit's model gives it."""
+    return sheet * l / (w + RPPD_WIDTH_OFFSET) + 2 * RPPD_HEAD / w
+
+
+# Footprint entries that each device must have
+REQUIRED = {"npn13G2": ("activ", "pins"), "rppd": ("shapes",), "cmim": ("shapes",)}
 
 
 @dataclass(frozen=True)
@@ -50,11 +92,19 @@ class Footprint:
     activ: tuple
     psd: tuple
     pins: dict
+    shapes: dict = field(default_factory=dict, compare=False)
 
     def pin(self, name):
         if name not in self.pins:
             raise PCellError(f"{self.cell} has no pin {name}")
         return tuple(self.pins[name]["box"])
+
+    def boxes(self, layer):
+        """Return the merged shapes of LAYER as boxes, or raise PCellError if there are none."""
+        found = self.shapes.get(layer) or []
+        if not found:
+            raise PCellError(f"{self.cell} has no {layer} shape")
+        return [tuple(box) for box in found]
 
 
 def check(device: str, params: dict) -> dict:
@@ -68,7 +118,7 @@ def check(device: str, params: dict) -> dict:
             raise PCellError(f"{device} has no parameter '{name}' that wesmi sets")
         text = str(value).strip()
         rules[name].check(device, name, text)
-        values[name] = text
+        values[name] = Length.text(text) if isinstance(rules[name], Length) else text
     return values
 
 
@@ -101,8 +151,13 @@ def export(device: str, params: dict, kit: Kit, cache: Path) -> Footprint:
             detail = (result.stderr or result.stdout).strip().splitlines()[-3:]
             raise PCellError(f"klayout could not export {cell}: {' '.join(detail)}")
 
-    data = json.loads(record.read_text())
-    if not data.get("activ") or not data.get("pins"):
-        raise PCellError(f"{record} lacks the Activ outline or the pins")
+    try:
+        data = json.loads(record.read_text())
+    except json.JSONDecodeError as error:
+        raise PCellError(f"{record} is not a footprint: {error}") from error
+    lacking = [key for key in REQUIRED.get(device, ()) if not data.get(key)]
+    if lacking:
+        raise PCellError(f"{record} lacks {' and '.join(lacking)}")
     return Footprint(device, cell, folder / f"{cell}.gds", tuple(data["bbox"]),
-                     tuple(data["activ"]), tuple(data["psd"]), data["pins"])
+                     tuple(data.get("activ") or ()), tuple(data.get("psd") or ()),
+                     data.get("pins") or {}, data.get("shapes") or {})

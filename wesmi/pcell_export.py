@@ -11,6 +11,10 @@ TEXT_LAYER = (63, 0)
 ACTIV = (1, 0)
 PSD = (14, 0)
 
+# Layers whose merged shapes the footprint lists, for devices that label no pins
+SHAPE_LAYERS = {"activ": (1, 0), "psd": (14, 0), "polyres": (128, 0), "metal1_pin": (8, 2),
+                "metal5": (67, 0), "mim": (36, 0), "topmetal1": (126, 0), "trans": (26, 0)}
+
 
 def fail(message):
     print(f"pcell_export: {message}", file=sys.stderr)
@@ -23,6 +27,14 @@ def region_box(layout, top, key):
         return None
     box = pya.Region(top.begin_shapes_rec(index)).bbox()
     return None if box.empty() else [box.left, box.bottom, box.right, box.top]
+
+
+def region_boxes(layout, top, key):
+    index = layout.find_layer(*key)
+    if index is None:
+        return []
+    boxes = [polygon.bbox() for polygon in pya.Region(top.begin_shapes_rec(index)).merged().each()]
+    return sorted([box.left, box.bottom, box.right, box.top] for box in boxes)
 
 
 # Make the variant
@@ -68,6 +80,7 @@ footprint = {
     "activ": region_box(layout, static, ACTIV),
     "psd": region_box(layout, static, PSD),
     "pins": pins,
+    "shapes": {name: region_boxes(layout, static, key) for name, key in SHAPE_LAYERS.items()},
 }
 
 # Write the cell and its footprint
