@@ -4,12 +4,18 @@ PYTHON ?= python3
 SIZING := sizing/primitives.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layouts signoff test figures clean
+# Cells whose HBTs must sit in a guard ring and whose LO must be shielded
+CHECKED := hbt_quad_ring guard_ring guard_ring_wide
 
-all: layouts signoff
+.PHONY: all layouts check-layout signoff test figures clean
+
+all: layouts check-layout signoff
 
 layouts:
 	$(PYTHON) -m wesmi.build $(SIZING)
+
+check-layout:
+	$(PYTHON) -m wesmi.layout_check $(CHECKED:%=build/gds/%.gds)
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \

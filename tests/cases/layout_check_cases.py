@@ -1,0 +1,197 @@
+"""Generator of the layout check's small test layouts"""
+
+# Each case places one exported npn13G2 PCell at the origin and draws, with
+# klayout.db, the guard ring, ties and LO route that the case names. The tests
+# write the cases into a temporary folder; no GDS is committed.
+import klayout.db as db
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+LABEL = 25
+
+# Ring around the PCell's Activ, 1 um away and 0.5 um wide
+OPENING = (-4150, -4130, 4150, 4580)
+RING = 500
+CONTACT = 160
+CONTACT_PITCH = 340
+GAP_START = -2000
+
+# LO pair on Metal3, running left out of the ring and turning up to the port
+LINE = 720
+PITCH = 1200
+SHIELD_GAP = 500
+ENTRY_X = -3000
+CORNER_X = -30000
+PORT_Y = 20000
+CUT = (-20000, -15000)
+
+RING_CASES = ("ring", "bare", "no_contacts", "substrate_tie")
+ROUTE_CASES = ("route", "side_cut", "below_cut", "end_short", "floating_shield")
+
+
+class Case:
+    def __init__(self, pcell_gds, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        source = db.Layout()
+        source.read(str(pcell_gds))
+        device = source.top_cells()[0]
+        self.top = self.layout.create_cell(name)
+        child = self.layout.create_cell(device.name)
+        child.copy_tree(device)
+        self.top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(min(x0, x1), min(y0, y1),
+                                                                  max(x0, x1), max(y0, y1)))
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(layer[0], LABEL)
+        self.top.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def ring(self, contacts=True, gap=None):
+        """Draw the ring. GAP leaves that many nm between two contacts on its bottom side."""
+        x0, y0, x1, y1 = OPENING
+        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+        for side in sides:
+            self.box(ACTIV, *side)
+            self.box(METAL1, *side)
+            self.box(PSD, side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30)
+        if not contacts:
+            return outer
+
+        # Place contacts along each side, and leave the gap on the bottom side
+        half = CONTACT // 2
+        bottom, top = outer[1] + RING // 2, outer[3] - RING // 2
+        left, right = outer[0] + RING // 2, outer[2] - RING // 2
+        for x in range(outer[0] + 250, outer[2] - 250 + 1, CONTACT_PITCH):
+            self.box(CONT, x - half, top - half, x + half, top + half)
+            if gap is None or x + half < GAP_START or x - half > GAP_START + gap:
+                self.box(CONT, x - half, bottom - half, x + half, bottom + half)
+        if gap is not None:
+            self.box(CONT, GAP_START - CONTACT, bottom - half, GAP_START, bottom + half)
+            self.box(CONT, GAP_START + gap, bottom - half, GAP_START + gap + CONTACT, bottom + half)
+        for y in range(outer[1] + 250, outer[3] - 250 + 1, CONTACT_PITCH):
+            for x in (left, right):
+                self.box(CONT, x - half, y - half, x + half, y + half)
+        return outer
+
+    def tie(self, x, y):
+        """Draw a contacted ptap tab with its own Metal1, labelled gnd."""
+        self.box(ACTIV, x, y, x + 1000, y + 1000)
+        self.box(PSD, x - 30, y - 30, x + 1030, y + 1030)
+        for dx in (250, 590):
+            for dy in (250, 590):
+                self.box(CONT, x + dx, y + dy, x + dx + CONTACT, y + dy + CONTACT)
+        self.box(METAL1, x, y, x + 1000, y + 1000)
+        self.label(METAL1, "gnd", x + 500, y + 500)
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+def route(case, side_cut=False, below_cut=False, end_short=False, tied=True, gap=SHIELD_GAP,
+          line=LINE, pitch=PITCH):
+    """Draw the LO pair from inside the ring to the port, with its shield."""
+    half = line // 2
+    inner_y, outer_y = pitch // 2, -pitch // 2
+    inner_x, outer_x = CORNER_X + pitch // 2, CORNER_X - pitch // 2
+
+    # Draw the pair, lo_p on the inside of the bend
+    case.box(METAL3, inner_x - half, inner_y - half, ENTRY_X, inner_y + half)
+    case.box(METAL3, inner_x - half, inner_y - half, inner_x + half, PORT_Y)
+    case.box(METAL3, outer_x - half, outer_y - half, ENTRY_X, outer_y + half)
+    case.box(METAL3, outer_x - half, outer_y - half, outer_x + half, PORT_Y)
+    case.label(METAL3, "lo_p", inner_x, PORT_Y - 500)
+    case.label(METAL3, "lo_n", outer_x, PORT_Y - 500)
+
+    # Draw the side shields
+    shield_in = inner_y + half + gap
+    shield_out = outer_y - half - gap
+    in_x = inner_x + half + gap
+    out_x = outer_x - half - gap
+    case.box(METAL3, in_x, shield_in, ENTRY_X, shield_in + LINE)
+    case.box(METAL3, in_x, shield_in, in_x + LINE, PORT_Y)
+    top = PORT_Y - 5000 if end_short else PORT_Y
+    case.box(METAL3, out_x - LINE, shield_out - LINE, out_x, top)
+    if side_cut:
+        case.box(METAL3, out_x - LINE, shield_out - LINE, CUT[0], shield_out)
+        case.box(METAL3, CUT[1], shield_out - LINE, ENTRY_X, shield_out)
+    else:
+        case.box(METAL3, out_x - LINE, shield_out - LINE, ENTRY_X, shield_out)
+
+    # Draw the plane below, reaching the ring's left side
+    plane = db.Region()
+    edge = out_x - LINE - 500
+    plane.insert(db.Box(edge, shield_out - LINE - 500, -4000, shield_in + LINE + 500))
+    plane.insert(db.Box(edge, shield_out - LINE - 500, in_x + LINE + 500, PORT_Y + 500))
+    if below_cut:
+        plane -= db.Region(db.Box(CUT[0], outer_y - half, CUT[1], inner_y + half))
+    for polygon in plane.merged().each():
+        case.top.shapes(case.layout.layer(*METAL2)).insert(polygon)
+
+    # Stitch the shields to the plane, and the plane to the ring
+    via = 190
+    for x in range(out_x - LINE + 200, ENTRY_X - 600, 2000):
+        if side_cut and CUT[0] - 400 < x < CUT[1]:
+            continue
+        case.box(VIA2, x, shield_out - 455, x + via, shield_out - 265)
+        if x > in_x:
+            case.box(VIA2, x, shield_in + 265, x + via, shield_in + 455)
+    for y in range(shield_out, top - 400, 2000):
+        case.box(VIA2, out_x - 455, y, out_x - 265, y + via)
+    for y in range(shield_in + 2000, PORT_Y - 400, 2000):
+        case.box(VIA2, in_x + 265, y, in_x + 455, y + via)
+    if tied:
+        for y in range(shield_out, shield_in + LINE, 600):
+            case.box(VIA1, -4495, y, -4305, y + via)
+
+
+def make(pcell_gds, name, out):
+    """Write case NAME, for a PCell GDS, to the file OUT."""
+    case = Case(pcell_gds, name)
+    if name == "bare":
+        case.tie(6000, 0)
+    elif name == "no_contacts":
+        case.ring(contacts=False)
+        case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
+    elif name == "substrate_tie":
+        case.ring()
+        case.tie(7000, 0)
+    elif name in RING_CASES or name in ROUTE_CASES:
+        case.ring()
+        case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
+    else:
+        raise ValueError(f"no layout check case '{name}'")
+
+    options = {"route": {}, "side_cut": {"side_cut": True}, "below_cut": {"below_cut": True},
+               "end_short": {"end_short": True}, "floating_shield": {"tied": False}}
+    if name in options:
+        route(case, **options[name])
+    return case.write(out)
+
+
+def contact_gap_case(pcell_gds, gap, out):
+    """Write the ringed case with GAP nm between two contacts of the ring's bottom side."""
+    case = Case(pcell_gds, "contact_gap")
+    case.ring(gap=gap)
+    case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
+    return case.write(out)
+
+
+def route_case(pcell_gds, name, out, **options):
+    """Write a ringed case with an LO route drawn with OPTIONS, for cases at a limit."""
+    case = Case(pcell_gds, name)
+    case.ring()
+    case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
+    route(case, **options)
+    return case.write(out)
