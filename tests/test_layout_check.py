@@ -84,6 +84,13 @@ def test_routes_with_a_shield_stretch_missing_fail(tmp_path, device, name, words
         assert 3.5 < result.unshielded_um < 5.5
 
 
+@pytest.mark.xfail(strict=True, reason="a side line that stops less than 1 um short of the "
+                   "port end lies in the pair end's zone, where the check lets the shield open")
+def test_side_line_stopping_just_short_of_the_port_fails(tmp_path, device):
+    result = run(cases.route_case(device, "short", tmp_path / "short.gds", end_short=800))
+    assert not result.passed
+
+
 def test_shield_tied_only_to_itself_fails(tmp_path, device):
     result = run(cases.make(device, "floating_shield", tmp_path / "floating.gds"))
     assert any("below it" in problem for problem in result.problems)

@@ -99,9 +99,12 @@ class Case:
         return path
 
 
-def route(case, side_cut=False, below_cut=False, end_short=False, tied=True, gap=SHIELD_GAP,
+def route(case, side_cut=False, below_cut=False, end_short=0, tied=True, gap=SHIELD_GAP,
           line=LINE, pitch=PITCH):
-    """Draw the LO pair from inside the ring to the port, with its shield."""
+    """Draw the LO pair from inside the ring to the port, with its shield.
+
+    END_SHORT stops the outer side line that many nm before the port end.
+    """
     half = line // 2
     inner_y, outer_y = pitch // 2, -pitch // 2
     inner_x, outer_x = CORNER_X + pitch // 2, CORNER_X - pitch // 2
@@ -121,7 +124,7 @@ def route(case, side_cut=False, below_cut=False, end_short=False, tied=True, gap
     out_x = outer_x - half - gap
     case.box(METAL3, in_x, shield_in, ENTRY_X, shield_in + LINE)
     case.box(METAL3, in_x, shield_in, in_x + LINE, PORT_Y)
-    top = PORT_Y - 5000 if end_short else PORT_Y
+    top = PORT_Y - end_short
     case.box(METAL3, out_x - LINE, shield_out - LINE, out_x, top)
     if side_cut:
         case.box(METAL3, out_x - LINE, shield_out - LINE, CUT[0], shield_out)
@@ -174,7 +177,7 @@ def make(pcell_gds, name, out):
         raise ValueError(f"no layout check case '{name}'")
 
     options = {"route": {}, "side_cut": {"side_cut": True}, "below_cut": {"below_cut": True},
-               "end_short": {"end_short": True}, "floating_shield": {"tied": False}}
+               "end_short": {"end_short": 5000}, "floating_shield": {"tied": False}}
     if name in options:
         route(case, **options[name])
     return case.write(out)
