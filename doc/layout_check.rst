@@ -74,7 +74,7 @@ The results below are those of `pytest tests/test_layout_check.py` on 22 Decembe
      - fail
    * - Ring without contacts
      - fail
-     - fail, no contact along 9.7 um
+     - fail, no contact along 35.5 um of the ring's 36 um
    * - Ring tied to ground only through the substrate
      - fail
      - fail, not tied in metal

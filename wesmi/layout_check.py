@@ -1,6 +1,7 @@
 """Guard ring and LO shield check"""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -63,8 +64,14 @@ def where(box):
 
 
 def extent(region):
-    """Return the summed long sides of REGION's pieces, a length in nm."""
-    return sum(max(piece.bbox().width(), piece.bbox().height()) for piece in region.each())
+    """Return the summed centre-line lengths of REGION's pieces, taken as strips, in nm."""
+    total = 0.0
+    for piece in region.each():
+        # Solve area = width * (half perimeter - width) for the strip's width
+        half, area = piece.perimeter() / 2, piece.area()
+        width = (half - math.sqrt(max(half * half - 4 * area, 0.0))) / 2
+        total += area / width if width > 0 else 0.0
+    return total
 
 
 class Layout:
@@ -232,9 +239,9 @@ def check_shield(shapes: Layout, ground, lo_names, exempt, result: Result):
         opening = band - ground[number] - pair_ends(pair)
         inner = pair.sized(RIM) - pair
         outer = band - pair.sized(BAND - RIM)
-        leaks = opening.overlapping(inner).overlapping(outer)
+        leaks = opening.overlapping(inner).overlapping(outer) & outer
         if not leaks.is_empty():
-            length = extent(leaks & outer)
+            length = extent(leaks)
             result.unshielded_um += um(length)
             result.problems.append(f"the LO pair on {name} has no grounded {name} beside it within "
                                    f"{um(SIDE_GAP):.1f} um along {um(length):.1f} um, first at "
