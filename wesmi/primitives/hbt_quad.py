@@ -78,8 +78,13 @@ class HbtQuad:
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
-    def draw(self, cell: Cell, kit: Kit, cache: Path, standalone: bool = True) -> Drawn:
-        """Draw the quad with the first dummy's origin at 0, 0; label gnd and sub if STANDALONE."""
+    def draw(self, cell: Cell, kit: Kit, cache: Path, standalone: bool = True,
+             lo_labels: bool = True) -> Drawn:
+        """Draw the quad with the first dummy's origin at 0, 0; label gnd and sub if STANDALONE.
+
+        Leave lo_p and lo_n unlabelled unless LO_LABELS, for a route that labels them at its
+        far end. The LO tracks are kept in lo_tracks for that route.
+        """
         unit = pcell.export("npn13G2", {"Nx": self.nx}, kit, cache)
         ax0, ay0, ax1, ay1 = unit.activ
         pitch = (ax1 - ax0) - pcell.NPN_RING
@@ -167,6 +172,7 @@ class HbtQuad:
                     horizontal(cell, layer, track_y(row, net), left, right)
         for y in lo_y.values():
             horizontal(cell, "m3", y, left, right)
+        self.lo_tracks = {net: Box(left, y - WIRE // 2, right, y + WIRE // 2) for net, y in lo_y.items()}
 
         # Join the two channels on metal5
         for column, net in JOINS.items():
@@ -185,7 +191,8 @@ class HbtQuad:
             if net != "gnd" or standalone:
                 cell.label(net, layer, Box.around(middle_x, track_y(0, net), 400, 400))
         for net, y in lo_y.items():
-            cell.label(net, "m3", Box.around(middle_x, y, 400, 400))
+            if lo_labels:
+                cell.label(net, "m3", Box.around(middle_x, y, 400, 400))
         # Label the substrate on pSD over the first dummy's PCell ring, since that
         # ring has no contact and no metal reaches it
         if standalone:
