@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import CASES
-from wesmi.measure import MeasureError, balance_pct, main, net_capacitance, spice_number
+from wesmi.measure import MeasureError, balance_pct, main, net_capacitance, spice_number, total_ff
 
 CASE = CASES / "quad_capacitance.spice"
 
@@ -55,3 +55,18 @@ def test_command_prints_figures_and_fails_without_a_netlist(tmp_path, capsys, mo
     assert main(["--cell", "quad", "--pair", "out", "out_p", "out_n"]) == 2
     assert main(["--netlist", str(tmp_path / "absent.spice"), "--cell", "quad",
                  "--pair", "out", "out_p", "out_n"]) == 2
+
+
+def test_totals_print_in_femtofarads_and_fail_on_a_missing_net(capsys):
+    totals = net_capacitance(CASE.read_text(), "quad")
+    assert total_ff(totals, "out_n") == pytest.approx(4.0)
+    assert total_ff(totals, "out_p") == pytest.approx(3.0)
+    with pytest.raises(MeasureError, match="tail_a"):
+        total_ff(totals, "tail_a")
+    assert main(["--netlist", str(CASE), "--cell", "quad", "--pair", "lo", "lo_p", "lo_n",
+                 "--total", "out_p", "--total", "out_n"]) == 0
+    assert capsys.readouterr().out.split("\n")[:3] == ["lo_balance_pct = 40", "out_p_fF = 3",
+                                                      "out_n_fF = 4"]
+    assert main(["--netlist", str(CASE), "--cell", "quad", "--total", "tail_a"]) == 2
+    assert main(["--netlist", str(CASE), "--cell", "quad"]) == 2
+    assert "nothing to measure" in capsys.readouterr().err

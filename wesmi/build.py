@@ -94,7 +94,7 @@ def build_cell(name: str, entry: dict, kit, build: Path):
 
         # Feed the group's LO inputs through the shielded route
         if route is not None:
-            route.draw(cell, group.lo_tracks, outer, snap(guard.ring * 1000))
+            route.draw(cell, group.lo_tracks, outer, snap(guard.ring * 1000), drawn.ground_straps)
 
     gds = cell.write(build / "gds" / f"{name}.gds", build / "magic" / name, kit)
     spice = build / "netlist" / f"{name}.spice"

@@ -74,15 +74,26 @@ def balance_pct(totals: dict, first: str, second: str) -> float:
     return 100 * abs(totals[first] - totals[second]) / mean
 
 
+def total_ff(totals: dict, net: str) -> float:
+    """Return a net's total capacitance in fF."""
+    if net not in totals:
+        raise MeasureError(f"net {net} has no capacitance in the netlist")
+    return totals[net] * 1e15
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Capacitance balance of net pairs in a cell.")
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--pair", nargs=3, action="append", required=True,
+    parser.add_argument("--pair", nargs=3, action="append", default=[],
                         metavar=("FIGURE", "NET", "NET"))
+    parser.add_argument("--total", action="append", default=[], metavar="NET",
+                        help="also print the net's total capacitance as NET_fF")
     args = parser.parse_args(argv)
 
     try:
+        if not args.pair and not args.total:
+            raise MeasureError("nothing to measure: give --pair or --total")
         if args.netlist is None:
             raise MeasureError("no netlist: give --netlist or set SIGNOFF_NETLIST")
         try:
@@ -92,6 +103,8 @@ def main(argv=None) -> int:
         totals = net_capacitance(text, args.cell)
         for figure, first, second in args.pair:
             print(f"{figure}_balance_pct = {balance_pct(totals, first, second):.4g}")
+        for net in args.total:
+            print(f"{net}_fF = {total_ff(totals, net):.4g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

@@ -149,8 +149,11 @@ class LoRoute:
         centre = self.centre_line((0, 0))
         return {net: path_length(offset_path(centre, offset)) for net, offset in OFFSETS.items()}
 
-    def draw(self, cell: Cell, tracks: dict, outer: Box, ring_width: int):
-        """Draw the route from the quad's LO TRACKS out past the guard ring OUTER to its ports."""
+    def draw(self, cell: Cell, tracks: dict, outer: Box, ring_width: int, straps=()):
+        """Draw the route from the quad's LO TRACKS out past the guard ring OUTER to its ports.
+
+        STRAPS are the group's gnd straps on metal3, which tie the balance stubs.
+        """
         lo_p, lo_n = tracks["lo_p"], tracks["lo_n"]
         if lo_p.x0 != lo_n.x0 or lo_p.height != lo_n.height or lo_p.y0 - lo_n.y1 != LINE_GAP:
             raise MagicError(f"the LO route lands on two tracks of one height and {LINE_GAP} nm apart "
@@ -176,6 +179,19 @@ class LoRoute:
             tip = path[-1]
             back = (tip[0] - direction[0] * LABEL, tip[1] - direction[1] * LABEL)
             cell.label(net, LAYER, path_boxes([back, tip], LINE)[0])
+
+        # Mirror the lines inside the ring onto gnd stubs at the far end of the tracks
+        # The lines pass under the metal5 strap of the quad's first column, and the
+        # stubs give the strap of the last column the same neighbours.
+        axis = lo_p.x0 + lo_p.x1
+        for offset in OFFSETS.values():
+            y = centre_y - offset
+            stub = Box(axis - pair[0][0], y - LINE // 2, axis - outer.x0, y + LINE // 2)
+            cell.paint(LAYER, stub)
+            for strap in straps:
+                x = snap((strap.x0 + strap.x1) / 2)
+                if stub.x0 < x < stub.x1 and strap.y0 < y < strap.y1:
+                    cuts(cell, "v3", x, y, rows=2, columns=2)
 
         # Lay the plane and the side lines from the ring's inner edge to past the port end
         shield = ([(outer.x0 + ring_width, centre_y)] + centre[1:-1]
