@@ -1,10 +1,4 @@
-"""Copies of a built LO route cell with one 5 um stretch of its shield cut away
-
-make_case(source_gds, cell, kind, out_gds) reads the cell with klayout.db and writes a
-copy in which one stretch of shield is missing, half way along the route's last straight
-run, away from both of its ends. Kind "side" cuts the side line beside lo_p on the pair's
-layer, and kind "below" cuts the plane under the pair on the layer below. Every label of
-the cell is kept. The copies are the failing inputs of the layout check's tests.
+"""Shield-cut copies of a built LO route cell
 
     python3 tests/cases/lo_route_cases.py SOURCE.gds CELL side|below OUT.gds
 """
@@ -85,7 +79,12 @@ def replace(layout, top, number, cut):
 
 
 def make_case(source_gds, cell, kind, out_gds):
-    """Write to OUT_GDS a copy of CELL with a CUT um stretch of its KIND of shield removed."""
+    """Write to OUT_GDS a copy of CELL with a CUT um stretch of its KIND of shield removed.
+
+    The cut lies half way along the route's last straight run, away from both of its ends.
+    Kind "side" cuts the side line beside lo_p on the pair's layer, and "below" cuts the
+    plane under the pair on the layer below. Every label of the cell is kept.
+    """
     if kind not in KINDS:
         raise CaseError(f"kind '{kind}' is neither of {', '.join(KINDS)}")
     layout = db.Layout()
@@ -99,36 +98,37 @@ def make_case(source_gds, cell, kind, out_gds):
     before = sorted(texts(layout, top))
 
     # Find the port labels and the pair's layer
-    ports = {string: (number, point) for number, kind_, string, point in before
-             if string in ("lo_p", "lo_n") and kind_ == TEXT}
+    ports = {string: (number, point) for number, datatype, string, point in before
+             if string in ("lo_p", "lo_n") and datatype == TEXT}
     if set(ports) != {"lo_p", "lo_n"}:
         raise CaseError(f"{cell} has no lo_p and lo_n labels on a metal's text layer")
-    (layer, p), (other, n) = ports["lo_p"], ports["lo_n"]
+    (layer, at_p), (other, at_n) = ports["lo_p"], ports["lo_n"]
     if layer != other or layer not in METALS[1:]:
         raise CaseError(f"lo_p and lo_n are labelled on layers {layer} and {other}, "
                         f"not on one of Metal2 to Metal5")
     below = METALS[METALS.index(layer) - 1]
     via = VIAS[METALS.index(layer) - 1]
     metal = drawing(layout, top, layer)
-    line_p = polygon_at(metal, p, "lo_p")
-    line_n = polygon_at(metal, n, "lo_n")
+    line_p = polygon_at(metal, at_p, "lo_p")
+    line_n = polygon_at(metal, at_n, "lo_n")
 
     # Find the direction into the route from the port end, across the two labels
-    dx, dy = p[0] - n[0], p[1] - n[1]
+    dx, dy = at_p[0] - at_n[0], at_p[1] - at_n[1]
     if (dx == 0) == (dy == 0):
-        raise CaseError(f"the labels at {p} and {n} do not sit side by side across a straight run")
+        raise CaseError(f"the labels at {at_p} and {at_n} do not sit side by side across "
+                        f"a straight run")
     outward = ((dx > 0) - (dx < 0), (dy > 0) - (dy < 0))
     inward = None
     for candidate in ((abs(outward[1]), abs(outward[0])), (-abs(outward[1]), -abs(outward[0]))):
-        if inside(line_p, step_from(p, candidate, dbu(layout, PROBE))):
+        if inside(line_p, step_from(at_p, candidate, dbu(layout, PROBE))):
             inward = candidate
     if inward is None:
-        raise CaseError(f"lo_p at {p} has no straight run on layer {layer}")
+        raise CaseError(f"lo_p at {at_p} has no straight run on layer {layer}")
 
     # Measure the last straight run along lo_p
     step = dbu(layout, 0.1)
     run = 0
-    while inside(line_p, step_from(p, inward, run + step)):
+    while inside(line_p, step_from(at_p, inward, run + step)):
         run += step
     length = dbu(layout, CUT)
     if run < 2 * length:
@@ -137,7 +137,7 @@ def make_case(source_gds, cell, kind, out_gds):
 
     # Lay a window of the cut's length in the middle of the run
     start = run // 2 - length // 2
-    middle = ((p[0] + n[0]) // 2, (p[1] + n[1]) // 2)
+    middle = ((at_p[0] + at_n[0]) // 2, (at_p[1] + at_n[1]) // 2)
     reach = dbu(layout, REACH)
     window = window_box(middle, inward, start, start + length, reach)
     span = ((line_p + line_n) & db.Region(window)).bbox()

@@ -41,12 +41,14 @@ The primitive cells are listed in `sizing/primitives.toml`, which drives both th
 | `hbt_quad_ring` | `hbt_quad` and `guard_ring` | The default quad inside its contacted guard ring |
 | `guard_ring` | `hbt_unit` and `guard_ring` | A 0.5 um guard ring at 1 um from a single npn13G2 of Nx = 1 |
 | `guard_ring_wide` | `hbt_unit` and `guard_ring` | A 1 um guard ring at 2 um from a single npn13G2 of Nx = 4 |
+| `lo_route` | `hbt_quad`, `guard_ring` and `lo_route` | The ringed quad fed from its LO ports through a 50 um shielded route with 2 bends |
+| `lo_route_long` | `hbt_quad`, `guard_ring` and `lo_route` | The same with a 150 um route and 4 bends |
 
 `doc/primitives.rst` describes the cells, their ports and their signed-off figures. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
 
 ## Sizing files
 
-A sizing file has one table for each cell. The key `primitive` names the Python class that draws it, the other keys are that class's sizes, and an optional `guard_ring = { spacing = 1.0, ring = 0.5 }` encloses the group in a guard ring at that spacing from its Activ, in um.
+A sizing file has one table for each cell. The key `primitive` names the Python class that draws it, the other keys are that class's sizes, and an optional `guard_ring = { spacing = 1.0, ring = 0.5 }` encloses the group in a guard ring at that spacing from its Activ, in um. A ringed group with LO inputs also takes `lo_route = { length = 50.0, bends = 2 }`, which feeds `lo_p` and `lo_n` from ports at the end of a shielded route of that length in um, measured from the ring's outer edge.
 
 ```
 python3 -m wesmi.build sizing/primitives.toml --only hbt_quad
