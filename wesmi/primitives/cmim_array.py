@@ -108,7 +108,7 @@ class CmimArray:
         cell.paint("m5", outline)
 
         # Join neighbouring top plates on TopMetal1 straps
-        centre_x, centre_y = plate.center
+        centre_x, centre_y = (snap(value) for value in plate.center)
         half = TOP_STRAP // 2
         for number in range(self.units):
             x, y = origin(number)
