@@ -7,6 +7,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from conftest import CASES, ROOT
 from wesmi.magic import MagicError
 from wesmi.pcell import PCellError
 from wesmi.primitives.cmim_array import (CMIM_AREA, CMIM_PERIMETER, METAL5_ENCLOSURE, PORTS,
@@ -17,6 +18,10 @@ METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
 METAL5_TEXT = (67, 25)
 TOPMETAL1_TEXT = (126, 25)
+
+BENCH = ROOT / "benches" / "cmim_ac.sp"
+STAND_INS = CASES / "cmim_arrays.spice"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 PCELL_VALUE = """
 import pya
@@ -192,3 +197,73 @@ def test_ports_are_labelled_on_their_plates(built, name):
     assert flat(layout, top, METAL5).interacting(rim).count() == 1
     assert flat(layout, top, MIM).interacting(rim).is_empty()
     assert flat(layout, top, TOPMETAL1).interacting(rim).is_empty()
+
+
+def run_bench(kit, folder, parasitics, stand_ins=STAND_INS):
+    """Run the bench deck at tt on stand-in arrays, and return ngspice's exit code and the figures."""
+    title, body = BENCH.read_text().split("\n", 1)
+    values = " ".join(f"{name}={value}f" for name, value in parasitics.items())
+    deck = folder / "run.sp"
+    deck.write_text(f"{title}\n.lib {kit.models / 'cornerCAP.lib'} cap_typ\n.param {values}\n"
+                    f".include {stand_ins}\n{body}")
+    print(f"running cmim_ac on stand-ins with {values}")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    return result.returncode, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def parasitics(array=(5, 3, 6), decap=(10, 20, 40)):
+    names = ("plates", "top", "bottom")
+    return {**{f"array_{name}": value for name, value in zip(names, array)},
+            **{f"decap_{name}": value for name, value in zip(names, decap)}}
+
+
+def test_bench_reads_the_stand_in_arrays_by_hand(kit, tmp_path):
+    code, figures = run_bench(kit, tmp_path, parasitics())
+    assert code == 0
+    assert figures["array_unit_ff"] == pytest.approx(151.6, rel=1e-4)
+    assert figures["decap_unit_ff"] == pytest.approx(603.2, rel=1e-4)
+
+    # The bench sees the plates' coupling and the top plate's substrate capacitance
+    for frequency in ("70meg", "2g4"):
+        assert figures[f"array_c_{frequency}_ff"] == pytest.approx(606.4 + 8, rel=1e-4)
+        assert figures[f"decap_c_{frequency}_ff"] == pytest.approx(5428.8 + 30, rel=1e-4)
+    assert figures["array_share_pct"] == pytest.approx(100 * 8 / 606.4, rel=1e-3)
+    assert figures["decap_share_pct"] == pytest.approx(100 * 30 / 5428.8, rel=1e-3)
+    assert figures["array_bottom_substrate_ff"] == pytest.approx(6, rel=1e-3)
+    assert figures["decap_bottom_substrate_ff"] == pytest.approx(40, rel=1e-3)
+
+
+def test_bench_tells_the_bottom_plate_from_the_top_in_both_orders(kit, tmp_path):
+    code, figures = run_bench(kit, tmp_path, parasitics(array=(5, 6, 3), decap=(10, 40, 20)))
+    assert code == 0
+    assert figures["array_bottom_substrate_ff"] == pytest.approx(3, rel=1e-3)
+    assert figures["decap_bottom_substrate_ff"] == pytest.approx(20, rel=1e-3)
+    assert figures["array_share_pct"] == pytest.approx(100 * 11 / 606.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, array, decap", [
+    (3.01, 0.0301 * 606.4, 0.0151 * 5428.8), (2.99, 0.0299 * 606.4, 0.0149 * 5428.8)])
+def test_bench_resolves_shares_either_side_of_the_limits(kit, tmp_path, share, array, decap):
+    code, figures = run_bench(kit, tmp_path, parasitics(array=(array / 2, array / 2, 1),
+                                                         decap=(decap / 2, decap / 2, 1)))
+    assert code == 0
+    assert figures["array_share_pct"] == pytest.approx(share, abs=1e-3)
+    assert figures["decap_share_pct"] == pytest.approx(share - 1.5, abs=1e-3)
+
+
+def test_bench_fails_on_a_missing_array(kit, tmp_path):
+    stand_ins = tmp_path / "missing.spice"
+    stand_ins.write_text(STAND_INS.read_text().replace(".subckt cmim_array_decap ", ".subckt other "))
+    code, figures = run_bench(kit, tmp_path, parasitics(), stand_ins)
+    assert code != 0
+    assert not figures
+
+
+def test_bench_fails_on_a_garbled_netlist(kit, tmp_path):
+    stand_ins = tmp_path / "garbled.spice"
+    stand_ins.write_text(STAND_INS.read_text().replace("XC3 top bottom cap_cmim w=10u l=10u",
+                                                       "XC3 top bottom cap_cmim w=ten l=10u"))
+    code, figures = run_bench(kit, tmp_path, parasitics(), stand_ins)
+    assert code != 0
+    assert not figures
