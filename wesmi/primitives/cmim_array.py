@@ -10,7 +10,7 @@ from wesmi.primitives.wiring import snap
 
 PORTS = ("top", "bottom")
 
-# cmim_core of the kit at tt: area term cap_carea in F/um2 and sidewall term CJSW in F/um
+# Area and sidewall terms of the kit's cmim_core at tt, in F/um2 and F/um
 CMIM_AREA = 1.5e-15
 CMIM_PERIMETER = 40e-18
 
@@ -18,9 +18,11 @@ CMIM_PERIMETER = 40e-18
 # column and is 1.26 um wide, under the 1.64 um of TM1.a
 MIN_SIDE = 2.4
 
-# Kit rules in nm: Metal5 enclosure of MIM (Mim.c), TopMetal1 width and space (TM1.a, TM1.b)
+# Metal5 enclosure of the MIM (Mim.c) and TopMetal1 space (TM1.b) in nm
 METAL5_ENCLOSURE = 600
 TOP_SPACE = 1640
+
+# Plate straps wider than the 1.64 um of TM1.a
 TOP_STRAP = 2000
 LABEL = 500
 
