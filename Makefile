@@ -5,7 +5,7 @@ SIZING := sizing/primitives.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells whose HBTs must sit in a guard ring and whose LO must be shielded
-CHECKED := hbt_quad_ring guard_ring guard_ring_wide
+CHECKED := hbt_quad_ring guard_ring guard_ring_wide lo_route lo_route_long
 
 .PHONY: all layouts check-layout signoff test figures clean
 
@@ -30,7 +30,7 @@ test:
 clean:
 	rm -rf build spec
 
-FIGURES := hbt_quad,hbt_quad_ring,guard_ring,lo_route
+FIGURES := hbt_quad,hbt_quad_ring,guard_ring,lo_route,cmim_array
 
 figures: layouts
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layouts.py \

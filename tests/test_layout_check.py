@@ -13,6 +13,7 @@ from wesmi.build import build_cell, read_sizing
 
 sys.path.insert(0, str(CASES))
 import layout_check_cases as cases  # noqa: E402
+import lo_route_cases  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -27,11 +28,30 @@ def run(path):
 
 # Drawn cells
 
-@pytest.mark.parametrize("name", ["hbt_quad_ring", "guard_ring", "guard_ring_wide"])
+@pytest.mark.parametrize("name", ["hbt_quad_ring", "guard_ring", "guard_ring_wide",
+                                  "lo_route", "lo_route_long"])
 def test_ringed_cells_pass(built, name):
     result = run(built[name][0])
     assert result.passed, result.problems
     assert result.devices >= 1 and result.unringed == 0 and result.rings == 1
+
+
+@pytest.mark.parametrize("name, length", [("lo_route", 100.0), ("lo_route_long", 300.0)])
+def test_drawn_routes_are_measured_outside_the_ring(built, name, length):
+    # Two lines of the route's length each
+    assert run(built[name][0]).lo_outside_um == pytest.approx(length, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["lo_route", "lo_route_long"])
+@pytest.mark.parametrize("kind, words, length", [("side", "beside it", 5.0),
+                                                 ("below", "below it", 10.0)])
+def test_drawn_routes_with_a_shield_cut_fail(built, tmp_path, name, kind, words, length):
+    out = tmp_path / f"{name}_{kind}.gds"
+    lo_route_cases.make_case(built[name][0], name, kind, out)
+    result = run(out)
+    assert not result.passed
+    assert any(words in problem for problem in result.problems), result.problems
+    assert result.unshielded_um == pytest.approx(length, abs=0.05)
 
 
 @pytest.mark.parametrize("name", ["hbt_quad", "hbt_quad_nx1"])
