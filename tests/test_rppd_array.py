@@ -271,3 +271,31 @@ def test_labels_sit_on_the_port_bars(built, name, array, a_side, b_side):
 
         # Keep Via1 off the signal path, where each cut would add to the wiring share
         assert bar.interacting(via1).is_empty()
+
+
+@pytest.mark.parametrize("name, array", [("rppd_array", RppdArray()),
+                                         ("rppd_array_30", RppdArray(w=2, l=1.58, series=1, parallel=8))])
+def test_layout_metal_joins_the_units_as_the_netlist_does(built, name, array):
+    gds, _ = built[name]
+    print(f"tracing Metal1 of {gds.name}")
+    layout, top = read_top(gds, name)
+    units = pads(layout, top)
+    metal1 = region(layout, top, METAL1)
+    for heads in units:
+        metal1 += db.Region(heads)
+    pieces = list(metal1.merged().each())
+
+    def piece(polygon):
+        found = [number for number, shape in enumerate(pieces)
+                 if not db.Region(shape).interacting(db.Region(polygon)).is_empty()]
+        assert len(found) == 1
+        return found[0]
+
+    # Rebuild the units from the pads each Metal1 piece joins, and compare the value
+    labels = texts(layout, top, METAL1_TEXT)
+    ends = {net: piece(db.Polygon(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            for net, point in labels.items()}
+    active = units[array.dummies:len(units) - array.dummies]
+    resistors = [(piece(bottom), piece(upper)) for bottom, upper in active]
+    assert equivalent(resistors, ends["a"], ends["b"]) == Fraction(array.series, array.parallel)
+    assert ends["a"] != ends["b"]
