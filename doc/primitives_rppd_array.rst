@@ -56,7 +56,7 @@ Sizes
 
 A count of zero, a count that is not a whole number and a length that is off the grid or outside its range are refused before anything is drawn.
 
-The bars are sized for 1.5 mA, the largest current that the mixer puts through an array, at the kit's 1 mA per um of Metal1 at 105 C. The port bars are 2 um wide. A link carries one string's share and is 1 um wide, or wider where 1.5 mA over the string count needs it. The stubs are as wide as the PCell's Metal1 pad, 0.04 um narrower than the unit. The kit rates rppd at 1.2 mA per um of width, the `Imax` of its PCell, so a 2 um unit carries up to 2.4 mA. The property `rated_ma` gives the smallest of these limits for the whole array, 2.0 mA for both cells below. The PCell counts six contacts across a 2 um head at 0.3 mA each, which allows 1.8 mA, although its `Imax` takes only the width limit.
+The bars are sized for 1.5 mA, the largest current that the mixer puts through an array, at the kit's 1 mA per um of Metal1 at 105 C. The port bars are 2 um wide. A link carries one string's share and is 1 um wide, or wider where 1.5 mA over the string count needs it. The stubs are as wide as the PCell's Metal1 pad, 0.04 um narrower than the unit. The kit rates rppd at 1.2 mA per um of width, the `Imax` of its PCell, so a 2 um unit carries up to 2.4 mA. The kit also allows 0.3 mA for each head contact, and counts six contacts across a 2 um head, which allows 1.8 mA, although the PCell's `Imax` takes only the width limit. The property `rated_ma` gives the smallest of these limits, contacts included, for the whole array. It is 2.0 mA for both cells below, where the port bars set it, and 0.3 mA for a single string of 0.5 um units, where the one contact of each head sets it.
 
 Cells and results
 ~~~~~~~~~~~~~~~~~

@@ -164,6 +164,19 @@ def test_bars_carry_the_mixer_current():
     assert RppdArray(parallel=8).bar_width("b") >= 1500
 
 
+@pytest.mark.parametrize("sizes, rated", [
+    ({}, 2.0),
+    ({"w": 0.5, "l": 10, "series": 4, "parallel": 1}, 0.3),
+    ({"w": 1, "l": 2, "series": 1, "parallel": 1}, 0.9),
+    ({"w": 3, "l": 2, "series": 2, "parallel": 1}, 1.5),
+    ({"w": 1, "l": 2, "series": 1, "parallel": 2}, 1.8),
+])
+def test_rating_takes_the_weakest_limit(sizes, rated):
+    # A 0.5 um head holds one 0.3 mA contact and a 1 um head three, a 3 um
+    # string's link is 1.5 mA of Metal1, and the port bars allow 2 mA
+    assert RppdArray(**sizes).rated_ma == pytest.approx(rated)
+
+
 @pytest.mark.parametrize("sizes, error, words", [
     ({"series": 0}, SizingError, "below 1"),
     ({"parallel": 0}, SizingError, "below 1"),

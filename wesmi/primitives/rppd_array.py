@@ -23,7 +23,14 @@ DESIGN_MA = 1.5
 METAL1_MA_PER_UM = 1.0
 PORT_BAR = 2000
 MIN_LINK_BAR = 1000
+
+# rppd ratings of the kit's PCell, per um of body width and per head contact
 RPPD_MA_PER_UM = 1.2
+CONTACT_MA = 0.3
+CONTACT_PITCH_UM = 0.34
+CONTACT_INSET_UM = 0.07
+CONTACT_SPACE_UM = 0.18
+PAD_INSET_UM = 0.04
 
 LEVEL_GAP = 400
 STRIP_GAP = 400
@@ -125,10 +132,14 @@ class RppdArray:
 
     @property
     def rated_ma(self) -> float:
-        """Largest DC current at 105 C that the units and the Metal1 pads allow."""
-        pad_um = self.w_um - 0.04
-        per_string = min(RPPD_MA_PER_UM * self.w_um, METAL1_MA_PER_UM * pad_um)
-        return min(self.parallel * per_string, METAL1_MA_PER_UM * PORT_BAR / 1000)
+        """Largest DC current at 105 C that the units, their heads and the Metal1 allow."""
+        contacts = max(1, math.floor((self.w_um - 2 * CONTACT_INSET_UM + CONTACT_SPACE_UM + 1e-9)
+                                     / CONTACT_PITCH_UM))
+        limits = [RPPD_MA_PER_UM * self.w_um, CONTACT_MA * contacts,
+                  METAL1_MA_PER_UM * (self.w_um - PAD_INSET_UM)]
+        if self.series > 1:
+            limits.append(METAL1_MA_PER_UM * self.bar_width("link") / 1000)
+        return min(self.parallel * min(limits), METAL1_MA_PER_UM * PORT_BAR / 1000)
 
     def units(self):
         """List each unit as (instance, bottom net, top net, column), dummies included."""
