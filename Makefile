@@ -30,7 +30,7 @@ test:
 clean:
 	rm -rf build spec
 
-FIGURES := hbt_quad,hbt_quad_ring,guard_ring,lo_route,cmim_array
+FIGURES := hbt_quad,hbt_quad_ring,guard_ring,lo_route,cmim_array,rppd_array
 
 figures: layouts
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layouts.py \
