@@ -120,18 +120,23 @@ class HbtMirror:
         return self.unit_ohms / (self.units * self.ratio * self.per_unit)
 
     def devices(self):
-        """List each unit as (instance, terminals, model text) in row order."""
+        """List each unit as (instance, terminals, model text) in row order.
+
+        Every npn13G2 unit has its own emitter node and its own rppd units, so
+        that each column of the row is the same circuit drawn the same way.
+        """
         hbt = f"npn13G2 Nx={self.nx} le=0.9u we=0.07u"
         rppd = f"rppd w={pcell.Length.text(str(self.resistor_width))} l={pcell.Length.text(str(self.length))} b=0"
-        nets = {"A": ("in", "in", "e2"), "B": ("out", "in", "e3")}
-        names = {"A": ("Q2", "R2"), "B": ("Q3", "R3")}
+        nets = {"A": ("in", "in"), "B": ("out", "in")}
+        names = {"A": ("Q2", "R2", "e2"), "B": ("Q3", "R3", "e3")}
         counts = {"A": 0, "B": 0}
         units = [("XQD1", ("gnd", "gnd", "gnd", "sub"), hbt),
                  ("XRD1", ("gnd", "gnd", "sub"), rppd)]
         for device in self.order:
-            transistor, resistor = names[device]
-            collector, base, emitter = nets[device]
+            transistor, resistor, node = names[device]
+            collector, base = nets[device]
             counts[device] += 1
+            emitter = f"{node}_{counts[device]}"
             units.append((f"X{transistor}_{counts[device]}", (collector, base, emitter, "sub"), hbt))
             for part in range(self.per_unit):
                 number = (counts[device] - 1) * self.per_unit + part + 1
@@ -182,11 +187,11 @@ class HbtMirror:
         in_y = collector.y1 + FIRST_TRACK_GAP
         out_y = in_y + PITCH
         base_y = b_y - BASE_DROP
-        emitter_y = {"e2": base_y - PITCH, "e3": base_y - 2 * PITCH}
+        emitter_y = base_y - PITCH
 
-        # Resistor row, its top pins below the lower emitter track
+        # Resistor row, its top pins below the emitter bars
         bottom_pin, top_pin = (Box(*box) for box in resistor.boxes("metal1_pin"))
-        resistor_y = emitter_y["e3"] - WIRE // 2 - TRACK_TO_RESISTOR - resistor.bbox[3]
+        resistor_y = emitter_y - WIRE // 2 - TRACK_TO_RESISTOR - resistor.bbox[3]
         top_y = resistor_y + middle(top_pin)
         bottom_y = resistor_y + middle(bottom_pin)
         pin_x = snap((top_pin.x0 + top_pin.x1) / 2)
@@ -217,7 +222,6 @@ class HbtMirror:
         for column, device in enumerate(self.order, start=1):
             x = column_x(column)
             track = in_y if device == "A" else out_y
-            net = "e2" if device == "A" else "e3"
 
             # Collector up on metal2 to its metal3 track
             cuts(cell, "v1", x, c_y, columns=COLLECTOR_CUTS)
@@ -231,23 +235,24 @@ class HbtMirror:
             cell.paint("m2", Box.around(x, b_y, WIRE, BAR_PAD))
             vertical(cell, "m2", x, b_y, base_y - WIRE // 2)
 
-            # Emitter down on metal4 to its metal3 track
+            # Emitter down on metal4 to its own metal3 bar over its resistors
             width = span(EMITTER_CUTS)
             cuts(cell, "v2", x, e_y, rows=2, columns=EMITTER_CUTS)
             cell.paint("m3", Box.around(x, e_y, width, WIRE))
             cuts(cell, "v3", x, e_y, rows=2, columns=EMITTER_CUTS)
-            vertical(cell, "m4", x, e_y + WIRE // 2, emitter_y[net] - WIRE // 2, width=width)
-            cuts(cell, "v3", x, emitter_y[net], rows=2, columns=EMITTER_CUTS)
+            vertical(cell, "m4", x, e_y + WIRE // 2, emitter_y - WIRE // 2, width=width)
+            cuts(cell, "v3", x, emitter_y, rows=2, columns=EMITTER_CUTS)
+            reach = max(width, offsets[-1] - offsets[0] + strap)
+            horizontal(cell, "m3", emitter_y, x - reach // 2, x + reach // 2)
 
-        # Strap each resistor top up on metal2 to its emitter track
+        # Strap each resistor top up on metal2 to its emitter bar
         for x, device in resistors:
             cuts(cell, "v1", x, top_y, columns=resistor_cuts)
             if device == "D":
                 vertical(cell, "m2", x, top_y + STRAP_FOOT, bus_y, width=strap)
                 continue
-            net = "e2" if device == "A" else "e3"
-            vertical(cell, "m2", x, top_y - STRAP_FOOT, emitter_y[net] + WIRE // 2, width=strap)
-            cuts(cell, "v2", x, emitter_y[net], columns=resistor_cuts)
+            vertical(cell, "m2", x, top_y - STRAP_FOOT, emitter_y + WIRE // 2, width=strap)
+            cuts(cell, "v2", x, emitter_y, columns=resistor_cuts)
 
         # Tie every resistor bottom to the ground bus on metal2 and metal3
         left, right = resistors[0][0] - strap // 2, resistors[-1][0] + strap // 2
@@ -270,13 +275,11 @@ class HbtMirror:
             straps.append(strap_box)
         cell.paint("m3", Box(straps[0].x0, bus_top - BUS, straps[1].x1, bus_top))
 
-        # Run the collector, base and emitter tracks over the active columns
+        # Run the collector and base tracks over the active columns
         start, end = boundary_x(1) - WIRE // 2, boundary_x(last) + WIRE // 2
         for y in (in_y, out_y):
             horizontal(cell, "m3", y, start, end)
         horizontal(cell, "m2", base_y, start, end)
-        for y in emitter_y.values():
-            horizontal(cell, "m3", y, start, end)
 
         # Join the collector and base tracks of in on metal5 at both ends
         for x in (boundary_x(1), boundary_x(last)):
