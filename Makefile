@@ -24,7 +24,7 @@ test:
 clean:
 	rm -rf build spec
 
-FIGURES := hbt_quad,hbt_quad_ring,guard_ring
+FIGURES := hbt_quad,hbt_quad_ring,guard_ring,hbt_mirror
 
 figures: layouts
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layouts.py \
