@@ -9,22 +9,28 @@ from wesmi.build import SizingError
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell, Drawn, MagicError
 from wesmi.primitives.hbt_quad import BAR_PAD, COLLECTOR_CUTS, CUT_MARGIN
-from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, span, vertical
+from wesmi.primitives.wiring import (CUT, CUT_PITCH, ENCLOSURE, PITCH, WIRE, cuts, horizontal, snap,
+                                    span, vertical)
 
 PORTS = ("in", "out", "gnd", "sub")
 TOLERANCE = 0.02
 MAX_UNIT_LENGTH = 500.0
 MIN_UNIT_LENGTH = 0.5
 
-# Clearance between neighbouring rppd PCells under one HBT unit
+# Activ width of the npn13G2 PCell at Nx = 1 and its growth for each further
+# emitter, which fix the pitch before any export. draw checks them.
+NPN_ACTIV = 6300
+NPN_ACTIV_STEP = 1850
+
+# Clearance between neighbouring rppd PCells, whose outline reaches 0.2 um past their width
 RESISTOR_GAP = 600
-RESISTOR_BBOX_MARGIN = 200
+RESISTOR_OUTLINE = 200
 MAX_RESISTOR_CUTS = 4
 
 FIRST_TRACK_GAP = 740
 BASE_DROP = 1000
 EMITTER_CUTS = 4
-TRACK_TO_RESISTOR = 400
+BAR_TO_RESISTOR = 400
 
 # The ground bus carries every emitter current of the mirror, so it is drawn
 # twice the strap width on both Metal2 and Metal3 to keep its drop well under
@@ -42,8 +48,8 @@ def row_order(units: int, ratio: int) -> list:
     total = half_a + half_b
     half = []
     for index in range(total):
-        before = math.floor(index * half_a / total) if total else 0
-        after = math.floor((index + 1) * half_a / total) if total else 0
+        before = math.floor(index * half_a / total)
+        after = math.floor((index + 1) * half_a / total)
         half.append("A" if after > before else "B")
     middle = ["A"] * (a_count % 2) + ["B"] * (b_count % 2)
     return half + middle + half[::-1]
@@ -96,7 +102,7 @@ class HbtMirror:
 
         # Fit the resistor units of each HBT unit within its pitch
         pitch = self.hbt_pitch()
-        footprint = snap(self.resistor_width * 1000) + 2 * RESISTOR_BBOX_MARGIN
+        footprint = snap(self.resistor_width * 1000) + 2 * RESISTOR_OUTLINE
         limit = pitch // (footprint + RESISTOR_GAP)
         self.per_unit, self.length = resistor_unit(self.degeneration, self.units,
                                                    self.resistor_width, limit)
@@ -105,7 +111,7 @@ class HbtMirror:
 
     def hbt_pitch(self) -> int:
         """Pitch of npn13G2 units that share their PCell rings, in nm."""
-        return 6300 + 1850 * (self.nx - 1) - pcell.NPN_RING
+        return NPN_ACTIV + NPN_ACTIV_STEP * (self.nx - 1) - pcell.NPN_RING
 
     @property
     def unit_ohms(self) -> float:
@@ -191,13 +197,13 @@ class HbtMirror:
 
         # Resistor row, its top pins below the emitter bars
         bottom_pin, top_pin = (Box(*box) for box in resistor.boxes("metal1_pin"))
-        resistor_y = emitter_y - WIRE // 2 - TRACK_TO_RESISTOR - resistor.bbox[3]
+        resistor_y = emitter_y - WIRE // 2 - BAR_TO_RESISTOR - resistor.bbox[3]
         top_y = resistor_y + middle(top_pin)
         bottom_y = resistor_y + middle(bottom_pin)
         pin_x = snap((top_pin.x0 + top_pin.x1) / 2)
         bus_top = resistor_y + bottom_pin.y1 + BUS_TOP_INSET
         bus_y = bus_top - BUS // 2
-        resistor_cuts = max(1, min(MAX_RESISTOR_CUTS, (top_pin.width - 100 + 220) // 420))
+        resistor_cuts = max(1, min(MAX_RESISTOR_CUTS, (top_pin.width - 2 * ENCLOSURE + CUT_PITCH - CUT) // CUT_PITCH))
         strap = span(resistor_cuts)
 
         # Resistor centres, PER_UNIT under each active HBT unit and a dummy at each end

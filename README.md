@@ -41,6 +41,8 @@ The primitive cells are listed in `sizing/primitives.toml`, which drives both th
 | `hbt_quad_ring` | `hbt_quad` and `guard_ring` | The default quad inside its contacted guard ring |
 | `guard_ring` | `hbt_unit` and `guard_ring` | A 0.5 um guard ring at 1 um from a single npn13G2 of Nx = 1 |
 | `guard_ring_wide` | `hbt_unit` and `guard_ring` | A 1 um guard ring at 2 um from a single npn13G2 of Nx = 4 |
+| `hbt_mirror` | `hbt_mirror` and `guard_ring` | Mirror Q2 and Q3 of ratio 1 with 30 ohm of rppd degeneration, two npn13G2 units for each device, in a 0.5 um guard ring at 1 um |
+| `hbt_mirror_ratio2` | `hbt_mirror` and `guard_ring` | The mirror at ratio 2 with 60 ohm for R2, one unit of Q2 and two of Q3, in the same ring |
 
 `doc/primitives.rst` describes the cells, their ports and their signed-off figures. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
 
