@@ -159,7 +159,7 @@ The corner figures come from `signoff sim signoff/primitives.toml mirror_dc --co
 Hand check at tt
 ~~~~~~~~~~~~~~~~
 
-An op of the schematic deck at tt shows 0.99 uA of base current in each unit, a beta of 754, and each Q2 unit at 3.80 K and each Q3 unit at 4.38 K above ambient. The temperature step of 0.58 K is the 0.55 K of the estimate. Four base currents come out of 1.5 mA, which leaves 0.7480 mA for each Q2 unit, 0.26 % short. Each Q3 unit carries 0.7525 mA, 0.60 % above Q2's, which is what a base-emitter voltage 0.49 mV lower gives across the loop's 82 mV. The two give (1 + 0.0060) (1 - 0.0026) - 1 = +0.33 %, which is what the bench reads. The estimate's +0.8 % assumed 1.5 mV/K for the base-emitter voltage, where the model's step implies about 0.85 mV/K at this current and degeneration.
+An op of the schematic deck at tt shows 0.99 uA of base current in each unit, a beta of 754, and each Q2 unit at 3.80 K and each Q3 unit at 4.38 K above ambient. The temperature step of 0.58 K is the 0.55 K of the estimate. Four base currents come out of 1.5 mA, which leaves 0.7480 mA for each Q2 unit, 0.26 % short. Each Q3 unit carries 0.7525 mA, 0.60 % above Q2's, which is what a base-emitter voltage 0.49 mV lower gives across the loop's 82 mV. The two give (1 + 0.0060) (1 - 0.0026) - 1 = +0.34 %, against +0.33 % from the bench on the schematic. The estimate's +0.8 % assumed 1.5 mV/K for the base-emitter voltage, where the model's step implies about 0.85 mV/K at this current and degeneration.
 
 What is not checked here
 ~~~~~~~~~~~~~~~~~~~~~~~~
