@@ -5,7 +5,7 @@ SIZING := sizing/primitives.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells whose HBTs must sit in a guard ring and whose LO must be shielded
-CHECKED := hbt_quad_ring guard_ring guard_ring_wide lo_route lo_route_long
+CHECKED := hbt_quad_ring guard_ring guard_ring_wide hbt_mirror hbt_mirror_ratio2 lo_route lo_route_long
 
 .PHONY: all layouts check-layout signoff test figures clean
 
@@ -30,7 +30,7 @@ test:
 clean:
 	rm -rf build spec
 
-FIGURES := hbt_quad,hbt_quad_ring,guard_ring,lo_route,cmim_array,rppd_array
+FIGURES := hbt_quad,hbt_quad_ring,guard_ring,hbt_mirror,rppd_array,cmim_array,lo_route
 
 figures: layouts
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/render_layouts.py \
