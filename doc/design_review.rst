@@ -38,7 +38,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
    * - 6
      - The npn13G2 PCell draws its own uncontacted ptap ring, and the substrate ties every ptap to ground, so a check that accepts any ring misses a deleted guard ring. A spacing cut that merges the rings breaks no rule.
      - A guard ring is the primitive's shape, closed, contacted, on Metal1, outside each device's own pSD and tied to `gnd` in metal. The spacing patch sets a 0.10 um gap, never an overlap.
-     - Partly. `wesmi/primitives/guard_ring.py` draws that shape, 0.8 um outside the PCell pSD in `hbt_quad_ring`. The fault entry `quad_ring_spacing_cut` is caught by DRC, and `tests/test_guard_ring.py` measures its 0.10 um gap. The layout check and its test cases are not written yet.
+     - For the primitives. `wesmi/primitives/guard_ring.py` draws that shape, 0.8 um outside the PCell pSD in `hbt_quad_ring`. `wesmi.layout_check` counts only that shape, and `tests/test_layout_check.py` shows a bare PCell quad, a ring without contacts and a ring tied only through the substrate each failing. The fault entry `quad_ring_spacing_cut` is caught by DRC, and `guard_ring_deleted` by the layout check. The same fault on the mixer waits for the mixer layout.
    * - 7
      - Halving R1 to R4 barely moves IIP3, and if the replica keeps its resistors the current row moves instead.
      - The patch halves the replica's copies too, and the entry is expected to be a miss.

@@ -8,7 +8,6 @@ from wesmi.primitives.wiring import WIRE, cuts, snap, vertical
 CONT_INSET = 70
 MIN_RING = 300
 TAB = 800
-TIE_PAD = 300
 
 
 @dataclass
@@ -47,7 +46,9 @@ def enclose(cell: Cell, drawn, ring: GuardRing, spacing: float) -> Box:
         raise MagicError(f"guard ring spacing {spacing} um is negative")
     outer = ring.draw(cell, drawn.activ.grow(gap))
 
-    # Tie each metal3 strap to a Metal1 tab outside the top and bottom sides
+    # Tie each metal3 strap to a Metal1 tab outside the top and bottom sides.
+    # Each tab takes 2 by 2 cuts, so that the four tabs of a mirror carry its
+    # 3 mA of ground current at the kit's 0.4 mA per via with room to spare.
     for strap in drawn.ground_straps:
         x = snap((strap.x0 + strap.x1) / 2)
         for edge, sense in ((outer.y1, 1), (outer.y0, -1)):
@@ -55,10 +56,10 @@ def enclose(cell: Cell, drawn, ring: GuardRing, spacing: float) -> Box:
             cell.paint("m1", Box(x - WIRE // 2, min(edge, edge + sense * TAB),
                                  x + WIRE // 2, max(edge, edge + sense * TAB)))
             for layer in ("m2", "m3"):
-                cell.paint(layer, Box.around(x, y, WIRE, TIE_PAD))
+                cell.paint(layer, Box.around(x, y, WIRE, WIRE))
             vertical(cell, "m3", x, y, strap.y1 if sense > 0 else strap.y0)
-            cuts(cell, "v1", x, y)
-            cuts(cell, "v2", x, y)
+            cuts(cell, "v1", x, y, rows=2)
+            cuts(cell, "v2", x, y, rows=2)
     return outer
 
 

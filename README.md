@@ -2,7 +2,7 @@
 
 wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block will be the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist from the intended connectivity, and hands both to `signoff`, which judges the cells after RC extraction.
 
-This release holds the first primitives and the flow under them. The mixer, its benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the flow under them. The mixer, its benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
 
 ## What you need
 
@@ -13,7 +13,7 @@ This release holds the first primitives and the flow under them. The mixer, its 
 | Magic 8.3 | Drawing, GDS output and extraction |
 | ngspice 45, Netgen | Simulation and LVS, both run by `signoff` |
 | `signoff` | The project's sign-off command |
-| Python 3.11 with pip | The library itself, and pytest from PyPI for the tests |
+| Python 3.11 with pip | The library itself, the klayout module from PyPI for the layout check, and pytest from PyPI for the tests |
 
 `signoff` is a tool that the project needs and does not ship. It runs DRC, LVS, extraction, the benches and the fault entries of each configuration in `signoff/`, and its last line is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
@@ -24,11 +24,11 @@ Every tool and package that the plan names is on the machine image or is served 
 From a fresh clone, two commands do all the set-up.
 
 ```
-make          # build every layout and netlist, then run signoff on every configuration
+make          # build every layout and netlist, check the rings and shields, then run signoff on every configuration
 make test     # install the test requirements and run the unit tests
 ```
 
-`make layouts` alone builds the cells into `build/gds/` and `build/netlist/`. The CI script `.ci/run` runs the tests, the build and `signoff run` on every configuration, and prints `signoff/pending` last.
+`make layouts` alone builds the cells into `build/gds/` and `build/netlist/`, and `make check-layout` runs `wesmi.layout_check` on every ringed cell. The CI script `.ci/run` runs the tests, the build, the layout check and `signoff run` on every configuration, and prints `signoff/pending` last.
 
 ## Cells
 
@@ -45,8 +45,12 @@ The primitive cells are listed in `sizing/primitives.toml`, which drives both th
 | `lo_route_long` | `hbt_quad`, `guard_ring` and `lo_route` | The same with a 150 um route and 4 bends |
 | `hbt_mirror` | `hbt_mirror` and `guard_ring` | Mirror Q2 and Q3 of ratio 1 with 30 ohm of rppd degeneration, two npn13G2 units for each device, in a 0.5 um guard ring at 1 um |
 | `hbt_mirror_ratio2` | `hbt_mirror` and `guard_ring` | The mirror at ratio 2 with 60 ohm for R2, one unit of Q2 and two of Q3, in the same ring |
+| `rppd_array` | `rppd_array` | The 200 ohm IF load, two strings of two 2 by 1.275 um rppd units, with a dummy at each end |
+| `rppd_array_30` | `rppd_array` | The 30 ohm emitter resistor, eight 2 by 1.58 um units in parallel |
+| `cmim_array` | `cmim_array` | The coupling array, four 10 by 10 um cap_cmim units, about 0.61 pF |
+| `cmim_array_decap` | `cmim_array` | The decoupling array, nine 20 by 20 um units, about 5.4 pF |
 
-`doc/primitives.rst` describes the cells, their ports and their signed-off figures. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
+`doc/primitives.rst` describes the cells, their ports and their signed-off figures, and `doc/layout_check.rst` the guard ring and shield check. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
 
 ## Sizing files
 
@@ -60,7 +64,7 @@ python3 -m wesmi.build sizing/primitives.toml --only hbt_quad
 
 | Path | Contents |
 |---|---|
-| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder and the measurements |
+| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder, the measurements and the layout check |
 | `sizing/` | Sizing files |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | Configurations, the locked limits files and `pending` |
