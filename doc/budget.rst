@@ -6,7 +6,7 @@ CI budget
 Timed runs
 ----------
 
-Both runs below were made on 21 December 2026 on a fresh clone of this release, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The second was pinned to two cores with `taskset -c 0,1`. A last run on 8 cores, after one test of unused code was removed with that code, took 50 s of wall time with 63 tests passed in 24 s. Its CPU time was not recorded.
+The two runs below were made on 22 December 2026 on a fresh clone of the release that adds the mirror, the rppd and cap_cmim arrays, the LO route and the layout check, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The second was pinned to two cores with `taskset -c 0,1`. Both ended in SIGNOFF PASS on the 13 primitive cells.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ Both runs below were made on 21 December 2026 on a fresh clone of this release, 
      - CPU time, user and system
      - Unit tests
    * - 8 cores
-     - 51 s
-     - 71 s
-     - 64 passed in 25 s
+     - 93 s
+     - 125 s
+     - 300 passed and 1 listed miss in 50 s
    * - 2 cores
-     - 57 s
-     - 65 s
-     - 64 passed in 23 s
+     - 100 s
+     - 119 s
+     - 300 passed and 1 listed miss in 47 s
 
-The primitives configuration alone, `signoff run signoff/primitives.toml`, took 14 s of wall time and 32 s of CPU time on 8 cores in a separate run of the same day. Its CPU time exceeds its wall time, so `signoff` runs some of its steps at once. In the two-core run its checks reported 8 s for DRC and 12 s for the two fault entries, against 5 s and 7 s on 8 cores. Which of its simulations it overlaps was not measured, and the timed run that settles it for the mixer's benches is still to come.
+In the two-core run `signoff` reported 10 s for DRC, 12 s for the spec benches and 16 s for the three fault entries. The release before this one took 51 s on 8 cores and 57 s on 2 cores with five cells, as this page recorded then.
 
 Against the plan
 ----------------
 
-The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under one minute on two cores. The noise, transient, IIP2 and fault items of the plan are not built yet, and none of them has been timed.
+The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. The noise, transient, IIP2 and fault items of the plan are not built yet, and none of them has been timed.
