@@ -210,3 +210,12 @@ def test_guard_ring_deleted_patch_fails_the_check(tmp_path, kit):
     result = run(gds)
     assert result.unringed == 12
     assert any("outside a guard ring" in problem for problem in result.problems)
+
+
+def test_make_checks_every_ringed_cell_of_the_sizing_file():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines()
+                if line.startswith("CHECKED :="))
+    checked = set(line.split(":=")[1].split())
+    ringed = {name for name, entry in read_sizing(ROOT / "sizing" / "primitives.toml").items()
+              if "guard_ring" in entry}
+    assert checked == ringed

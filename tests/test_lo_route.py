@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
+from wesmi import layout_check
 from wesmi.build import SizingError, build_cell
 from wesmi.magic import MagicError
 from wesmi.primitives.hbt_quad import PORTS
@@ -14,7 +15,6 @@ from wesmi.primitives.lo_route import (BUNDLE, LINE, LINE_GAP, PITCH, LoRoute, o
 
 ROUTES = ("lo_route", "lo_route_long")
 ORDER = ("m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5")
-NUMBERS = {"m1": 8, "v1": 19, "m2": 10, "v2": 29, "m3": 30, "v3": 49, "m4": 50, "v4": 66, "m5": 67}
 GAP = 1000
 PROBE = 20
 RINGED = {"primitive": "hbt_quad", "nx": 2, "guard_ring": {"spacing": 1.0, "ring": 0.5}}
@@ -28,40 +28,33 @@ def load_cases():
 
 
 class Traced:
-    """Nets of a built cell traced through metal and vias only, never through the substrate."""
+    """Nets of a built cell as the layout check traces them, through metal and vias only."""
 
     def __init__(self, gds, cell):
-        self.layout = db.Layout()
-        self.layout.read(str(gds))
-        top = self.layout.cell(cell)
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, top, []))
-        self.layers = {name: self.l2n.make_layer(self.layout.layer(NUMBERS[name], 0), name)
-                       for name in ORDER}
-        for lower, upper in zip(ORDER, ORDER[1:]):
-            self.l2n.connect(self.layers[lower], self.layers[upper])
-        for name in ORDER[::2]:
-            text = self.l2n.make_text_layer(self.layout.layer(NUMBERS[name], 25), f"{name}_text")
-            self.l2n.connect(self.layers[name])
-            self.l2n.connect(self.layers[name], text)
-        self.l2n.extract_netlist()
-        self.circuit = self.l2n.netlist().circuit_by_name(cell)
+        self.shapes = layout_check.Layout(gds, cell)
+        self.layers = dict(zip(ORDER[::2], self.shapes.metals))
+        self.layers.update(zip(ORDER[1::2], self.shapes.vias))
+
+        # Read the ring and the labels from the cell before it is flattened
+        source = db.Layout()
+        source.read(str(gds))
+        top = source.cell(cell)
 
         # Take the guard ring's outer edge from the top cell's only Activ
-        self.ring = db.Region(top.shapes(self.layout.layer(1, 0))).bbox()
+        self.ring = db.Region(top.shapes(source.layer(1, 0))).bbox()
         world = self.ring.enlarged(400000, 400000)
         self.outside = db.Region(world) - db.Region(self.ring)
         self.labels = {}
-        for index in self.layout.layer_indexes():
-            info = self.layout.get_info(index)
+        for index in source.layer_indexes():
+            info = source.get_info(index)
             for shape in top.shapes(index).each():
                 if shape.is_text():
                     self.labels.setdefault(shape.text.string, []).append(
                         (info.layer, info.datatype, shape.text.x, shape.text.y))
 
     def net(self, name, layer):
-        net = self.circuit.net_by_name(name)
-        assert net is not None, f"no net {name}"
-        return self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
+        assert self.shapes.nets({name}), f"no net {name}"
+        return self.shapes.net_shapes({name}, self.layers[layer])
 
 
 def pair_outline(traced):

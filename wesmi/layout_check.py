@@ -121,11 +121,13 @@ class Layout:
                 text = self.l2n.make_text_layer(index, f"{name}_text_{purpose}")
                 self.l2n.connect(metal, text)
                 self.texts.append((len(self.metals) - 1, index))
+        self.vias = []
         for number, key in enumerate(VIAS):
             via = self.l2n.make_layer(self.layout.layer(*key), f"via_{number}")
             self.l2n.connect(via)
             self.l2n.connect(self.metals[number], via)
             self.l2n.connect(via, self.metals[number + 1])
+            self.vias.append(via)
         self.l2n.extract_netlist()
 
     def labels(self, names):
@@ -137,18 +139,26 @@ class Layout:
                     found.append((shape.text.string, metal, db.Point(shape.text.x, shape.text.y)))
         return found
 
-    def net_metal(self, names):
-        """Return, for each metal, the shapes of every net that carries a label in NAMES."""
-        regions = [db.Region() for _ in self.metals]
-        seen = set()
+    def nets(self, names):
+        """Return each net that carries a label in NAMES, once."""
+        found, seen = [], set()
         for _, metal, point in self.labels(names):
             net = self.l2n.probe_net(self.metals[metal], point)
-            if net is None or net.cluster_id in seen:
-                continue
-            seen.add(net.cluster_id)
-            for number, layer in enumerate(self.metals):
-                regions[number] += self.l2n.shapes_of_net(net, layer, True)
-        return [region.merged() for region in regions]
+            if net is not None and net.cluster_id not in seen:
+                seen.add(net.cluster_id)
+                found.append(net)
+        return found
+
+    def net_shapes(self, names, layer):
+        """Return the shapes on one traced LAYER of every net that carries a label in NAMES."""
+        region = db.Region()
+        for net in self.nets(names):
+            region += self.l2n.shapes_of_net(net, layer, True)
+        return region.merged()
+
+    def net_metal(self, names):
+        """Return, for each metal, the shapes of every net that carries a label in NAMES."""
+        return [self.net_shapes(names, layer) for layer in self.metals]
 
 
 def guard_rings(shapes: Layout, ground):
