@@ -2,22 +2,27 @@
 
 PYTHON ?= python3
 SIZING := sizing/primitives.toml
+MIXER_SIZING := sizing/default.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells whose HBTs must sit in a guard ring and whose LO must be shielded
 CHECKED := hbt_quad_ring guard_ring guard_ring_wide hbt_mirror hbt_mirror_ratio2 lo_route lo_route_long
 
-.PHONY: all layouts check-layout signoff test figures clean
+.PHONY: all layouts netlists check-layout signoff test figures clean
 
-all: layouts check-layout signoff
+all: layouts netlists check-layout signoff
 
 layouts:
 	$(PYTHON) -m wesmi.build $(SIZING)
 
+# Mixer schematic and bench decks from xschem, filled from the sizing file
+netlists:
+	$(PYTHON) -m wesmi.mixer $(MIXER_SIZING)
+
 check-layout:
 	$(PYTHON) -m wesmi.layout_check $(CHECKED:%=build/gds/%.gds)
 
-signoff: layouts
+signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || status=1; \

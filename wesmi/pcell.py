@@ -78,6 +78,16 @@ def rppd_ohms(w: float, l: float, sheet: float = RPPD_SHEET) -> float:
     return sheet * l / (w + RPPD_WIDTH_OFFSET) + 2 * RPPD_HEAD / w
 
 
+# cap_cmim model constants of the kit at cap_typ: area and perimeter capacitance
+CMIM_AREA = 1.5e-15      # F per um2
+CMIM_PERIMETER = 4.0e-17  # F per um
+
+
+def cmim_farads(w: float, l: float) -> float:
+    """Return the capacitance of a cap_cmim unit W by L um at cap_typ, as the kit's model gives it."""
+    return CMIM_AREA * w * l + CMIM_PERIMETER * 2 * (w + l)
+
+
 # Footprint entries that each device must have
 REQUIRED = {"npn13G2": ("activ", "pins"), "rppd": ("shapes",), "cmim": ("shapes",)}
 

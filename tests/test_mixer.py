@@ -1,0 +1,196 @@
+"""Micromixer schematic build"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wesmi import mixer
+from wesmi.mixer import NetlistError, SizingError
+from wesmi.pcell import cmim_farads, rppd_ohms
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "sizing" / "default.toml"
+
+
+def edited(tmp_path, old, new):
+    """Write a copy of the default sizing with OLD replaced by NEW."""
+    text = SIZING.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def device(netlist, name):
+    """Return the netlist line of instance NAME."""
+    match = re.search(rf"^{name} .*$", netlist, re.M)
+    assert match, f"{name} is not in the netlist"
+    return match.group(0)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    print("netlisting the default sizing")
+    mixer.build(SIZING, build)
+    return build
+
+
+def test_missing_and_garbled_sizing_files_are_refused(tmp_path):
+    with pytest.raises(SizingError, match="cannot read"):
+        mixer.read_sizing(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[quad\nnx = 2\n")
+    with pytest.raises(SizingError, match="cannot read"):
+        mixer.read_sizing(garbled)
+
+
+def test_unknown_and_missing_keys_are_refused(tmp_path):
+    with pytest.raises(SizingError, match="unknown key width"):
+        mixer.read_sizing(edited(tmp_path, "[quad]\nnx = 2", "[quad]\nnx = 2\nwidth = 3"))
+    with pytest.raises(SizingError, match="missing key nx"):
+        mixer.read_sizing(edited(tmp_path, "[quad]\nnx = 2", "[quad]"))
+    with pytest.raises(SizingError, match="must be a table"):
+        mixer.read_sizing(edited(tmp_path, "lo_bias = { w = 0.5, l = 4.0 }", "lo_bias = 4.0"))
+
+
+@pytest.mark.parametrize("value", ["0", "2.5", "true", "-1"])
+def test_counts_must_be_whole_and_positive(tmp_path, value):
+    with pytest.raises(SizingError, match="whole number"):
+        mixer.read_sizing(edited(tmp_path, "extra = 6", f"extra = {value}"))
+
+
+@pytest.mark.parametrize("value", ["0", "-0.5", '"2u"'])
+def test_lengths_must_be_positive_numbers(tmp_path, value):
+    with pytest.raises(SizingError, match="positive length"):
+        mixer.read_sizing(edited(tmp_path, "[load]\nw = 2.0", f"[load]\nw = {value}"))
+
+
+def test_replica_must_scale_with_the_input_stage(tmp_path):
+    mixer.read_sizing(SIZING)
+    with pytest.raises(SizingError, match="no scaled copy"):
+        mixer.read_sizing(edited(tmp_path, "[replica]\nnx = 1", "[replica]\nnx = 2"))
+    with pytest.raises(SizingError, match="no scaled copy"):
+        mixer.read_sizing(edited(tmp_path, "l = 0.655, parallel = 2", "l = 0.655, parallel = 1"))
+
+
+def test_fingers_set_mirror_widths():
+    table = mixer.values(mixer.read_sizing(SIZING))
+    assert (table["m0_w"], table["m0_ng"]) == ("8", "4")
+    assert (table["m2_w"], table["m2_ng"]) == ("12", "6")
+    assert (table["mp1_w"], table["mp1_ng"]) == ("150", "15")
+    assert (table["mp3_w"], table["mp3_ng"]) == ("200", "5")
+
+
+def test_cmim_unit_matches_the_kit_model_by_hand():
+    # A 20 um square unit: 400 um2 at 1.5 fF/um2 plus 80 um of edge at 0.04 fF/um.
+    # An ac run of the kit's cap_cmim at cap_typ gave 0.6032 pF on 22 December 2026.
+    assert cmim_farads(20, 20) == pytest.approx(603.2e-15, rel=1e-4)
+
+
+def test_startup_timing_is_counted_in_time_constants():
+    sizing = mixer.read_sizing(SIZING)
+    table = mixer.values(sizing)
+
+    # By hand: RM is 260 * 9.5 / 0.506 + 2 * 35 / 0.5 = 5021 ohm, and CCM is
+    # nine 603.2 fF units, 5.429 pF, so tau is 27.26 ns.
+    assert rppd_ohms(0.5, 9.5) == pytest.approx(5021, rel=1e-3)
+    tau = float(table["tau"])
+    assert tau == pytest.approx(27.26e-9, rel=1e-3)
+    assert float(table["ramp"]) == pytest.approx(20 * tau, rel=1e-3)
+    assert float(table["t_mode"]) == pytest.approx(60 * tau, rel=1e-3)
+    assert float(table["t_stop"]) == pytest.approx(101 * tau, rel=1e-3)
+    assert float(table["tran_step"]) == pytest.approx(tau / 20, rel=1e-3)
+
+
+def test_fill_refuses_unknown_tokens():
+    with pytest.raises(SizingError, match="no sizing key gives"):
+        mixer.fill("w={{nothing}}u", {"q_nx": "2"}, "test.sch")
+    text, used = mixer.fill("Nx={{q_nx}} Nx={{q_nx}}", {"q_nx": "2"}, "test.sch")
+    assert text == "Nx=2 Nx=2" and used == {"q_nx"}
+
+
+def test_schematic_must_use_every_sizing_value(tmp_path, monkeypatch):
+    schematics = tmp_path / "xschem"
+    shutil.copytree(ROOT / "xschem", schematics)
+    sch = schematics / "mixer.sch"
+    sch.write_text(sch.read_text().replace("m={{c_rf_m}}", "m=16"))
+    monkeypatch.setattr(mixer, "SCHEMATICS", schematics)
+    with pytest.raises(SizingError, match="uses no token for c_rf_m"):
+        mixer.build(SIZING, tmp_path / "build")
+
+
+def test_default_netlist_has_the_planned_devices(built):
+    netlist = (built / "netlist" / "mixer.spice").read_text()
+    mixer.check_cell(netlist)
+    hbts = re.findall(r"^X\S+ .* npn13G2 ", netlist, re.M)
+    print(f"{len(hbts)} npn13G2 instances")
+    assert len(hbts) == 8 + 4 + 1 + 3 + 2 + 2
+
+    # Q1 units at VB, Q3 mirroring Q2 from the input node
+    assert device(netlist, "XQ1A").split()[1:4] == ["tail_a", "vb", "e1a"]
+    assert device(netlist, "XQ3B").split()[1:3] == ["mirror_out", "input"]
+    assert "w=2u l=0.655u m=2" in device(netlist, "XR1A")
+
+    # Cascode bases at the iref pin, never at VB
+    for cascode in ("XQC1", "XQC2", "XQC3"):
+        assert device(netlist, cascode).split()[2] == "iref"
+
+    # The mode switch drives the extra leg's gate, with no switch in a leg
+    assert device(netlist, "XM2").split()[2] == "extra_gate"
+    assert device(netlist, "XMPASS").split()[1:4] == ["ref_gate", "mode", "extra_gate"]
+    assert "m=" not in device(netlist, "XQ5")
+
+
+def test_benches_are_decks_with_a_title(built):
+    for bench in mixer.TESTBENCHES:
+        deck = (built / "benches" / f"{bench}.sp").read_text()
+        print(f"{bench}: {len(deck.splitlines())} lines")
+        assert deck.startswith("** sch_path:")
+        assert re.search(r"^xdut rf lo_p lo_n if_p if_n iref mode vcc 0 mixer$", deck, re.M)
+        assert ".control" in deck and "{{" not in deck
+    startup = (built / "benches" / "startup.sp").read_text()
+    assert "tran 1.363e-09 2.753e-06 uic" in startup
+
+
+def test_one_sizing_file_drives_the_netlist(tmp_path):
+    sizing = edited(tmp_path, "extra = 6", "extra = 5")
+    mixer.build(sizing, tmp_path / "build")
+    netlist = (tmp_path / "build" / "netlist" / "mixer.spice").read_text()
+    assert "w=10u l=4u ng=5" in device(netlist, "XM2")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "no .subckt mixer"),
+    (".subckt mixer rf lo_n lo_p if_p if_n iref mode vcc gnd\n.ends\n", "ports are"),
+    (".subckt mixer rf lo_p lo_n if_p if_n iref mode vcc gnd\nR1 a b 50\n.ends\n", "no kit device"),
+    (".subckt mixer rf lo_p lo_n if_p if_n iref mode vcc gnd\nXQ1 a b c gnd npn13G2 Nx={{q_nx}}\n"
+     ".ends\n", "token"),
+])
+def test_bad_netlists_are_refused(text, message):
+    with pytest.raises(NetlistError, match=message):
+        mixer.check_cell(text)
+
+
+def test_missing_xschem_is_reported(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(NetlistError, match="xschem is not on PATH"):
+        mixer.xschem_netlist(ROOT / "xschem" / "mixer.sch", tmp_path / "out.spice", True)
+
+
+def test_main_reports_errors_with_a_nonzero_exit(tmp_path, capsys):
+    assert mixer.main([str(tmp_path / "absent.toml"), "--build", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_cascode_fault_patch_says_so_and_moves_the_bases(tmp_path):
+    patch = ROOT / "tests" / "faults" / "cascode_at_vb.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    text = (tmp_path / "xschem" / "mixer.sch").read_text()
+    assert "{name=l102 lab=vb}" in text and "{name=l110 lab=vb}" in text
