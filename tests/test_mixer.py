@@ -128,7 +128,7 @@ def test_default_netlist_has_the_planned_devices(built):
     mixer.check_cell(netlist)
     hbts = re.findall(r"^X\S+ .* npn13G2 ", netlist, re.M)
     print(f"{len(hbts)} npn13G2 instances")
-    assert len(hbts) == 8 + 4 + 1 + 3 + 2 + 2
+    assert len(hbts) == 8 + 4 + 1 + 2 + 2 + 2
 
     # Q1 units at VB, Q3 mirroring Q2 from the input node
     assert device(netlist, "XQ1A").split()[1:4] == ["tail_a", "vb", "e1a"]
@@ -136,11 +136,13 @@ def test_default_netlist_has_the_planned_devices(built):
     assert "w=2u l=0.655u m=2" in device(netlist, "XR1A")
 
     # Cascode bases at the iref pin, never at VB
-    for cascode in ("XQC1", "XQC2", "XQC3"):
+    for cascode in ("XQC1", "XQC2"):
         assert device(netlist, cascode).split()[2] == "iref"
 
-    # The mode switch drives the extra leg's gate, with no switch in a leg
-    assert device(netlist, "XM2").split()[2] == "extra_gate"
+    # The mode switch drives the extra leg's gate, with no switch in a leg, and
+    # both legs share the cascode so that the extra leg's drain never floats
+    assert device(netlist, "XM2").split()[1:3] == ["mirror_drain", "extra_gate"]
+    assert device(netlist, "XM1").split()[1] == "mirror_drain"
     assert device(netlist, "XMPASS").split()[1:4] == ["ref_gate", "mode", "extra_gate"]
     assert "m=" not in device(netlist, "XQ5")
 
@@ -193,4 +195,4 @@ def test_cascode_fault_patch_says_so_and_moves_the_bases(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True,
                    capture_output=True)
     text = (tmp_path / "xschem" / "mixer.sch").read_text()
-    assert "{name=l102 lab=vb}" in text and "{name=l110 lab=vb}" in text
+    assert "{name=l102 lab=vb}" in text

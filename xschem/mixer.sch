@@ -7,7 +7,7 @@ E {}
 T {Adaptive micromixer, SG13G2. Values in double braces come from the sizing file; the build fills them in before netlisting.} -400 -240 0 0 0.5 0.5 {}
 T {Input stage: Q1 and Q4 common-base at VB, Q2 diode and Q3 mirror, two units each with their own emitter resistors R1 to R4} -400 -140 0 0 0.35 0.35 {}
 T {Switching quad, loads, LO coupling and bias, decoupling} -400 190 0 0 0.35 0.35 {}
-T {Reference and NMOS mirrors. The cascode bases sit at the iref pin, which the reference current raises on its own, never at VB.} -400 490 0 0 0.35 0.35 {}
+T {Reference and NMOS mirrors. Both legs of the scaled mirror share one cascode, so the extra leg's drain never floats when its gate is off. The cascode bases sit at the iref pin, which the reference current raises on its own, never at VB.} -400 490 0 0 0.35 0.35 {}
 T {Mode switch at the extra leg's gate, and the PMOS turnaround at VCC} -400 790 0 0 0.35 0.35 {}
 T {Ground-referenced VB replica (one quarter of Q1, R1, Q2, R2) and LO common-mode replica} -400 1090 0 0 0.35 0.35 {}
 C {ipin.sym} -380 -60 0 0 {name=p1 lab=rf}
@@ -150,31 +150,26 @@ C {lab_pin.sym} 380 600 0 0 {name=l94 lab=ref_gate}
 C {lab_pin.sym} 420 630 0 1 {name=l95 lab=gnd}
 C {lab_pin.sym} 420 600 0 1 {name=l96 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M1 model=sg13_lv_nmos w={{m1_w}}u l={{nmos_l}}u ng={{m1_ng}} m=1 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l97 lab=leg_permanent}
+C {lab_pin.sym} 620 570 0 1 {name=l97 lab=mirror_drain}
 C {lab_pin.sym} 580 600 0 0 {name=l98 lab=ref_gate}
 C {lab_pin.sym} 620 630 0 1 {name=l99 lab=gnd}
 C {lab_pin.sym} 620 600 0 1 {name=l100 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 820 570 0 1 {name=l101 lab=pmos_gate}
 C {lab_pin.sym} 780 600 0 0 {name=l102 lab=iref}
-C {lab_pin.sym} 820 630 0 1 {name=l103 lab=leg_permanent}
+C {lab_pin.sym} 820 630 0 1 {name=l103 lab=mirror_drain}
 C {lab_pin.sym} 820 600 0 1 {name=l104 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M2 model=sg13_lv_nmos w={{m2_w}}u l={{nmos_l}}u ng={{m2_ng}} m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 1 {name=l105 lab=leg_extra}
+C {lab_pin.sym} 1020 570 0 1 {name=l105 lab=mirror_drain}
 C {lab_pin.sym} 980 600 0 0 {name=l106 lab=extra_gate}
 C {lab_pin.sym} 1020 630 0 1 {name=l107 lab=gnd}
 C {lab_pin.sym} 1020 600 0 1 {name=l108 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 570 0 1 {name=l109 lab=pmos_gate}
-C {lab_pin.sym} 1180 600 0 0 {name=l110 lab=iref}
-C {lab_pin.sym} 1220 630 0 1 {name=l111 lab=leg_extra}
-C {lab_pin.sym} 1220 600 0 1 {name=l112 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M3 model=sg13_lv_nmos w={{m3_w}}u l={{nmos_l}}u ng={{m3_ng}} m=1 spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l113 lab=leg_lo_cm}
 C {lab_pin.sym} 1380 600 0 0 {name=l114 lab=ref_gate}
 C {lab_pin.sym} 1420 630 0 1 {name=l115 lab=gnd}
 C {lab_pin.sym} 1420 600 0 1 {name=l116 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=QC3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=QC2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 570 0 1 {name=l117 lab=pmos_gate_cm}
 C {lab_pin.sym} 1580 600 0 0 {name=l118 lab=iref}
 C {lab_pin.sym} 1620 630 0 1 {name=l119 lab=leg_lo_cm}
