@@ -34,7 +34,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
    * - 5
      - An LO common mode that tracks VCC saturates Q1 and Q4 when cold at low supply, and the headroom table used base-emitter voltages 30 to 50 mV low.
      - The LO common mode is referred to ground through a replica, and the cold corner is in the locked specification.
-     - Partly. The cold corner runs in every configuration, the primitives' `quad_dc` bench included. The headroom itself waits for the mixer and its node-voltage table.
+     - The cold corner runs in every configuration. `doc/node_voltages.rst` gives the mixer schematic's headroom at the four corners in both modes, and the plan's LO common mode, VB plus about 0.3 V, comes from the LO common-mode replica. The gain at the cold corner waits for the conversion gain bench.
    * - 6
      - The npn13G2 PCell draws its own uncontacted ptap ring, and the substrate ties every ptap to ground, so a check that accepts any ring misses a deleted guard ring. A spacing cut that merges the rings breaks no rule.
      - A guard ring is the primitive's shape, closed, contacted, on Metal1, outside each device's own pSD and tied to `gnd` in metal. The spacing patch sets a 0.10 um gap, never an overlap.
@@ -46,41 +46,62 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
    * - 8
      - lv NMOS devices that feed the replica see up to 2.1 V, and a single cascode sees up to 1.8 V.
      - Every lv NMOS drain that leads above about 1.2 V is cascoded by an npn13G2 with its base at VB, and the mode switch sits in the source leg.
-     - Not covered yet. The SOA rows wait for the mixer schematic.
+     - The `soa` bench of `signoff/mixer.toml` on the schematic, at 16 points of each corner in both modes, and `doc/node_voltages.rst`. Case 10 later moved the cascode base from VB to the `iref` pin.
    * - 9
      - After extraction the short form would cost about 90 CPU-minutes, beyond 60 minutes on two cores.
      - Budgets kept in CPU-minutes from the first extracted mixer, with a list of cost cuts.
      - Started. `doc/budget.rst` records the CI run of the primitives. The mixer's budget is not measured yet.
 
-Second review
--------------
+Second set of cases
+-------------------
 
-The second review read the plan and the specification without simulating. Its five cases are entered below with what was found here. No mixer part that they concern is built yet, so each rule below is carried into the reason of the pending row that the part will close, and the part's issue must meet it.
+A later reading of the plan gave five more cases, numbered 10 to 14 in the plan's review. Four held and were fixed in the plan and the locked specification. The fifth was partly wrong, because `signoff` runs a row's mismatch samples at the typical corner only, and its noise part held. No limit was eased. The figures below come from `signoff run signoff/mixer.toml` of 22 December 2026 on the schematic, since the mixer is not laid out yet.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
-     - Finding
-     - Rule for the part
-     - Status
-   * - 1. The bias loop can rest at zero current
-     - Holds for the plan. The VB cascode takes its base from VB, which nothing charges when the loop is dead, and every bench starts from a solved operating point.
-     - Bias the cascode in VB's own feed from a node that `iref` or VCC raises without VB. Add a bench that ramps the supply from a zero state at every corner in both modes and checks the final current and the device voltages.
-     - Not built yet, carried in `mixer:spec:idd_demanding`
-   * - 2. The static noise check cannot see the quad's noise
-     - Holds for the plan. With the LO held at its peak, each conducting quad device is a cascode whose own noise barely reaches the output, so a missing or half-size quad source passes the 0.5 dB check.
-     - Add a second static comparison at zero differential LO, where all four quad devices conduct, held to the same 0.5 dB at every corner, and rank the parasitic resistors at both points before any is pruned.
-     - Not built yet, carried in `mixer:spec:noise_model_error`
-   * - 3. Gain is never read at low rppd and 85 C
-     - Holds. With R1 to R4 at 27 ohm, r_e at 20.6 ohm and 180 ohm loads, the plan's formula gives 1.27 dB before losses, 0.43 dB below its worst locked corner, and that crossing is run only with the `op` bench.
-     - Run `conv` in the demanding mode at every remaining crossing and hold it to 0 dB. Run the other binding benches there once before the corners are closed.
-     - Not built yet, carried in `unbuilt:mixer:crossings`
-   * - 4. No binding mixer row sees mismatch
-     - Holds for the locked specification. Only the IIP2 stretch row uses mismatch samples.
-     - Run `op`, `conv`, `leak` and `iip3` on fixed-seed mismatch samples before release, and hold every sample to the binding limits.
-     - Not built yet, carried in `mixer:spec:idd_ratio_relaxed`
-   * - 5. The CI budget undercounts IIP2 and noise
-     - Wrong for IIP2. `signoff` runs a row's mismatch samples at the typical corner only. A probe row with `samples = 3`, added to the primitives configuration for one run on 21 December 2026 and then taken out, ran its command three times, at tt with seeds 1 to 3 and at no other corner. 40 IIP2 samples therefore cost 40 runs, as the budget has it. Holds for noise. The plan's bench table gives the running noise short form as T B of 840 or more, while its budget assumes 210.
-     - Settle the running noise record length when the noise bench is built, and budget it at the longest record the bench may grow to.
-     - Not built yet, carried in `mixer:spec:nf_ssb_demanding`
+   * - #
+     - What failed
+     - Change to the plan
+     - Covered by
+   * - 10
+     - The bias loop had a zero-current state. With the cascode of the scaled NMOS mirror based at VB, a ramp of the supply and the reference current from 0 V leaves VB and its decoupling uncharged, and every bench started from a solved operating point.
+     - The cascode bases come from a node that `iref` raises on its own, never from VB, and a bench ramps the supply and the reference current from a zero state in both modes.
+     - The `startup` bench of `signoff/mixer.toml`. The rows `startup_demanding` and `startup_relaxed` read 1.000 at all 16 points of each corner's supply and temperature limits, after the ramp and after a mode step. The fault entry `cascode_at_vb` puts the cascode base back at VB, and `startup_demanding` then reads 0.037 to 0.040, so the bench sees a dead bias. Both are on the schematic only.
+   * - 11
+     - The static noise check holds the LO at its peak, where each conducting quad device is a cascode, so a quad noise source that is missing or half size goes unseen.
+     - A second static case with zero differential LO, held to the same 0.5 dB, and parasitic resistors ranked at both cases.
+     - Not covered yet. The trnoise injector and its static check are not written, and the row `noise_model_error_balanced` stays pending.
+   * - 12
+     - Gain is worst with fast resistors at 85 C, and no CI bench read gain there.
+     - A second gain row with each corner's models at both temperature limits.
+     - Not covered yet. The conversion gain bench is not written, and the row `gain_demanding_extremes` stays pending.
+   * - 13
+     - No binding row saw mismatch, and a current ratio of 0.49 fails once the switched mirror leg is 5 % low.
+     - Current, ratio, gain, IIP3 and leakage rows on fixed-seed mismatch samples, every sample held, and a mirror ratio with margin.
+     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 4.01 mA against 5 mA for `idd_demanding_mismatch` and 0.445 against 0.5 for `idd_ratio_relaxed_mismatch`. The gain, IIP3 and leakage rows on mismatch wait for their benches.
+   * - 14
+     - The CI budget counted the running noise figure at T B of 210, while the bench may grow its record to 840 near a limit. The IIP2 part was wrong, because samples run at the typical corner only.
+     - The budget counts every noise row at 840.
+     - Not covered yet. The noise benches are not written.
+
+Cases 15 to 18
+--------------
+
+The review as read here holds cases 1 to 14. The issue that drew the mixer schematic also names cases 15 and 18, for the cascode's headroom and for the mode switch, and the rules that it quotes for them are in the plan's Mixer section. They are recorded here with what covers them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule of the plan
+     - What was built
+     - Covered by
+   * - The cascode base sits high enough that the cascode stays under 1.5 V at fast, 85 C and 2.625 V in the relaxed mode.
+     - With the plan's 13 kOhm between the `iref` pin and the reference diode, this schematic's cascode reads 1.474 V there at DC, and the step from the demanding to the relaxed mode adds about 0.06 V for a moment. The resistor is therefore 17.9 kOhm (0.5 by 34.5 um of rppd), which holds the cascode to 1.386 V at DC. It raises the pin to 1.70 V at the cold corner and leaves the reference source 0.67 V of headroom at 2.375 V.
+     - The `soa` bench at 16 points of each corner, and the node-voltage table in `doc/node_voltages.rst`.
+   * - The `mode` input switches the scaled mirror's extra leg at its gate, so no switch carries leg current.
+     - MPASS passes the mirror's gate line to the extra leg's gate, and MPULL grounds that gate, driven by a small inverter. Both legs share one cascode, because a leg's own cascode left its drain floating near 1.9 V after the gate was switched off, which the start-up ramp showed at the fast corner.
+     - `tests/test_mixer.py` checks the connections, and the `startup` bench steps `mode` both ways.
+   * - The mode ratio stays below 0.5 at the slow and cold corners by more than the mismatch spread.
+     - The permanent leg has 4 fingers and the extra leg 6, a ratio of 0.4 for the core current, and 0.43 for the whole supply current with the bias.
+     - The rows `idd_ratio_relaxed` (worst 0.433 at slow) and `idd_ratio_relaxed_mismatch` (worst 0.445).

@@ -1,0 +1,199 @@
+Micromixer
+==========
+
+The micromixer is the adaptive double-balanced mixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B, Fig. 3), redrawn for SG13G2 at 2.5 V. Its schematic is `xschem/mixer.sch`, and one sizing file, `sizing/default.toml`, gives every device size. The layout is not drawn yet, so every figure on this page comes from the schematic netlist.
+
+Design
+------
+
+Input stage
+~~~~~~~~~~~
+
+The RF input reaches the emitter node `input` through the 9.7 pF coupling array CRF. Q1 is common-base with its base at VB, Q2 is diode-connected from `input`, and Q3 mirrors Q2 into `mirror_out`. Q4 is common-base at VB on the collector of Q3 and isolates the mirror from the quad. The RF current therefore splits into equal and opposite currents in Q1 and Q4, and the differential current into the quad equals the RF input current. Each of Q1 to Q4 is two npn13G2 units of Nx = 2, and every unit has its own emitter node and two rppd units of 2 by 0.655 um in parallel, so R1 to R4 are each 30 ohm. The input resistance is about half of the emitter resistance plus R, near 23 ohm at 1.5 mA in each branch.
+
+Switching quad and loads
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Q5 to Q8 (npn13G2, Nx = 2) switch the tails `tail_a` and `tail_b` between the IF outputs. Each IF output has a 200 ohm load of two rppd stages in series, each stage two 2 by 1.275 um units in parallel. The LO inputs reach the quad bases through two 1.2 pF coupling arrays, and 2.2 kOhm rppd resistors bias the bases from the LO common mode `lo_cm`.
+
+Bias
+~~~~
+
+The reference current flows into the `iref` pin, through the 17.9 kOhm resistor RREF and the diode QD, into the NMOS reference diode M0. The lv NMOS mirror M1 (4 fingers) and M2 (6 fingers) sink the scaled current from the PMOS diode MP0 through the cascode QC1. M3 (4 fingers) feeds the LO common-mode leg through its own cascode QC2. Both cascodes take their base from the `iref` pin, which the reference current raises on its own, so the loop starts whenever the supply and the reference current are present. The resistor raises the pin, and with it the NMOS drains, far enough that the cascodes stay under 1.5 V at the fast corner, 85 C and 2.625 V.
+
+MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and its resistors are single units of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, RM over the diodes QM1 and QM2, which puts `lo_cm` about 0.3 V above VB at every corner. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them.
+
+Modes
+~~~~~
+
+The `mode` input switches the extra leg M2 at its gate. MPASS passes the mirror's gate line `ref_gate` to M2's gate when `mode` is high, and MPULL grounds that gate when `mode` is low, so no switch carries leg current. The inverter MINVN and MINVP that drives MPULL runs from `mode_supply`, the lower diode of the LO common-mode replica, because every lv device must stay within 1.32 V and that node sits near 0.8 V at every corner with no switched current in it. M1 and M2 share the cascode QC1, so M2's drain is held by M1 when its gate is off.
+
+The relaxed mode runs the input stage on M1 alone, 4 of the 10 fingers, and the supply current on the bias overhead as well, which gives a ratio near 0.43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - `mode`
+     - Input stage current
+     - Supply current at tt
+   * - Demanding
+     - high (1.2 V)
+     - about 1.5 mA in each branch
+     - 3.67 mA
+   * - Relaxed
+     - low (0 V)
+     - about 0.62 mA in each branch
+     - 1.58 mA
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - `rf`
+     - input
+     - Single-ended RF input, AC-coupled on chip, from a 50 ohm source
+   * - `lo_p`, `lo_n`
+     - input
+     - Differential LO, AC-coupled on chip and biased from `lo_cm`
+   * - `if_p`, `if_n`
+     - output
+     - Differential IF, loaded on chip by 200 ohm per side
+   * - `iref`
+     - input
+     - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V.
+   * - `mode`
+     - input
+     - 1.2 V logic, high selects the demanding mode
+   * - `vcc`
+     - supply
+     - 2.5 V
+   * - `gnd`
+     - supply
+     - Ground and substrate
+
+Sizing file
+-----------
+
+`sizing/default.toml` sizes the signed-off mixer. Lengths are in um, and every key below is required.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Keys
+     - What they set
+   * - `input_stage`
+     - `nx`, `resistor` (`w`, `l`, `parallel`)
+     - Q1 to Q4 units and their emitter resistors, which the VB replica copies
+   * - `quad`
+     - `nx`
+     - Q5 to Q8
+   * - `load`
+     - `w`, `l`, `parallel`
+     - The two stages of each 200 ohm load
+   * - `coupling`
+     - `rf`, `lo` (`w`, `l`, `units`), `lo_bias` (`w`, `l`)
+     - CRF, CLOP and CLON in cap_cmim units, and RBP and RBN
+   * - `decoupling`
+     - `vb`, `lo_cm` (`w`, `l`, `units`)
+     - CVB and CCM
+   * - `reference`
+     - `resistor`, `nmos` (`w`, `l`), `reference`, `permanent`, `extra`, `lo_cm`
+     - RREF, the NMOS finger, and the fingers of M0, M1, M2 and M3
+   * - `turnaround`
+     - `pmos`, `lo_cm_pmos` (`w`, `l`), `diode`, `output`, `lo_cm_diode`, `lo_cm_output`
+     - The PMOS fingers and the fingers of MP0 to MP3
+   * - `replica`
+     - `nx`
+     - QR1 and QR2
+   * - `lo_cm_replica`
+     - `nx`, `resistor` (`w`, `l`)
+     - QM1, QM2 and RM
+   * - `mode_switch`
+     - `w`, `l`
+     - MPASS, MPULL and the inverter
+
+Building the netlist
+--------------------
+
+`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and the bench decks `build/benches/op.sp`, `startup.sp` and `soa.sp`. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
+
+Benches
+-------
+
+You run one bench at schematic level with `signoff sim signoff/mixer.toml op --schematic`, and the whole configuration with `signoff run signoff/mixer.toml`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Source
+     - What it does
+   * - `op`
+     - `xschem/op_tb.sch`
+     - The operating point with `mode` high and then low, giving `idd_demanding_ma`, `idd_relaxed_ma` and `idd_ratio`. The reference current is included, because its source hangs from VCC.
+   * - `startup`
+     - `xschem/startup_tb.sch`
+     - From a zero state (`uic`), the supply, the reference current and the `mode` level ramp together over 20 time constants of the LO common-mode decoupling, the block settles for 40, and then `mode` steps to the other level and the block settles for 40 more. The time constant is RM times CCM, 27.3 ns for the default sizing, so the ramp takes 0.55 us. The deck runs this once starting in each mode, and `wesmi.startup` reports each mode's reading farthest from one, after its ramp or after the step into it, over that mode's operating-point current.
+   * - `soa`
+     - `xschem/soa_tb.sch` and `wesmi.soa`
+     - The largest npn13G2 collector-emitter voltage and the largest voltage between any two terminals of any lv MOS device, over the operating points of both modes and the whole start-up transient of both modes.
+
+The rows that hold the start-up and safe-operating-area figures carry an `at` key, so `signoff` runs those benches with each corner's models at all four pairs of supply and temperature limits.
+
+Results at schematic level
+--------------------------
+
+These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on the schematic netlist. The rows fail as a whole, because the mixer has no layout yet, and each stays in `signoff/pending` with the figure below until the extracted netlist meets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - `idd_demanding`
+     - 5 mA or less
+     - 3.73 mA
+     - fast
+   * - `idd_ratio_relaxed`
+     - 0.5 or less
+     - 0.433
+     - slow
+   * - `idd_demanding_mismatch`
+     - 5 mA or less on each of 20 samples at each corner
+     - 4.01 mA
+     - fast, sample 14
+   * - `idd_ratio_relaxed_mismatch`
+     - 0.5 or less on each of 20 samples at each corner
+     - 0.445
+     - slow, sample 14
+   * - `startup_demanding`
+     - 0.95 to 1.05
+     - 1.000 at all 16 points
+     -
+   * - `startup_relaxed`
+     - 0.95 to 1.05
+     - 1.000 at all 16 points
+     -
+
+The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The operating point still finds the live state, while the start-up ramp leaves the input stage dead, and `startup_demanding` reads 0.037 to 0.040 at the 16 points, so the entry is caught.
+
+`doc/node_voltages.rst` gives every node and every device's terminal voltages at the four corners in both modes.
+
+Against the plan
+----------------
+
+The schematic follows the plan's Mixer section, with four changes that the simulations asked for.
+
+* The resistor between the `iref` pin and the reference diode is 17.9 kOhm, not the plan's 13 kOhm, because 13 kOhm left the cascode at 1.474 V at DC at the fast corner, 85 C and 2.625 V in the relaxed mode, and the mode step adds about 0.06 V.
+* Both legs of the scaled mirror share one cascode. With a cascode of its own, the extra leg's drain floated up to 1.96 V after its gate was switched off during the start-up bench at the fast corner, -40 C and 2.625 V, which put 1.99 V across M2.
+* The mode inverter runs from the lower diode of the LO common-mode replica, since no port gives a 1.2 V supply.
+* The LO common-mode replica has its own fixed 100 uA, so the drop above VB does not change with the mode. Its source MP3 has 0.15 V across it at the cold corner and 2.375 V, the least headroom of any device in the bias.

@@ -1,8 +1,8 @@
 # wesmi
 
-wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block will be the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist from the intended connectivity, and hands both to `signoff`, which judges the cells after RC extraction.
+wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block is the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist, and hands both to `signoff`, which judges the cells after RC extraction.
 
-This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the flow under them. The mixer, its benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up and safe-operating-area benches. The mixer is not laid out yet, so its rows are held on the schematic only. Its gain, two-tone, leakage and noise benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
 
 ## What you need
 
@@ -11,13 +11,14 @@ This release holds the six primitives of the plan, the layout check that holds t
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | PCells, DRC deck, Magic technology, ngspice models |
 | KLayout with its Python module | PCell export, layout checks and pictures |
 | Magic 8.3 | Drawing, GDS output and extraction |
-| ngspice 45, Netgen | Simulation and LVS, both run by `signoff` |
+| xschem 3.4 | The mixer schematic, its symbol and its testbenches, netlisted by the build |
+| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa` bench and the node-voltage table |
 | `signoff` | The project's sign-off command |
-| Python 3.11 with pip | The library itself, the klayout module from PyPI for the layout check, and pytest from PyPI for the tests |
+| Python 3.11 with pip | The library itself, with the klayout and numpy modules from PyPI, and pytest from PyPI for the tests |
 
 `signoff` is a tool that the project needs and does not ship. It runs DRC, LVS, extraction, the benches and the fault entries of each configuration in `signoff/`, and its last line is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
-Every tool and package that the plan names is on the machine image or is served by PyPI, so nothing stands in for a missing one. xschem and OpenVAF are not used yet.
+Every tool and package that the plan names is on the machine image or is served by PyPI, so nothing stands in for a missing one. OpenVAF is not used yet.
 
 ## Quick start
 
@@ -28,7 +29,7 @@ make          # build every layout and netlist, check the rings and shields, the
 make test     # install the test requirements and run the unit tests
 ```
 
-`make layouts` alone builds the cells into `build/gds/` and `build/netlist/`, and `make check-layout` runs `wesmi.layout_check` on every ringed cell. The CI script `.ci/run` runs the tests, the build, the layout check and `signoff run` on every configuration, and prints `signoff/pending` last.
+`make layouts` alone builds the primitive cells into `build/gds/` and `build/netlist/`, `make netlists` writes the mixer's netlist and bench decks from its xschem schematics, and `make check-layout` runs `wesmi.layout_check` on every ringed cell. The CI script `.ci/run` runs the tests, the builds, the layout check and `signoff run` on every configuration, and prints `signoff/pending` last.
 
 ## Cells
 
@@ -50,23 +51,28 @@ The primitive cells are listed in `sizing/primitives.toml`, which drives both th
 | `cmim_array` | `cmim_array` | The coupling array, four 10 by 10 um cap_cmim units, about 0.61 pF |
 | `cmim_array_decap` | `cmim_array` | The decoupling array, nine 20 by 20 um units, about 5.4 pF |
 
-`doc/primitives.rst` describes the cells, their ports and their signed-off figures, and `doc/layout_check.rst` the guard ring and shield check. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
+The mixer is the one cell of `signoff/mixer.toml`. Its schematic is `xschem/mixer.sch`, its symbol `xschem/mixer.sym`, and `sizing/default.toml` gives its sizes. `doc/mixer.rst` describes its design, ports, benches and figures, and `doc/node_voltages.rst` its node and device voltages at every corner.
+
+`doc/primitives.rst` describes the primitive cells, their ports and their signed-off figures, and `doc/layout_check.rst` the guard ring and shield check. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
 
 ## Sizing files
 
-A sizing file has one table for each cell. The key `primitive` names the Python class that draws it, the other keys are that class's sizes, and an optional `guard_ring = { spacing = 1.0, ring = 0.5 }` encloses the group in a guard ring at that spacing from its Activ, in um. A ringed group with LO inputs also takes `lo_route = { length = 50.0, bends = 2 }`, which feeds `lo_p` and `lo_n` from ports at the end of a shielded route of that length in um, measured from the ring's outer edge.
+`sizing/primitives.toml` has one table for each primitive cell. The key `primitive` names the Python class that draws it, the other keys are that class's sizes, and an optional `guard_ring = { spacing = 1.0, ring = 0.5 }` encloses the group in a guard ring at that spacing from its Activ, in um. A ringed group with LO inputs also takes `lo_route = { length = 50.0, bends = 2 }`, which feeds `lo_p` and `lo_n` from ports at the end of a shielded route of that length in um, measured from the ring's outer edge.
 
 ```
 python3 -m wesmi.build sizing/primitives.toml --only hbt_quad
 ```
 
+`sizing/default.toml` sizes the mixer by its parts, such as the input stage, the loads and the mirrors, and `python3 -m wesmi.mixer sizing/default.toml` netlists it. `doc/mixer.rst` lists its keys.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder, the measurements and the layout check |
+| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder, the mixer build, the bench commands and measurements, and the layout check |
+| `xschem/` | The mixer schematic, its symbol and its testbench schematics |
 | `sizing/` | Sizing files |
-| `benches/` | ngspice decks that `signoff` runs |
+| `benches/` | ngspice decks of the primitives that `signoff` runs. The mixer's decks are netlisted into `build/benches/` |
 | `signoff/` | Configurations, the locked limits files and `pending` |
 | `tests/` | Unit tests, with `tests/cases/` for inputs written here and `tests/faults/` for the fault patches |
 | `doc/` | User guide pages and reports |
