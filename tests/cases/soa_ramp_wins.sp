@@ -1,0 +1,23 @@
+** SOA probe whose largest voltages are in the transient
+* Each source's dc value sets the op, and its pwl waveform the transient.
+Vc1 c1 0 dc 1.2 pwl(0 1.2 1n 1.45 2n 1.2)
+Vb1 b1 0 0
+Ve1 e1 0 0
+Vc2 c2 0 0.5
+Vb2 b2 0 0
+Vd1 d1 0 dc 0.8 pwl(0 0.8 1.5n 1.25 2n 0.8)
+Vg1 g1 0 0
+Vs1 s1 0 0
+Vd2 d2 0 0
+Vg2 g2 0 0
+Vs2 s2 0 0.4
+Vw2 w2 0 0.4
+XDUT c1 b1 e1 c2 b2 d1 g1 s1 d2 g2 s2 w2 0 soa_probe
+.control
+set filetype=ascii
+op
+write soa_op_demanding.raw
+tran 0.1n 2n
+write soa_ramp_demanding.raw
+.endc
+.end

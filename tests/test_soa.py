@@ -1,0 +1,383 @@
+"""Safe operating area bench"""
+
+import json
+
+import numpy
+import pytest
+
+from conftest import CASES, ROOT
+from wesmi import corners, soa
+
+PROBE = CASES / "soa_probe.spice"
+
+
+@pytest.fixture(scope="session")
+def header(kit, tmp_path_factory):
+    path = tmp_path_factory.mktemp("header") / "tt.spice"
+    path.write_text(corners.header(corners.read_corners(ROOT / "signoff/mixer.limits.toml"),
+                                   "tt", kit.models))
+    return path
+
+
+def run(bench, folder, header, netlist=PROBE, cell="soa_probe"):
+    print(f"running {bench.name if hasattr(bench, 'name') else bench} on {cell}")
+    return soa.main(["--cell", cell, "--bench", str(bench), "--netlist", str(netlist),
+                     "--header", str(header), "--dir", str(folder)])
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def worst(output, group):
+    return next(line for line in output.splitlines() if line.startswith(f"worst {group}:"))
+
+
+# Raw files
+
+OP_RAW = """Title: probe
+Date: Tue Dec 22 01:29:20  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(vcc)\tvoltage
+\t1\ti(vcc)\tcurrent
+\t2\tv(xdut.vb)\tvoltage
+Values:
+ 0\t2.500000000000000e+00
+\t-1.000000000000000e-03
+\t1.763000000000000e+00
+
+"""
+
+TRAN_RAW = """Title: probe
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tvcc\tvoltage
+\t2\txdut.vb\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t0.000000000000000e+00
+
+ 1\t1.000000000000000e-09
+\t2.500000000000000e+00
+\t1.700000000000000e+00
+
+"""
+
+
+def test_raw_parser_reads_an_op_and_a_transient_in_both_naming_styles():
+    op, = soa.parse_raw(OP_RAW)
+    assert op.name == "Operating Point" and op.points == 1
+    assert op.voltage("xdut.vb")[0] == pytest.approx(1.763)
+    assert op.voltage("XDUT.VB")[0] == pytest.approx(1.763)
+    assert op.voltage("vcc")[0] == pytest.approx(2.5)
+    assert op.voltage("absent") is None
+    assert list(op.times()) == [0.0]
+
+    tran, = soa.parse_raw(TRAN_RAW)
+    assert tran.points == 2
+    assert list(tran.voltage("xdut.vb")) == pytest.approx([0.0, 1.7])
+    assert list(tran.times()) == pytest.approx([0.0, 1e-9])
+
+    both = soa.parse_raw(OP_RAW + TRAN_RAW)
+    assert [plot.name for plot in both] == ["Operating Point", "Transient Analysis"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:text.index("\t1.763")], "ends after"),
+    (lambda text: text.replace("1.763000000000000e+00", "1.763x"), "not a number"),
+    (lambda text: text.replace("1.763000000000000e+00", "nan"), "not a number"),
+    (lambda text: text.replace("1.763000000000000e+00", "1_763"), "not a number"),
+    (lambda text: text.replace("1.763000000000000e+00", "1e999"), "out of range"),
+    (lambda text: text.replace(" 0\t2.5", " 7\t2.5"), "numbered"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "complex"),
+    (lambda text: text.replace("Values:", "Binary:"), "binary"),
+    (lambda text: text.replace("No. Points: 1", "No. Points: one"), "whole number"),
+    (lambda text: text.replace("No. Variables: 3", "No. Variables: 4"), "is not variable 3"),
+    (lambda text: text.replace("Plotname: Operating Point\n", ""), "plotname"),
+    (lambda text: text + "\t9.0\n", "follows the values"),
+    (lambda text: "", "empty"),
+])
+def test_raw_parser_refuses_a_garbled_file(garble, message):
+    with pytest.raises(soa.SoaError, match=message):
+        soa.parse_raw(garble(OP_RAW))
+
+
+def test_raw_reader_refuses_a_missing_or_empty_file(tmp_path):
+    with pytest.raises(soa.SoaError, match="cannot read"):
+        soa.read_raw(tmp_path / "soa_op.raw")
+    (tmp_path / "soa_op.raw").write_text("\n")
+    with pytest.raises(soa.SoaError, match="empty"):
+        soa.read_raw(tmp_path / "soa_op.raw")
+
+
+# Netlist reading
+
+def probe_text(extra=""):
+    return PROBE.read_text().replace(".ends", extra + ".ends")
+
+
+def test_netlist_reader_collects_kit_devices_and_joins_continuations():
+    cell = soa.read_cell(PROBE.read_text(), "soa_probe")
+    assert cell.ports[:3] == ("c1", "b1", "e1") and cell.ports[-1] == "gnd"
+    assert [device.name for device in cell.hbts] == ["XQ1", "XQ2"]
+    assert [device.name for device in cell.mos] == ["XM1", "XM2"]
+    assert cell.hbts[1].nets == {"c": "c2", "b": "b2", "e": "e2", "s": "gnd"}
+    assert cell.mos[1].nets == {"d": "d2", "g": "g2", "s": "s2", "b": "w2"}
+    assert "e2" in cell.nets and cell.nets[:len(cell.ports)] == cell.ports
+
+
+def test_netlist_reader_takes_extracted_lowercase_names_and_parasitics():
+    text = """* extracted
+.subckt quad out_p lo_n tail_b gnd d
+X0 out_p lo_n tail_b gnd npn13g2 nx = 2
+X1 d lo_n
++ gnd gnd sg13_lv_nmos w=1u l=0.13u
+R0 out_p out_p__1 12.5
+C0 out_p__1 gnd 1.5f
+.ends
+"""
+    cell = soa.read_cell(text, "QUAD")
+    assert [(device.name, device.model) for device in cell.devices] == [
+        ("X0", "npn13g2"), ("X1", "sg13_lv_nmos")]
+    assert "out_p__1" in cell.nets
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X9 c1 b1 mystery\n", "subcircuit mystery"),
+    ("X9 c1 b1 e1 gnd soa_inner\n", "subcircuit soa_inner"),
+    ("V9 c1 gnd 1\n", "kind V"),
+    ("I9 c1 gnd 1u\n", "kind I"),
+    ("E9 c1 gnd b1 gnd 2\n", "kind E"),
+    ("G9 c1 gnd b1 gnd 1m\n", "kind G"),
+    ("B9 c1 gnd v=1\n", "kind B"),
+    ("Q9 c1 b1 e1 npn\n", "kind Q"),
+    ("X9 c1 b1 e1 npn13G2 Nx=1\n", "has 3 nets"),
+    ("X9 d1 g1 s1 gnd w2 sg13_lv_pmos w=1u\n", "has 5 nets"),
+])
+def test_netlist_reader_refuses_what_it_cannot_measure(line, message):
+    with pytest.raises(soa.SoaError, match=message):
+        soa.read_cell(probe_text(line), "soa_probe")
+
+
+def test_netlist_reader_refuses_a_missing_cell_or_an_empty_figure():
+    with pytest.raises(soa.SoaError, match="no subcircuit"):
+        soa.read_cell(PROBE.read_text(), "mixer")
+    with pytest.raises(soa.SoaError, match="2 times"):
+        soa.read_cell(PROBE.read_text() * 2, "soa_probe")
+    with pytest.raises(soa.SoaError, match="inside soa_probe"):
+        soa.read_cell(probe_text(".subckt inner a b\nR1 a b 1k\n.ends\n"), "soa_probe")
+    with pytest.raises(soa.SoaError, match="no .ends"):
+        soa.read_cell(PROBE.read_text().replace(".ends", ""), "soa_probe")
+    without_hbts = "\n".join(line for line in PROBE.read_text().splitlines()
+                             if "npn13G2" not in line and not line.startswith("+"))
+    with pytest.raises(soa.SoaError, match="no npn13G2"):
+        soa.read_cell(without_hbts, "soa_probe")
+    without_mos = "\n".join(line for line in PROBE.read_text().splitlines()
+                            if "lv_" not in line)
+    with pytest.raises(soa.SoaError, match="no sg13_lv_nmos"):
+        soa.read_cell(without_mos, "soa_probe")
+
+
+# Bench reading
+
+def test_bench_reader_drops_models_and_the_cell_copy_and_maps_the_instance():
+    cell = soa.read_cell(PROBE.read_text(), "soa_probe")
+    bench = soa.read_bench((CASES / "soa_limits.sp").read_text(), cell)
+    body = "\n".join(bench.body)
+    assert "SOA probe just past" not in body
+    assert ".lib" not in body and ".include" not in body and ".subckt" not in body
+    assert ".end\n" not in body + "\n" and "XRE" not in body
+    assert bench.instance == "xdut" and bench.raws == ("soa_op_demanding.raw",)
+
+    probe = soa.Probe(cell, bench)
+    assert probe.node("c2") == "c2"
+    assert probe.node("e2") == "xdut.e2"
+    assert probe.node("gnd") is None
+
+
+def test_bench_reader_refuses_a_missing_doubled_or_miswired_instance():
+    cell = soa.read_cell(PROBE.read_text(), "soa_probe")
+    text = (CASES / "soa_first.sp").read_text()
+    with pytest.raises(soa.SoaError, match="no instance"):
+        soa.read_bench((CASES / "soa_no_instance.sp").read_text(), cell)
+    doubled = text.replace("XDUT", "XTWO c1 b1 e1 c2 b2 d1 g1 s1 d2 g2 s2 w2 0 soa_probe\nXDUT")
+    with pytest.raises(soa.SoaError, match="2 instances"):
+        soa.read_bench(doubled, cell)
+    with pytest.raises(soa.SoaError, match="12 nets"):
+        soa.read_bench(text.replace(" w2 0 soa_probe", " 0 soa_probe"), cell)
+
+
+# Peaks
+
+def plot_of(columns, times=None):
+    names = list(columns)
+    values = numpy.array([columns[name] for name in names], dtype=float).T
+    kinds = ["voltage"] * len(names)
+    if times is not None:
+        names, kinds = ["time", *names], ["time", *kinds]
+        values = numpy.column_stack([times, values])
+    return soa.Plot("probe", tuple(names), tuple(kinds), values)
+
+
+class Direct(soa.Probe):
+    def __init__(self):
+        self.instance, self.ports = "xdut", {}
+
+
+@pytest.mark.parametrize("voltages, pair, value", [
+    ({"d": 1.3, "g": 0.0, "s": 0.0, "b": 0.2}, ("d", "g"), 1.3),
+    ({"d": 0.2, "g": 0.1, "s": 1.3, "b": 0.0}, ("s", "b"), 1.3),
+    ({"d": 0.0, "g": 1.25, "s": 0.0, "b": 0.0}, ("d", "g"), 1.25),
+])
+def test_mos_peak_takes_the_largest_of_all_six_pairs(voltages, pair, value):
+    device = soa.Device("XM1", "sg13_lv_nmos", {key: key for key in "dgsb"})
+    plot = plot_of({f"xdut.{key}": [level] for key, level in voltages.items()})
+    peak = soa.device_peak(device, plot, Direct(), "soa_op")
+    assert peak.pair == pair and peak.value == pytest.approx(value)
+
+
+def test_hbt_peak_judges_only_collector_to_emitter_at_its_time():
+    device = soa.Device("XQ1", "npn13g2", {"c": "c", "b": "b", "e": "e", "s": "0"})
+    plot = plot_of({"xdut.c": [0.2, 1.4, 0.9], "xdut.b": [2.0, 0.0, 0.0],
+                    "xdut.e": [0.0, 0.1, 0.0]}, times=[0.0, 1e-9, 2e-9])
+    peak = soa.device_peak(device, plot, Direct(), "soa_ramp")
+    assert peak.pair == ("c", "e") and peak.value == pytest.approx(1.3)
+    assert peak.time == pytest.approx(1e-9)
+
+
+# Command runs
+
+def test_figures_just_past_both_limits_read_exactly(tmp_path, header, capsys):
+    assert run(CASES / "soa_limits.sp", tmp_path, header) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert set(values) == {"vce_max_v", "mos_lv_max_v"}
+    assert values["vce_max_v"] == pytest.approx(1.501, abs=1e-4) and values["vce_max_v"] > 1.5
+    assert values["mos_lv_max_v"] == pytest.approx(1.321, abs=1e-4)
+    assert values["mos_lv_max_v"] > 1.32
+    assert "XQ2 c to e in soa_op_demanding" in worst(output, "vce")
+    assert "XM2" in worst(output, "mos_lv")
+
+    record = json.loads((tmp_path / "soa.json").read_text())
+    assert record["vce_max_v"] == values["vce_max_v"]
+    assert set(record["analyses"]["soa_op_demanding"]["devices"]) == {"XQ1", "XQ2", "XM1", "XM2"}
+
+
+@pytest.mark.parametrize("bench, hbt, mos", [
+    ("soa_first.sp", "XQ1", "XM1"),
+    ("soa_last.sp", "XQ2", "XM2"),
+])
+def test_largest_device_wins_first_or_last_in_the_netlist(tmp_path, header, capsys,
+                                                          bench, hbt, mos):
+    assert run(CASES / bench, tmp_path, header) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert values["vce_max_v"] == pytest.approx(1.4, abs=1e-4)
+    assert values["mos_lv_max_v"] == pytest.approx(1.3, abs=1e-4)
+    assert worst(output, "vce").split()[2] == hbt
+    assert worst(output, "mos_lv").split()[2] == mos
+
+
+@pytest.mark.parametrize("bench, analysis, time", [
+    ("soa_op_wins.sp", "soa_op_demanding", "0 s"),
+    ("soa_ramp_wins.sp", "soa_ramp_demanding", None),
+])
+def test_largest_value_wins_in_the_op_or_in_the_transient(tmp_path, header, capsys,
+                                                          bench, analysis, time):
+    assert run(CASES / bench, tmp_path, header) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert values["vce_max_v"] == pytest.approx(1.45, abs=1e-4)
+    assert values["mos_lv_max_v"] == pytest.approx(1.25, abs=1e-4)
+    assert f"in {analysis} at" in worst(output, "vce")
+    assert f"in {analysis} at" in worst(output, "mos_lv")
+    if time is None:
+        assert "at 1e-09 s" in worst(output, "vce")
+        assert "at 1.5e-09 s" in worst(output, "mos_lv")
+    else:
+        assert worst(output, "vce").endswith(time)
+
+
+@pytest.mark.parametrize("bench, message", [
+    ("soa_missing_raw.sp", "did not write soa_op_relaxed.raw"),
+    ("soa_no_raw.sp", "no soa_"),
+    ("soa_truncated_raw.sp", "ends after"),
+    ("soa_garbled_raw.sp", "not a number"),
+    ("soa_ngspice_error.sp", "ngspice reported an error"),
+    ("soa_no_instance.sp", "no instance"),
+])
+def test_a_bench_that_cannot_give_the_figures_fails(tmp_path, header, capsys, bench, message):
+    assert run(CASES / bench, tmp_path, header) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert " = " not in captured.out
+
+
+def test_ngspice_exit_status_and_a_stale_raw_file_count(tmp_path, header, capsys):
+    bench = tmp_path / "unknown_model.sp"
+    bench.write_text((CASES / "soa_first.sp").read_text()
+                     .replace(".control", "X9 c1 0 nosuch\n.control"))
+    assert run(bench, tmp_path / "run", header) == 2
+    assert "ngspice exited with" in capsys.readouterr().err
+
+    # Leave an old raw file in the folder, which must not stand in for the missing one
+    folder = tmp_path / "stale"
+    folder.mkdir()
+    (folder / "soa_op_relaxed.raw").write_text(OP_RAW)
+    assert run(CASES / "soa_missing_raw.sp", folder, header) == 2
+    assert "did not write soa_op_relaxed.raw" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["X9 c1 b1 mystery\n", "V9 c1 gnd 1\n", "E9 c1 gnd b1 gnd 2\n"])
+def test_a_netlist_with_an_unknown_or_ideal_element_fails(tmp_path, header, capsys, line):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(probe_text(line))
+    assert run(CASES / "soa_first.sp", tmp_path, header, netlist=netlist) == 2
+    assert "soa_probe" in capsys.readouterr().err
+    assert not (tmp_path / "run.sp").exists()
+
+
+def test_missing_netlist_header_or_folder_fails(tmp_path, header, monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    bench = str(CASES / "soa_first.sp")
+    assert soa.main(["--cell", "soa_probe", "--bench", bench, "--header", str(header),
+                     "--dir", str(tmp_path)]) == 2
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    assert soa.main(["--cell", "soa_probe", "--bench", bench, "--header", str(header),
+                     "--dir", str(tmp_path)]) == 2
+    assert "cannot read netlist" in capsys.readouterr().err
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(PROBE))
+    assert soa.main(["--cell", "soa_probe", "--bench", bench, "--dir", str(tmp_path)]) == 2
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+    assert soa.main(["--cell", "soa_probe", "--bench", bench, "--header", str(header)]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert soa.main(["--cell", "soa_probe", "--bench", bench, "--header",
+                     str(tmp_path / "absent.spice"), "--dir", str(tmp_path)]) == 2
+    assert "corner header" in capsys.readouterr().err
+
+
+def test_signoff_environment_drives_a_run(tmp_path, header, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(PROBE))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert soa.main(["--cell", "soa_probe", "--bench", str(CASES / "soa_first.sp")]) == 0
+    assert figures(capsys.readouterr().out)["vce_max_v"] == pytest.approx(1.4, abs=1e-4)
+    assert (tmp_path / "run.sp").read_text().startswith("* Safe operating area bench")
