@@ -1,0 +1,113 @@
+"""Node-voltage page of the mixer"""
+
+import importlib.util
+
+from conftest import CASES, ROOT
+from wesmi import soa
+
+spec = importlib.util.spec_from_file_location("node_voltages", ROOT / "doc" / "node_voltages.py")
+node_voltages = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(node_voltages)
+
+PROTOTYPE = ROOT / "tests" / "fixtures" / "mixer_prototype.spice"
+CORNERS = {"tt": {"process": "tt", "vdd": 2.5, "temp": 27},
+           "slow": {"process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 2.375,
+                    "temp": 85}}
+
+
+def synthetic():
+    """Two corners of a cell whose largest VCE and MOS pair move between devices."""
+    hbts = [soa.Device(name, "npn13g2", {"c": "vcc", "b": "vb", "e": "gnd", "s": "gnd"})
+            for name in ("XQ1", "XQ2")]
+    mos = [soa.Device("XM1", "sg13_lv_nmos", {"d": "vb", "g": "vb", "s": "gnd", "b": "gnd"}),
+           soa.Device("XM2", "sg13_lv_pmos", {"d": "vb", "g": "vb", "s": "vcc", "b": "vcc"})]
+    cell = soa.Cell("mixer", ("vcc", "gnd"), (*hbts, *mos), ("vcc", "gnd", "vb"))
+
+    def hbt(vce):
+        return {"VCE": vce, "VBE": 0.8, "VCB": vce - 0.8}
+
+    def pmos(largest):
+        return {"VDS": largest, "VGS": -0.9, "VGB": -0.9, "VDB": -0.5, "VSB": 0.0, "VGD": 0.0}
+
+    def nmos(largest):
+        return {"VDS": 0.6, "VGS": 0.6, "VGB": largest, "VDB": 0.6, "VSB": 0.0, "VGD": 0.0}
+
+    def mode(vce1, vce2, vgb1, vds2):
+        return {"nodes": {"vcc": 2.5, "gnd": 0.0, "vb": 0.8},
+                "devices": {"XQ1": hbt(vce1), "XQ2": hbt(vce2), "XM1": nmos(vgb1),
+                            "XM2": pmos(vds2)}}
+
+    results = {"tt": {"demanding": mode(1.1, 0.9, 0.7, -1.25),
+                      "relaxed": mode(1.0, 1.0, 0.7, -0.8)},
+               "slow": {"demanding": mode(0.8, 1.3, 1.0, -0.9),
+                        "relaxed": mode(0.9, 1.2, 0.7, -0.8)}}
+    return cell, results
+
+
+def section(page, title):
+    start = page.index(title)
+    end = page.find("\n~~~", start + len(title) + 1 + len(title))
+    return page[start:] if end < 0 else page[start:end]
+
+
+def test_page_marks_the_largest_vce_and_mos_pair_of_each_corner():
+    cell, results = synthetic()
+    print("writing the page of a synthetic result")
+    page = node_voltages.write_page(cell, CORNERS, results, "python3 doc/node_voltages.py",
+                                    "2026-12-22", "build/netlist/mixer.spice", "0123abcd",
+                                    "build/benches/soa.sp", {"vce": 1.5, "mos_lv": 1.32})
+    demanding_hbt = section(page, "npn13G2 devices in the demanding mode")
+    assert "``XQ1``, VCE, **1.100**, 0.800" in demanding_hbt
+    assert ", VCE, 0.900, **1.300**" in demanding_hbt
+    assert demanding_hbt.count("**") == 4
+    assert ("is 1.300 V, the VCE of ``XQ2`` at the slow corner, against the limit of 1.5 V"
+            in demanding_hbt)
+
+    demanding_mos = section(page, "lv MOS devices in the demanding mode")
+    assert "``XM2``, VDS, **-1.250**, -0.900" in demanding_mos
+    assert ", VGB, 0.700, **1.000**" in demanding_mos
+    assert "is 1.250 V, the VDS of ``XM2`` at the tt corner" in demanding_mos
+
+    relaxed_hbt = section(page, "npn13G2 devices in the relaxed mode")
+    assert "``XQ1``, VCE, **1.000**, 0.900" in relaxed_hbt
+    assert relaxed_hbt.count("**") == 4
+
+
+def test_page_says_it_is_generated_and_names_its_command_and_inputs():
+    cell, results = synthetic()
+    page = node_voltages.write_page(cell, CORNERS, results, "python3 doc/node_voltages.py --jobs 2",
+                                    "2026-12-22", "build/netlist/mixer.spice", "0123abcd",
+                                    "build/benches/soa.sp")
+    assert page.startswith("Node voltages\n=============\n")
+    assert "The page is generated" in page and "2026-12-22" in page
+    assert "    python3 doc/node_voltages.py --jobs 2\n" in page
+    assert "``build/netlist/mixer.spice`` (SHA-256 ``0123abcd``)" in page
+    assert "slow, ss, wcs, wcs, wcs, 2.375 V, 85 C" in page
+    assert "tt, tt, typical, typical, typical, 2.5 V, 27 C" in page
+    assert '"Net", "tt", "slow"' in page and "``vb``, 0.800, 0.800" in page
+    assert "against the limit" not in page
+
+
+def test_generator_runs_every_corner_of_the_prototype(tmp_path, kit):
+    out = tmp_path / "node_voltages.rst"
+    assert node_voltages.main(["--netlist", str(PROTOTYPE), "--bench",
+                               str(CASES / "soa_mixer_bench.sp"), "--build", str(tmp_path / "runs"),
+                               "--out", str(out), "--jobs", "2"]) == 0
+    page = out.read_text()
+    for name in ("tt", "slow", "fast", "cold"):
+        assert (tmp_path / "runs" / name / "soa_op_relaxed.raw").is_file()
+    for device in ("XQC1", "XQ5", "XMP3", "XMINVP"):
+        assert f"``{device}``, V" in page
+    assert page.count("against the limit of 1.5 V") == 2
+    assert page.count("against the limit of 1.32 V") == 2
+
+
+def test_generator_fails_without_both_operating_points(tmp_path, kit, capsys):
+    bench = tmp_path / "demanding_only.sp"
+    bench.write_text((CASES / "soa_mixer_bench.sp").read_text().replace(
+        "write soa_op_relaxed.raw", "write soa_dc_relaxed.raw"))
+    out = tmp_path / "node_voltages.rst"
+    assert node_voltages.main(["--netlist", str(PROTOTYPE), "--bench", str(bench),
+                               "--build", str(tmp_path / "runs"), "--out", str(out)]) == 2
+    assert "no soa_op_relaxed.raw" in capsys.readouterr().err
+    assert not out.exists()
