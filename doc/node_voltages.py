@@ -103,7 +103,9 @@ def device_rows(cell, results, mode, names, kinds, judged):
             for corner in corners:
                 value = results[corner][mode]["devices"][device.name][label]
                 text = volts(value)
-                if largest[corner][1:] == (device.name, label):
+
+                # Mark every value that ties with the largest as printed
+                if label in judged and volts(abs(value)) == volts(largest[corner][0]):
                     text = f"**{text}**"
                 row.append(text)
             rows.append(row)
@@ -120,8 +122,8 @@ def worst_sentence(largest, what, limit):
     return sentence + "."
 
 
-def write_page(cell, corners, results, command, date, netlist, digest, bench, limits=None,
-               limits_file="signoff/mixer.limits.toml"):
+def write_page(cell, corners, results, command, date, netlist, digest, bench, bench_digest,
+               limits=None, limits_file="signoff/mixer.limits.toml"):
     """Return the RST page of node and terminal voltages for every corner and mode."""
     limits = limits or {}
     names = list(results)
@@ -137,8 +139,8 @@ def write_page(cell, corners, results, command, date, netlist, digest, bench, li
         "",
         f"The page is generated, so do not edit it by hand. It was written on {date} by this "
         f"command, from the netlist ``{netlist}`` (SHA-256 ``{digest}``) and the bench "
-        f"``{bench}``, of which only the operating points ``soa_op_demanding`` and "
-        "``soa_op_relaxed`` are used.",
+        f"``{bench}`` (SHA-256 ``{bench_digest}``), of which only the operating points "
+        "``soa_op_demanding`` and ``soa_op_relaxed`` are used.",
         "",
         "::",
         "",
@@ -170,7 +172,8 @@ def write_page(cell, corners, results, command, date, netlist, digest, bench, li
         rows, largest = device_rows(cell, results, mode, [label for label, _, _ in HBT_VOLTAGES],
                                     cell.hbts, ["VCE"])
         lines += ["VCE is the collector voltage less the emitter voltage, and VBE and VCB "
-                  "follow the same order. Bold marks the largest VCE at each corner. "
+                  "follow the same order. Bold marks the largest VCE at each corner, "
+                  "and every VCE that ties with it as printed. "
                   + worst_sentence(largest, "collector-emitter voltage", limits.get("vce")), ""]
         lines += csv_table(["Device", "Voltage", *names], rows)
 
@@ -179,7 +182,8 @@ def write_page(cell, corners, results, command, date, netlist, digest, bench, li
         rows, largest = device_rows(cell, results, mode, labels, cell.mos, labels)
         lines += ["VDS is the drain voltage less the source voltage, and the other pairs follow "
                   "the same order, so a PMOS device shows negative values. Bold marks the largest "
-                  "magnitude of any pair of any device at each corner. "
+                  "magnitude of any pair of any device at each corner, and every value that ties "
+                  "with it as printed. "
                   + worst_sentence(largest, "terminal voltage", limits.get("mos_lv")), ""]
         lines += csv_table(["Device", "Voltage", *names], rows)
 
@@ -226,8 +230,7 @@ def main(argv=None) -> int:
         models = kits.load().models
         headers = {name: corner_headers.header(corners, name, models) for name in corners}
         digest = hashlib.sha256(Path(args.netlist).read_bytes()).hexdigest()[:16]
-        if not Path(args.bench).is_file():
-            raise PageError(f"no bench {args.bench}")
+        bench_digest = hashlib.sha256(Path(args.bench).read_bytes()).hexdigest()[:16]
     except (corner_headers.CornerError, kits.KitError, PageError, OSError) as error:
         print(f"node_voltages: {error}", file=sys.stderr)
         return 2
@@ -253,7 +256,8 @@ def main(argv=None) -> int:
         return 2
 
     page = write_page(cell, corners, results, command, datetime.date.today().isoformat(),
-                      shown(args.netlist), digest, shown(args.bench), limits, shown(args.limits))
+                      shown(args.netlist), digest, shown(args.bench), bench_digest, limits,
+                      shown(args.limits))
     args.out.write_text(page)
     print(f"node_voltages: wrote {shown(args.out)}")
     return 0

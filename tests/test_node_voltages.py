@@ -55,7 +55,8 @@ def test_page_marks_the_largest_vce_and_mos_pair_of_each_corner():
     print("writing the page of a synthetic result")
     page = node_voltages.write_page(cell, CORNERS, results, "python3 doc/node_voltages.py",
                                     "2026-12-22", "build/netlist/mixer.spice", "0123abcd",
-                                    "build/benches/soa.sp", {"vce": 1.5, "mos_lv": 1.32})
+                                    "build/benches/soa.sp", "4567cdef",
+                                    {"vce": 1.5, "mos_lv": 1.32})
     demanding_hbt = section(page, "npn13G2 devices in the demanding mode")
     assert "``XQ1``, VCE, **1.100**, 0.800" in demanding_hbt
     assert ", VCE, 0.900, **1.300**" in demanding_hbt
@@ -70,18 +71,21 @@ def test_page_marks_the_largest_vce_and_mos_pair_of_each_corner():
 
     relaxed_hbt = section(page, "npn13G2 devices in the relaxed mode")
     assert "``XQ1``, VCE, **1.000**, 0.900" in relaxed_hbt
-    assert relaxed_hbt.count("**") == 4
+    assert ", VCE, **1.000**, **1.200**" in relaxed_hbt
+    assert relaxed_hbt.count("**") == 6
+    assert "is 1.200 V, the VCE of ``XQ2`` at the slow corner" in relaxed_hbt
 
 
 def test_page_says_it_is_generated_and_names_its_command_and_inputs():
     cell, results = synthetic()
     page = node_voltages.write_page(cell, CORNERS, results, "python3 doc/node_voltages.py --jobs 2",
                                     "2026-12-22", "build/netlist/mixer.spice", "0123abcd",
-                                    "build/benches/soa.sp")
+                                    "build/benches/soa.sp", "4567cdef")
     assert page.startswith("Node voltages\n=============\n")
     assert "The page is generated" in page and "2026-12-22" in page
     assert "    python3 doc/node_voltages.py --jobs 2\n" in page
     assert "``build/netlist/mixer.spice`` (SHA-256 ``0123abcd``)" in page
+    assert "``build/benches/soa.sp`` (SHA-256 ``4567cdef``)" in page
     assert "slow, ss, wcs, wcs, wcs, 2.375 V, 85 C" in page
     assert "tt, tt, typical, typical, typical, 2.5 V, 27 C" in page
     assert '"Net", "tt", "slow"' in page and "``vb``, 0.800, 0.800" in page
@@ -111,3 +115,6 @@ def test_generator_fails_without_both_operating_points(tmp_path, kit, capsys):
                                "--build", str(tmp_path / "runs"), "--out", str(out)]) == 2
     assert "no soa_op_relaxed.raw" in capsys.readouterr().err
     assert not out.exists()
+    assert node_voltages.main(["--netlist", str(tmp_path / "absent.spice"), "--bench", str(bench),
+                               "--build", str(tmp_path / "runs"), "--out", str(out)]) == 2
+    assert "absent.spice" in capsys.readouterr().err
