@@ -1,0 +1,423 @@
+Node voltages
+=============
+
+This page gives the DC operating point of the cell ``mixer`` at the corners of ``signoff/mixer.limits.toml``, in the demanding mode (``mode`` high) and in the relaxed mode (``mode`` low). It lists the voltage of every net of the cell and the terminal voltages of every npn13G2 and lv MOS device, so you can see how much room each device has below its safe operating area limits. The ``soa`` bench judges those limits at every pair of supply and temperature limits as well, and this page shows the nominal corners only.
+
+The page is generated, so do not edit it by hand. It was written on 2026-12-22 by this command, from the netlist ``build/netlist/mixer.spice`` (SHA-256 ``52b3ec3eb8c261ce``) and the bench ``build/benches/soa.sp`` (SHA-256 ``69fb38d38cd59006``), of which only the operating points ``soa_op_demanding`` and ``soa_op_relaxed`` are used.
+
+::
+
+    python3 doc/node_voltages.py
+
+Corners
+-------
+
+.. csv-table::
+   :header: "Corner", "MOS", "HBT", "rppd", "cap_cmim", "Supply", "Temperature"
+
+   tt, tt, typical, typical, typical, 2.5 V, 27 C
+   slow, ss, wcs, wcs, wcs, 2.375 V, 85 C
+   fast, ff, bcs, bcs, bcs, 2.625 V, -40 C
+   cold, ss, wcs, wcs, wcs, 2.375 V, -40 C
+
+Demanding mode
+--------------
+
+The ``mode`` input is high in these tables. Every voltage is in volts.
+
+Nets in the demanding mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each net's voltage is given to ground. The ports come first, then the cell's inner nets.
+
+.. csv-table::
+   :header: "Net", "tt", "slow", "fast", "cold"
+
+   ``rf``, 0.000, 0.000, 0.000, 0.000
+   ``lo_p``, 0.000, 0.000, 0.000, 0.000
+   ``lo_n``, 0.000, 0.000, 0.000, 0.000
+   ``if_p``, 2.193, 2.054, 2.336, 2.043
+   ``if_n``, 2.193, 2.054, 2.336, 2.043
+   ``iref``, 1.552, 1.572, 1.544, 1.702
+   ``mode``, 1.200, 1.200, 1.200, 1.200
+   ``vcc``, 2.500, 2.375, 2.625, 2.375
+   ``gnd``, 0.000, 0.000, 0.000, 0.000
+   ``input``, 0.880, 0.842, 0.926, 0.948
+   ``tail_a``, 1.235, 1.177, 1.277, 1.316
+   ``vb``, 1.763, 1.685, 1.855, 1.899
+   ``e1a``, 0.926, 0.889, 0.970, 0.998
+   ``e1b``, 0.926, 0.889, 0.970, 0.998
+   ``e2a``, 0.046, 0.047, 0.044, 0.050
+   ``e2b``, 0.046, 0.047, 0.044, 0.050
+   ``mirror_out``, 0.880, 0.842, 0.926, 0.949
+   ``e3a``, 0.046, 0.047, 0.044, 0.050
+   ``e3b``, 0.046, 0.047, 0.044, 0.050
+   ``tail_b``, 1.235, 1.177, 1.277, 1.316
+   ``e4a``, 0.926, 0.889, 0.970, 0.998
+   ``e4b``, 0.926, 0.889, 0.970, 0.998
+   ``lo_base_p``, 2.069, 1.971, 2.158, 2.216
+   ``lo_base_n``, 2.069, 1.971, 2.158, 2.216
+   ``load_p``, 2.347, 2.215, 2.481, 2.209
+   ``load_n``, 2.347, 2.215, 2.481, 2.209
+   ``lo_cm``, 2.073, 1.983, 2.159, 2.220
+   ``ref_diode``, 1.200, 1.184, 1.229, 1.319
+   ``ref_gate``, 0.455, 0.497, 0.415, 0.495
+   ``mirror_drain``, 0.780, 0.853, 0.710, 0.856
+   ``pmos_gate``, 1.794, 1.620, 1.977, 1.631
+   ``extra_gate``, 0.455, 0.497, 0.415, 0.495
+   ``leg_lo_cm``, 0.805, 0.883, 0.729, 0.876
+   ``pmos_gate_cm``, 1.895, 1.746, 2.052, 1.700
+   ``mode_n``, 0.000, 0.000, 0.000, 0.000
+   ``mode_supply``, 0.790, 0.739, 0.849, 0.859
+   ``replica_e1``, 0.928, 0.891, 0.972, 1.000
+   ``replica_mid``, 0.881, 0.843, 0.927, 0.950
+   ``replica_e2``, 0.047, 0.048, 0.045, 0.050
+   ``cm_diode``, 1.580, 1.478, 1.698, 1.717
+
+npn13G2 devices in the demanding mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VCE is the collector voltage less the emitter voltage, and VBE and VCB follow the same order. Bold marks the largest VCE at each corner, and every VCE that ties with it as printed. The largest collector-emitter voltage in this mode is 1.323 V, the VCE of ``XQC2`` at the fast corner, against the limit of 1.5 V.
+
+.. csv-table::
+   :header: "Device", "Voltage", "tt", "slow", "fast", "cold"
+
+   ``XQ1A``, VCE, 0.309, 0.288, 0.307, 0.318
+   , VBE, 0.836, 0.796, 0.884, 0.901
+   , VCB, -0.528, -0.508, -0.578, -0.583
+   ``XQ1B``, VCE, 0.309, 0.288, 0.307, 0.318
+   , VBE, 0.836, 0.796, 0.884, 0.901
+   , VCB, -0.528, -0.508, -0.578, -0.583
+   ``XQ2A``, VCE, 0.834, 0.794, 0.882, **0.899**
+   , VBE, 0.834, 0.794, 0.882, 0.899
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQ2B``, VCE, 0.834, 0.794, 0.882, **0.899**
+   , VBE, 0.834, 0.794, 0.882, 0.899
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQ3A``, VCE, 0.834, 0.795, 0.882, **0.899**
+   , VBE, 0.834, 0.794, 0.882, 0.899
+   , VCB, 0.000, 0.001, 0.000, 0.000
+   ``XQ3B``, VCE, 0.834, 0.795, 0.882, **0.899**
+   , VBE, 0.834, 0.794, 0.882, 0.899
+   , VCB, 0.000, 0.001, 0.000, 0.000
+   ``XQ4A``, VCE, 0.309, 0.288, 0.307, 0.318
+   , VBE, 0.836, 0.796, 0.884, 0.901
+   , VCB, -0.528, -0.508, -0.578, -0.583
+   ``XQ4B``, VCE, 0.309, 0.288, 0.307, 0.318
+   , VBE, 0.836, 0.796, 0.884, 0.901
+   , VCB, -0.528, -0.508, -0.578, -0.583
+   ``XQ5``, VCE, 0.958, **0.877**, 1.060, 0.727
+   , VBE, 0.834, 0.794, 0.881, 0.899
+   , VCB, 0.125, 0.084, 0.178, -0.173
+   ``XQ6``, VCE, 0.958, **0.877**, 1.060, 0.727
+   , VBE, 0.834, 0.794, 0.881, 0.899
+   , VCB, 0.125, 0.084, 0.178, -0.173
+   ``XQ7``, VCE, 0.958, **0.877**, 1.060, 0.727
+   , VBE, 0.834, 0.793, 0.881, 0.899
+   , VCB, 0.125, 0.084, 0.178, -0.173
+   ``XQ8``, VCE, 0.958, **0.877**, 1.060, 0.727
+   , VBE, 0.834, 0.793, 0.881, 0.899
+   , VCB, 0.125, 0.084, 0.178, -0.173
+   ``XQD``, VCE, 0.745, 0.687, 0.813, 0.825
+   , VBE, 0.745, 0.687, 0.813, 0.825
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQC1``, VCE, 1.013, 0.767, 1.268, 0.775
+   , VBE, 0.772, 0.719, 0.834, 0.846
+   , VCB, 0.242, 0.048, 0.434, -0.071
+   ``XQC2``, VCE, **1.090**, 0.863, **1.323**, 0.824
+   , VBE, 0.746, 0.689, 0.815, 0.826
+   , VCB, 0.344, 0.174, 0.508, -0.002
+   ``XQR1``, VCE, 0.835, 0.795, 0.882, **0.899**
+   , VBE, 0.835, 0.795, 0.882, 0.899
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQR2``, VCE, 0.835, 0.795, 0.882, **0.899**
+   , VBE, 0.835, 0.795, 0.882, 0.899
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQM1``, VCE, 0.790, 0.739, 0.849, 0.859
+   , VBE, 0.790, 0.739, 0.849, 0.859
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQM2``, VCE, 0.790, 0.739, 0.849, 0.859
+   , VBE, 0.790, 0.739, 0.849, 0.859
+   , VCB, 0.000, 0.000, 0.000, 0.000
+
+lv MOS devices in the demanding mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VDS is the drain voltage less the source voltage, and the other pairs follow the same order, so a PMOS device shows negative values. Bold marks the largest magnitude of any pair of any device at each corner, and every value that ties with it as printed. The largest terminal voltage in this mode is 1.200 V, the VGB of ``XMPASS`` at the tt corner, against the limit of 1.32 V.
+
+.. csv-table::
+   :header: "Device", "Voltage", "tt", "slow", "fast", "cold"
+
+   ``XM0``, VDS, 0.455, 0.497, 0.415, 0.495
+   , VGS, 0.455, 0.497, 0.415, 0.495
+   , VGB, 0.455, 0.497, 0.415, 0.495
+   , VDB, 0.455, 0.497, 0.415, 0.495
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.000, 0.000, 0.000, 0.000
+   ``XM1``, VDS, 0.780, 0.853, 0.710, 0.856
+   , VGS, 0.455, 0.497, 0.415, 0.495
+   , VGB, 0.455, 0.497, 0.415, 0.495
+   , VDB, 0.780, 0.853, 0.710, 0.856
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.325, -0.356, -0.295, -0.362
+   ``XM2``, VDS, 0.780, 0.853, 0.710, 0.856
+   , VGS, 0.455, 0.497, 0.415, 0.495
+   , VGB, 0.455, 0.497, 0.415, 0.495
+   , VDB, 0.780, 0.853, 0.710, 0.856
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.325, -0.356, -0.295, -0.362
+   ``XM3``, VDS, 0.805, 0.883, 0.729, 0.876
+   , VGS, 0.455, 0.497, 0.415, 0.495
+   , VGB, 0.455, 0.497, 0.415, 0.495
+   , VDB, 0.805, 0.883, 0.729, 0.876
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.350, -0.386, -0.314, -0.382
+   ``XMPASS``, VDS, 0.000, 0.000, 0.000, 0.000
+   , VGS, 0.745, 0.703, 0.785, 0.705
+   , VGB, **1.200**, **1.200**, **1.200**, **1.200**
+   , VDB, 0.455, 0.497, 0.415, 0.495
+   , VSB, 0.455, 0.497, 0.415, 0.495
+   , VGD, 0.745, 0.703, 0.785, 0.705
+   ``XMPULL``, VDS, 0.455, 0.497, 0.415, 0.495
+   , VGS, 0.000, 0.000, 0.000, 0.000
+   , VGB, 0.000, 0.000, 0.000, 0.000
+   , VDB, 0.455, 0.497, 0.415, 0.495
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.455, -0.497, -0.415, -0.495
+   ``XMINVN``, VDS, 0.000, 0.000, 0.000, 0.000
+   , VGS, **1.200**, **1.200**, **1.200**, **1.200**
+   , VGB, **1.200**, **1.200**, **1.200**, **1.200**
+   , VDB, 0.000, 0.000, 0.000, 0.000
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, **1.200**, **1.200**, **1.200**, **1.200**
+   ``XMINVP``, VDS, -0.790, -0.739, -0.849, -0.859
+   , VGS, 0.410, 0.461, 0.351, 0.341
+   , VGB, 0.410, 0.461, 0.351, 0.341
+   , VDB, -0.790, -0.739, -0.849, -0.859
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, **1.200**, **1.200**, **1.200**, **1.200**
+   ``XMP0``, VDS, -0.706, -0.755, -0.648, -0.744
+   , VGS, -0.706, -0.755, -0.648, -0.744
+   , VGB, -0.706, -0.755, -0.648, -0.744
+   , VDB, -0.706, -0.755, -0.648, -0.744
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.000, 0.000, 0.000, 0.000
+   ``XMP1``, VDS, -0.737, -0.690, -0.770, -0.476
+   , VGS, -0.706, -0.755, -0.648, -0.744
+   , VGB, -0.706, -0.755, -0.648, -0.744
+   , VDB, -0.737, -0.690, -0.770, -0.476
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.031, -0.066, 0.123, -0.268
+   ``XMP2``, VDS, -0.605, -0.629, -0.573, -0.675
+   , VGS, -0.605, -0.629, -0.573, -0.675
+   , VGB, -0.605, -0.629, -0.573, -0.675
+   , VDB, -0.605, -0.629, -0.573, -0.675
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.000, 0.000, 0.000, 0.000
+   ``XMP3``, VDS, -0.427, -0.392, -0.466, -0.155
+   , VGS, -0.605, -0.629, -0.573, -0.675
+   , VGB, -0.605, -0.629, -0.573, -0.675
+   , VDB, -0.427, -0.392, -0.466, -0.155
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.178, -0.236, -0.107, -0.520
+
+Relaxed mode
+------------
+
+The ``mode`` input is low in these tables. Every voltage is in volts.
+
+Nets in the relaxed mode
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each net's voltage is given to ground. The ports come first, then the cell's inner nets.
+
+.. csv-table::
+   :header: "Net", "tt", "slow", "fast", "cold"
+
+   ``rf``, 0.000, 0.000, 0.000, 0.000
+   ``lo_p``, 0.000, 0.000, 0.000, 0.000
+   ``lo_n``, 0.000, 0.000, 0.000, 0.000
+   ``if_p``, 2.375, 2.244, 2.507, 2.239
+   ``if_n``, 2.375, 2.244, 2.507, 2.239
+   ``iref``, 1.553, 1.575, 1.544, 1.703
+   ``mode``, 0.000, 0.000, 0.000, 0.000
+   ``vcc``, 2.500, 2.375, 2.625, 2.375
+   ``gnd``, 0.000, 0.000, 0.000, 0.000
+   ``input``, 0.823, 0.777, 0.877, 0.892
+   ``tail_a``, 1.282, 1.260, 1.304, 1.357
+   ``vb``, 1.646, 1.555, 1.754, 1.785
+   ``e1a``, 0.841, 0.796, 0.895, 0.912
+   ``e1b``, 0.841, 0.796, 0.895, 0.912
+   ``e2a``, 0.019, 0.019, 0.018, 0.020
+   ``e2b``, 0.019, 0.019, 0.018, 0.020
+   ``mirror_out``, 0.823, 0.777, 0.877, 0.892
+   ``e3a``, 0.019, 0.019, 0.018, 0.020
+   ``e3b``, 0.019, 0.019, 0.018, 0.020
+   ``tail_b``, 1.282, 1.260, 1.304, 1.358
+   ``e4a``, 0.841, 0.797, 0.895, 0.912
+   ``e4b``, 0.841, 0.797, 0.895, 0.912
+   ``lo_base_p``, 2.086, 2.017, 2.162, 2.229
+   ``lo_base_n``, 2.086, 2.017, 2.162, 2.229
+   ``load_p``, 2.437, 2.309, 2.566, 2.307
+   ``load_n``, 2.437, 2.309, 2.566, 2.307
+   ``lo_cm``, 2.087, 2.021, 2.163, 2.231
+   ``ref_diode``, 1.200, 1.185, 1.229, 1.319
+   ``ref_gate``, 0.455, 0.498, 0.415, 0.495
+   ``mirror_drain``, 0.806, 0.886, 0.729, 0.877
+   ``pmos_gate``, 1.931, 1.772, 2.098, 1.752
+   ``extra_gate``, 0.000, 0.000, 0.000, 0.000
+   ``leg_lo_cm``, 0.806, 0.886, 0.729, 0.877
+   ``pmos_gate_cm``, 1.895, 1.746, 2.052, 1.700
+   ``mode_n``, 0.791, 0.741, 0.849, 0.859
+   ``mode_supply``, 0.791, 0.741, 0.849, 0.859
+   ``replica_e1``, 0.842, 0.797, 0.895, 0.913
+   ``replica_mid``, 0.823, 0.777, 0.877, 0.892
+   ``replica_e2``, 0.019, 0.020, 0.018, 0.020
+   ``cm_diode``, 1.581, 1.483, 1.698, 1.718
+
+npn13G2 devices in the relaxed mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VCE is the collector voltage less the emitter voltage, and VBE and VCB follow the same order. Bold marks the largest VCE at each corner, and every VCE that ties with it as printed. The largest collector-emitter voltage in this mode is 1.369 V, the VCE of ``XQC1`` at the fast corner, against the limit of 1.5 V.
+
+.. csv-table::
+   :header: "Device", "Voltage", "tt", "slow", "fast", "cold"
+
+   ``XQ1A``, VCE, 0.441, 0.463, 0.410, 0.445
+   , VBE, 0.805, 0.758, 0.860, 0.873
+   , VCB, -0.364, -0.295, -0.450, -0.427
+   ``XQ1B``, VCE, 0.441, 0.463, 0.410, 0.445
+   , VBE, 0.805, 0.758, 0.860, 0.873
+   , VCB, -0.364, -0.295, -0.450, -0.427
+   ``XQ2A``, VCE, 0.804, 0.757, 0.859, 0.872
+   , VBE, 0.804, 0.757, 0.859, 0.872
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQ2B``, VCE, 0.804, 0.757, 0.859, 0.872
+   , VBE, 0.804, 0.757, 0.859, 0.872
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQ3A``, VCE, 0.804, 0.758, 0.859, 0.872
+   , VBE, 0.804, 0.757, 0.859, 0.872
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQ3B``, VCE, 0.804, 0.758, 0.859, 0.872
+   , VBE, 0.804, 0.757, 0.859, 0.872
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQ4A``, VCE, 0.441, 0.463, 0.410, 0.445
+   , VBE, 0.804, 0.758, 0.860, 0.872
+   , VCB, -0.363, -0.295, -0.450, -0.427
+   ``XQ4B``, VCE, 0.441, 0.463, 0.410, 0.445
+   , VBE, 0.804, 0.758, 0.860, 0.872
+   , VCB, -0.363, -0.295, -0.450, -0.427
+   ``XQ5``, VCE, 1.092, **0.984**, 1.203, **0.882**
+   , VBE, 0.803, 0.757, 0.858, 0.872
+   , VCB, 0.289, 0.227, 0.345, 0.010
+   ``XQ6``, VCE, 1.092, **0.984**, 1.203, **0.882**
+   , VBE, 0.803, 0.757, 0.858, 0.872
+   , VCB, 0.289, 0.227, 0.345, 0.010
+   ``XQ7``, VCE, 1.092, **0.984**, 1.203, **0.882**
+   , VBE, 0.803, 0.757, 0.858, 0.872
+   , VCB, 0.289, 0.227, 0.345, 0.010
+   ``XQ8``, VCE, 1.092, **0.984**, 1.203, **0.882**
+   , VBE, 0.803, 0.757, 0.858, 0.872
+   , VCB, 0.289, 0.227, 0.345, 0.010
+   ``XQD``, VCE, 0.745, 0.687, 0.813, 0.825
+   , VBE, 0.745, 0.687, 0.813, 0.825
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQC1``, VCE, **1.125**, 0.886, **1.369**, 0.875
+   , VBE, 0.746, 0.689, 0.815, 0.826
+   , VCB, 0.378, 0.197, 0.554, 0.049
+   ``XQC2``, VCE, 1.089, 0.860, 1.323, 0.823
+   , VBE, 0.746, 0.689, 0.815, 0.826
+   , VCB, 0.343, 0.171, 0.508, -0.003
+   ``XQR1``, VCE, 0.804, 0.758, 0.859, 0.872
+   , VBE, 0.804, 0.758, 0.859, 0.872
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQR2``, VCE, 0.804, 0.758, 0.859, 0.872
+   , VBE, 0.804, 0.758, 0.859, 0.872
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQM1``, VCE, 0.791, 0.741, 0.849, 0.859
+   , VBE, 0.791, 0.741, 0.849, 0.859
+   , VCB, 0.000, 0.000, 0.000, 0.000
+   ``XQM2``, VCE, 0.791, 0.741, 0.849, 0.859
+   , VBE, 0.791, 0.741, 0.849, 0.859
+   , VCB, 0.000, 0.000, 0.000, 0.000
+
+lv MOS devices in the relaxed mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+VDS is the drain voltage less the source voltage, and the other pairs follow the same order, so a PMOS device shows negative values. Bold marks the largest magnitude of any pair of any device at each corner, and every value that ties with it as printed. The largest terminal voltage in this mode is 0.886 V, the VDS of ``XM3`` at the slow corner, against the limit of 1.32 V.
+
+.. csv-table::
+   :header: "Device", "Voltage", "tt", "slow", "fast", "cold"
+
+   ``XM0``, VDS, 0.455, 0.498, 0.415, 0.495
+   , VGS, 0.455, 0.498, 0.415, 0.495
+   , VGB, 0.455, 0.498, 0.415, 0.495
+   , VDB, 0.455, 0.498, 0.415, 0.495
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.000, 0.000, 0.000, 0.000
+   ``XM1``, VDS, 0.806, **0.886**, 0.729, **0.877**
+   , VGS, 0.455, 0.498, 0.415, 0.495
+   , VGB, 0.455, 0.498, 0.415, 0.495
+   , VDB, 0.806, **0.886**, 0.729, **0.877**
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.351, -0.388, -0.314, -0.382
+   ``XM2``, VDS, 0.806, **0.886**, 0.729, **0.877**
+   , VGS, 0.000, 0.000, 0.000, 0.000
+   , VGB, 0.000, 0.000, 0.000, 0.000
+   , VDB, 0.806, **0.886**, 0.729, **0.877**
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.806, **-0.886**, -0.729, **-0.877**
+   ``XM3``, VDS, 0.806, **0.886**, 0.729, **0.877**
+   , VGS, 0.455, 0.498, 0.415, 0.495
+   , VGB, 0.455, 0.498, 0.415, 0.495
+   , VDB, 0.806, **0.886**, 0.729, **0.877**
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.351, -0.388, -0.314, -0.382
+   ``XMPASS``, VDS, 0.455, 0.498, 0.415, 0.495
+   , VGS, 0.000, 0.000, 0.000, 0.000
+   , VGB, 0.000, 0.000, 0.000, 0.000
+   , VDB, 0.455, 0.498, 0.415, 0.495
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.455, -0.498, -0.415, -0.495
+   ``XMPULL``, VDS, 0.000, 0.000, 0.000, 0.000
+   , VGS, 0.791, 0.741, 0.849, 0.859
+   , VGB, 0.791, 0.741, 0.849, 0.859
+   , VDB, 0.000, 0.000, 0.000, 0.000
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.791, 0.741, 0.849, 0.859
+   ``XMINVN``, VDS, 0.791, 0.741, 0.849, 0.859
+   , VGS, 0.000, 0.000, 0.000, 0.000
+   , VGB, 0.000, 0.000, 0.000, 0.000
+   , VDB, 0.791, 0.741, 0.849, 0.859
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.791, -0.741, -0.849, -0.859
+   ``XMINVP``, VDS, 0.000, 0.000, 0.000, 0.000
+   , VGS, -0.791, -0.741, -0.849, -0.859
+   , VGB, -0.791, -0.741, -0.849, -0.859
+   , VDB, 0.000, 0.000, 0.000, 0.000
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.791, -0.741, -0.849, -0.859
+   ``XMP0``, VDS, -0.569, -0.603, -0.527, -0.623
+   , VGS, -0.569, -0.603, -0.527, -0.623
+   , VGB, -0.569, -0.603, -0.527, -0.623
+   , VDB, -0.569, -0.603, -0.527, -0.623
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.000, 0.000, 0.000, 0.000
+   ``XMP1``, VDS, **-0.854**, -0.820, **-0.871**, -0.590
+   , VGS, -0.569, -0.603, -0.527, -0.623
+   , VGB, -0.569, -0.603, -0.527, -0.623
+   , VDB, **-0.854**, -0.820, **-0.871**, -0.590
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.285, 0.217, 0.344, -0.033
+   ``XMP2``, VDS, -0.605, -0.629, -0.573, -0.675
+   , VGS, -0.605, -0.629, -0.573, -0.675
+   , VGB, -0.605, -0.629, -0.573, -0.675
+   , VDB, -0.605, -0.629, -0.573, -0.675
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, 0.000, 0.000, 0.000, 0.000
+   ``XMP3``, VDS, -0.413, -0.354, -0.462, -0.144
+   , VGS, -0.605, -0.629, -0.573, -0.675
+   , VGB, -0.605, -0.629, -0.573, -0.675
+   , VDB, -0.413, -0.354, -0.462, -0.144
+   , VSB, 0.000, 0.000, 0.000, 0.000
+   , VGD, -0.192, -0.275, -0.111, -0.531
