@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Cells whose HBTs must sit in a guard ring and whose LO must be shielded
 CHECKED := hbt_quad_ring guard_ring guard_ring_wide hbt_mirror hbt_mirror_ratio2 lo_route lo_route_long
 
-.PHONY: all layouts netlists check-layout signoff test figures clean
+.PHONY: all layouts netlists node-voltages check-layout signoff test figures clean
 
 all: layouts netlists check-layout signoff
 
@@ -18,6 +18,10 @@ layouts:
 # Mixer schematic and bench decks from xschem, filled from the sizing file
 netlists:
 	$(PYTHON) -m wesmi.mixer $(MIXER_SIZING)
+
+# Regenerate doc/node_voltages.rst from the mixer netlist
+node-voltages: netlists
+	$(PYTHON) doc/node_voltages.py
 
 check-layout:
 	$(PYTHON) -m wesmi.layout_check $(CHECKED:%=build/gds/%.gds)

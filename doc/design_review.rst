@@ -98,7 +98,7 @@ The review as read here holds cases 1 to 14. The issue that drew the mixer schem
      - Covered by
    * - The cascode base sits high enough that the cascode stays under 1.5 V at fast, 85 C and 2.625 V in the relaxed mode.
      - With the plan's 13 kOhm between the `iref` pin and the reference diode, this schematic's cascode reads 1.474 V there at DC, and the step from the demanding to the relaxed mode adds about 0.06 V for a moment. The resistor is therefore 17.9 kOhm (0.5 by 34.5 um of rppd), which holds the cascode to 1.386 V at DC. It raises the pin to 1.70 V at the cold corner and leaves the reference source 0.67 V of headroom at 2.375 V.
-     - The `soa` bench at 16 points of each corner, and the node-voltage table in `doc/node_voltages.rst`.
+     - The `soa` bench at 16 points of each corner, and the node-voltage table in `doc/node_voltages.rst`. The worst cascode voltage at an operating point is 1.386 V. The worst collector-emitter voltage of the block, 1.460 V on Q5, falls during the start-up ramp at the slow corner, -40 C and 2.625 V.
    * - The `mode` input switches the scaled mirror's extra leg at its gate, so no switch carries leg current.
      - MPASS passes the mirror's gate line to the extra leg's gate, and MPULL grounds that gate, driven by a small inverter. Both legs share one cascode, because a leg's own cascode left its drain floating near 1.9 V after the gate was switched off, which the start-up ramp showed at the fast corner.
      - `tests/test_mixer.py` checks the connections, and the `startup` bench steps `mode` both ways.

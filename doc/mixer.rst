@@ -43,7 +43,7 @@ The relaxed mode runs the input stage on M1 alone, 4 of the 10 fingers, and the 
      - 3.67 mA
    * - Relaxed
      - low (0 V)
-     - about 0.62 mA in each branch
+     - about 0.6 mA in each branch
      - 1.58 mA
 
 Ports
@@ -66,7 +66,7 @@ Ports
      - Differential IF, loaded on chip by 200 ohm per side
    * - `iref`
      - input
-     - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V.
+     - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V over the corners and their supply and temperature limits.
    * - `mode`
      - input
      - 1.2 V logic, high selects the demanding mode
@@ -183,6 +183,16 @@ These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on 
      - 0.95 to 1.05
      - 1.000 at all 16 points
      -
+   * - `vce_max`
+     - 1.5 V or less
+     - 1.460 V on Q5, during the demanding start-up ramp
+     - slow, -40 C, 2.625 V
+   * - `mos_lv_max`
+     - 1.32 V or less
+     - 1.201 V across MINVN, at the mode step
+     - slow, -40 C, 2.375 V
+
+The largest collector-emitter voltage falls during the start-up ramp, not at a settled operating point, where the worst is 1.386 V on QC1 in the relaxed mode at the fast corner, 85 C and 2.625 V. While the supply passes about 1.6 V at -40 C, the bias legs have too little headroom to charge the LO common-mode decoupling, so the quad bases and tails lag while the IF outputs follow the supply through the loads. In a DC sweep of the supply from 0 to 2.625 V at the same corner and temperature, run once outside the benches on 22 December 2026, the quad's largest collector-emitter voltage is 0.94 V, at the end of the sweep. The peak therefore comes from the speed of the ramp, and a slower supply ramp than the bench's 20 time constants gives less. The margin of 40 mV is the smallest of any row here. The bench does not yet apply the two-tone stimulus of the `iip3` bench, which the plan adds when that bench exists. The largest lv MOS voltage is the 1.2 V logic level of `mode` across the mode inverter.
 
 The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The operating point still finds the live state, while the start-up ramp leaves the input stage dead, and `startup_demanding` reads 0.037 to 0.040 at the 16 points, so the entry is caught.
 
@@ -196,4 +206,4 @@ The schematic follows the plan's Mixer section, with four changes that the simul
 * The resistor between the `iref` pin and the reference diode is 17.9 kOhm, not the plan's 13 kOhm, because 13 kOhm left the cascode at 1.474 V at DC at the fast corner, 85 C and 2.625 V in the relaxed mode, and the mode step adds about 0.06 V.
 * Both legs of the scaled mirror share one cascode. With a cascode of its own, the extra leg's drain floated up to 1.96 V after its gate was switched off during the start-up bench at the fast corner, -40 C and 2.625 V, which put 1.99 V across M2.
 * The mode inverter runs from the lower diode of the LO common-mode replica, since no port gives a 1.2 V supply.
-* The LO common-mode replica has its own fixed 100 uA, so the drop above VB does not change with the mode. Its source MP3 has 0.15 V across it at the cold corner and 2.375 V, the least headroom of any device in the bias.
+* The LO common-mode replica has its own fixed 100 uA, so the drop above VB does not change with the mode. Its source MP3 has 0.14 to 0.16 V across it at the cold corner, the least headroom of any device in the bias, so the LO common mode sits 30 mV lower at 2.375 V than at 2.625 V there.

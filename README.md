@@ -51,7 +51,7 @@ The primitive cells are listed in `sizing/primitives.toml`, which drives both th
 | `cmim_array` | `cmim_array` | The coupling array, four 10 by 10 um cap_cmim units, about 0.61 pF |
 | `cmim_array_decap` | `cmim_array` | The decoupling array, nine 20 by 20 um units, about 5.4 pF |
 
-The mixer is the one cell of `signoff/mixer.toml`. Its schematic is `xschem/mixer.sch`, its symbol `xschem/mixer.sym`, and `sizing/default.toml` gives its sizes. `doc/mixer.rst` describes its design, ports, benches and figures, and `doc/node_voltages.rst` its node and device voltages at every corner.
+The mixer is the one cell of `signoff/mixer.toml`. Its schematic is `xschem/mixer.sch`, its symbol `xschem/mixer.sym`, and `sizing/default.toml` gives its sizes. `doc/mixer.rst` describes its design, ports, benches and figures, and `doc/node_voltages.rst` its node and device voltages at every corner, which `make node-voltages` writes again from the current netlist.
 
 `doc/primitives.rst` describes the primitive cells, their ports and their signed-off figures, and `doc/layout_check.rst` the guard ring and shield check. `doc/design_review.rst` records the reviews of the mixer plan and what covers each finding, and `doc/budget.rst` records the CI run times.
 
