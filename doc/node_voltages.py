@@ -1,8 +1,5 @@
 """Node-voltage tables of the mixer"""
 
-# This script writes doc/node_voltages.rst from the soa bench's operating points at every
-# corner of the limits file. Run it again whenever the netlist or the bench changes.
-
 import argparse
 import concurrent.futures
 import datetime
@@ -30,6 +27,16 @@ DEVICE_CORNERS = {"typ": "typical", "wcs": "wcs", "bcs": "bcs"}
 
 class PageError(RuntimeError):
     """A corner's run failed, or its results cannot fill the page."""
+
+
+def content_digest(path) -> str:
+    """Return the SHA-256 of a netlist's cards, leaving out its comment lines.
+
+    xschem writes the schematic's absolute path into a comment, so the digest
+    skips comments to stay the same in every clone."""
+    cards = [line for line in Path(path).read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    return hashlib.sha256("\n".join(cards).encode()).hexdigest()[:16]
 
 
 def operating_points(run: soa.Run) -> dict:
@@ -138,8 +145,8 @@ def write_page(cell, corners, results, command, date, netlist, digest, bench, be
         "corners only.",
         "",
         f"The page is generated, so do not edit it by hand. It was written on {date} by this "
-        f"command, from the netlist ``{netlist}`` (SHA-256 ``{digest}``) and the bench "
-        f"``{bench}`` (SHA-256 ``{bench_digest}``), of which only the operating points "
+        f"command, from the netlist ``{netlist}`` (SHA-256 of its cards ``{digest}``) and the bench "
+        f"``{bench}`` (SHA-256 of its cards ``{bench_digest}``), of which only the operating points "
         "``soa_op_demanding`` and ``soa_op_relaxed`` are used.",
         "",
         "::",
@@ -229,8 +236,8 @@ def main(argv=None) -> int:
             limits = spec_limits(tomllib.load(handle))
         models = kits.load().models
         headers = {name: corner_headers.header(corners, name, models) for name in corners}
-        digest = hashlib.sha256(Path(args.netlist).read_bytes()).hexdigest()[:16]
-        bench_digest = hashlib.sha256(Path(args.bench).read_bytes()).hexdigest()[:16]
+        digest = content_digest(args.netlist)
+        bench_digest = content_digest(args.bench)
     except (corner_headers.CornerError, kits.KitError, PageError, OSError) as error:
         print(f"node_voltages: {error}", file=sys.stderr)
         return 2

@@ -3,7 +3,7 @@ Node voltages
 
 This page gives the DC operating point of the cell ``mixer`` at the corners of ``signoff/mixer.limits.toml``, in the demanding mode (``mode`` high) and in the relaxed mode (``mode`` low). It lists the voltage of every net of the cell and the terminal voltages of every npn13G2 and lv MOS device, so you can see how much room each device has below its safe operating area limits. The ``soa`` bench judges those limits at every pair of supply and temperature limits as well, and this page shows the nominal corners only.
 
-The page is generated, so do not edit it by hand. It was written on 2026-12-22 by this command, from the netlist ``build/netlist/mixer.spice`` (SHA-256 ``52b3ec3eb8c261ce``) and the bench ``build/benches/soa.sp`` (SHA-256 ``69fb38d38cd59006``), of which only the operating points ``soa_op_demanding`` and ``soa_op_relaxed`` are used.
+The page is generated, so do not edit it by hand. It was written on 2026-12-22 by this command, from the netlist ``build/netlist/mixer.spice`` (SHA-256 of its cards ``a0d43baf743b36e8``) and the bench ``build/benches/soa.sp`` (SHA-256 of its cards ``15eb624d2d73cc26``), of which only the operating points ``soa_op_demanding`` and ``soa_op_relaxed`` are used.
 
 ::
 

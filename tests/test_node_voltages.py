@@ -1,15 +1,17 @@
 """Node-voltage page of the mixer"""
 
 import importlib.util
+import re
+
+import pytest
 
 from conftest import CASES, ROOT
-from wesmi import soa
+from wesmi import mixer, soa
 
 spec = importlib.util.spec_from_file_location("node_voltages", ROOT / "doc" / "node_voltages.py")
 node_voltages = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(node_voltages)
 
-PROTOTYPE = ROOT / "tests" / "fixtures" / "mixer_prototype.spice"
 CORNERS = {"tt": {"process": "tt", "vdd": 2.5, "temp": 27},
            "slow": {"process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 2.375,
                     "temp": 85}}
@@ -84,18 +86,44 @@ def test_page_says_it_is_generated_and_names_its_command_and_inputs():
     assert page.startswith("Node voltages\n=============\n")
     assert "The page is generated" in page and "2026-12-22" in page
     assert "    python3 doc/node_voltages.py --jobs 2\n" in page
-    assert "``build/netlist/mixer.spice`` (SHA-256 ``0123abcd``)" in page
-    assert "``build/benches/soa.sp`` (SHA-256 ``4567cdef``)" in page
+    assert "``build/netlist/mixer.spice`` (SHA-256 of its cards ``0123abcd``)" in page
+    assert "``build/benches/soa.sp`` (SHA-256 of its cards ``4567cdef``)" in page
     assert "slow, ss, wcs, wcs, wcs, 2.375 V, 85 C" in page
     assert "tt, tt, typical, typical, typical, 2.5 V, 27 C" in page
     assert '"Net", "tt", "slow"' in page and "``vb``, 0.800, 0.800" in page
     assert "against the limit" not in page
 
 
-def test_generator_runs_every_corner_of_the_prototype(tmp_path, kit):
+@pytest.fixture(scope="module")
+def default_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    print("netlisting the default sizing")
+    mixer.build(ROOT / "sizing" / "default.toml", build)
+    return build
+
+
+def test_committed_page_was_made_from_the_current_netlist(default_build):
+    page = (ROOT / "doc" / "node_voltages.rst").read_text()
+    digests = re.findall(r"SHA-256 of its cards ``([0-9a-f]{16})``", page)
+    print(f"page digests {digests}")
+    assert digests == [node_voltages.content_digest(default_build / "netlist" / "mixer.spice"),
+                       node_voltages.content_digest(default_build / "benches" / "soa.sp")]
+
+
+def test_digest_skips_comments_only(tmp_path):
+    first, second, third = (tmp_path / name for name in ("a.spice", "b.spice", "c.spice"))
+    first.write_text("** sch_path: /one/mixer.sch\nXQ1 c b e s npn13G2 Nx=2\n")
+    second.write_text("** sch_path: /two/mixer.sch\nXQ1 c b e s npn13G2 Nx=2\n")
+    third.write_text("** sch_path: /one/mixer.sch\nXQ1 c b e s npn13G2 Nx=1\n")
+    assert node_voltages.content_digest(first) == node_voltages.content_digest(second)
+    assert node_voltages.content_digest(first) != node_voltages.content_digest(third)
+
+
+def test_generator_runs_every_corner_of_the_mixer(tmp_path, kit, default_build):
     out = tmp_path / "node_voltages.rst"
-    assert node_voltages.main(["--netlist", str(PROTOTYPE), "--bench",
-                               str(CASES / "soa_mixer_bench.sp"), "--build", str(tmp_path / "runs"),
+    assert node_voltages.main(["--netlist", str(default_build / "netlist" / "mixer.spice"),
+                               "--bench", str(default_build / "benches" / "soa.sp"),
+                               "--build", str(tmp_path / "runs"),
                                "--out", str(out), "--jobs", "2"]) == 0
     page = out.read_text()
     for name in ("tt", "slow", "fast", "cold"):
@@ -106,12 +134,13 @@ def test_generator_runs_every_corner_of_the_prototype(tmp_path, kit):
     assert page.count("against the limit of 1.32 V") == 2
 
 
-def test_generator_fails_without_both_operating_points(tmp_path, kit, capsys):
+def test_generator_fails_without_both_operating_points(tmp_path, kit, capsys, default_build):
     bench = tmp_path / "demanding_only.sp"
-    bench.write_text((CASES / "soa_mixer_bench.sp").read_text().replace(
+    bench.write_text((default_build / "benches" / "soa.sp").read_text().replace(
         "write soa_op_relaxed.raw", "write soa_dc_relaxed.raw"))
     out = tmp_path / "node_voltages.rst"
-    assert node_voltages.main(["--netlist", str(PROTOTYPE), "--bench", str(bench),
+    netlist = default_build / "netlist" / "mixer.spice"
+    assert node_voltages.main(["--netlist", str(netlist), "--bench", str(bench),
                                "--build", str(tmp_path / "runs"), "--out", str(out)]) == 2
     assert "no soa_op_relaxed.raw" in capsys.readouterr().err
     assert not out.exists()
