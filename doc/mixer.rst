@@ -194,7 +194,7 @@ These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on 
 
 The largest collector-emitter voltage falls during the start-up ramp, not at a settled operating point, where the worst is 1.386 V on QC1 in the relaxed mode at the fast corner, 85 C and 2.625 V. While the supply passes about 1.6 V at -40 C, the bias legs have too little headroom to charge the LO common-mode decoupling, so the quad bases and tails lag while the IF outputs follow the supply through the loads. In a DC sweep of the supply from 0 to 2.625 V at the same corner and temperature, run once outside the benches on 22 December 2026, the quad's largest collector-emitter voltage is 0.94 V, at the end of the sweep. The peak therefore comes from the speed of the ramp, and a slower supply ramp than the bench's 20 time constants gives less. The margin of 40 mV is the smallest of any row here. The bench does not yet apply the two-tone stimulus of the `iip3` bench, which the plan adds when that bench exists. The largest lv MOS voltage is the 1.2 V logic level of `mode` across the mode inverter.
 
-The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The operating point still finds the live state, while the start-up ramp leaves the input stage dead, and `startup_demanding` reads 0.037 to 0.040 at the 16 points, so the entry is caught.
+The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The operating point still finds the live state, while the start-up ramp leaves the input stage dead, and `startup_demanding` reads 0.037 to 0.040 at the 16 points, so the entry is caught. As a hand check of that figure, a dead input stage leaves only the reference current, the LO common-mode leg and its replica, about 140 uA, which is 0.038 of the 3.65 mA operating point at the cold corner.
 
 `doc/node_voltages.rst` gives every node and every device's terminal voltages at the four corners in both modes.
 

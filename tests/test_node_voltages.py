@@ -7,6 +7,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from wesmi import mixer, soa
+from wesmi.pcell import rppd_ohms
 
 spec = importlib.util.spec_from_file_location("node_voltages", ROOT / "doc" / "node_voltages.py")
 node_voltages = importlib.util.module_from_spec(spec)
@@ -147,3 +148,22 @@ def test_generator_fails_without_both_operating_points(tmp_path, kit, capsys, de
     assert node_voltages.main(["--netlist", str(tmp_path / "absent.spice"), "--bench", str(bench),
                                "--build", str(tmp_path / "runs"), "--out", str(out)]) == 2
     assert "absent.spice" in capsys.readouterr().err
+
+
+def test_committed_page_agrees_with_a_hand_calculation_of_the_load_drop():
+    # By hand: each input-stage unit carries its emitter resistor's drop over
+    # half a 2 by 0.655 um rppd unit, and each load carries on average half of
+    # the two branches' current, 1.5 mA through 200 ohm, so about 0.3 V.
+    page = (ROOT / "doc" / "node_voltages.rst").read_text()
+    demanding = page[:page.index("Relaxed mode\n")]
+
+    def net(name):
+        match = re.search(rf"^   ``{name}``, ([-0-9.]+),", demanding, re.M)
+        assert match, f"no tt value for {name}"
+        return float(match.group(1))
+
+    unit_ohms = rppd_ohms(2.0, 0.655) / 2
+    branch = 2 * (net("e1a") - net("input")) / unit_ohms
+    drop = net("vcc") - net("if_p")
+    print(f"branch current {branch * 1e3:.3f} mA, load drop {drop:.3f} V")
+    assert drop == pytest.approx(rppd_ohms(2.0, 1.275) * branch, rel=0.03)
