@@ -21,14 +21,14 @@ Bias
 
 The reference current flows into the `iref` pin, through the 17.9 kOhm resistor RREF and the diode QD, into the NMOS reference diode M0. The lv NMOS mirror M1 (4 fingers) and M2 (6 fingers) sink the scaled current from the PMOS diode MP0 through the cascode QC1. M3 (4 fingers) feeds the LO common-mode leg through its own cascode QC2. Both cascodes take their base from the `iref` pin, which the reference current raises on its own, so the loop starts whenever the supply and the reference current are present. The resistor raises the pin, and with it the NMOS drains, far enough that the cascodes stay under 1.5 V at the fast corner, 85 C and 2.625 V.
 
-MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and its resistors are single units of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, RM over the diodes QM1 and QM2, which puts `lo_cm` about 0.3 V above VB at every corner. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them.
+MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and its resistors are single units of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, RM over the diodes QM1 and QM2, which puts `lo_cm` about 0.3 V above VB at every corner in the demanding mode and 0.41 to 0.47 V above it in the relaxed mode. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them.
 
 Modes
 ~~~~~
 
 The `mode` input switches the extra leg M2 at its gate. MPASS passes the mirror's gate line `ref_gate` to M2's gate when `mode` is high, and MPULL grounds that gate when `mode` is low, so no switch carries leg current. The inverter MINVN and MINVP that drives MPULL runs from `mode_supply`, the lower diode of the LO common-mode replica, because every lv device must stay within 1.32 V and that node sits near 0.8 V at every corner with no switched current in it. M1 and M2 share the cascode QC1, so M2's drain is held by M1 when its gate is off.
 
-The relaxed mode runs the input stage on M1 alone, 4 of the 10 fingers, and the supply current on the bias overhead as well, which gives a ratio near 0.43.
+In the relaxed mode M1 alone, 4 of the 10 fingers, sets the input stage current. Most of the bias current stays, so the supply current falls to about 0.43 of the demanding figure rather than 0.4.
 
 .. list-table::
    :header-rows: 1
