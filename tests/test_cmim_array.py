@@ -206,6 +206,7 @@ def run_bench(kit, folder, parasitics, stand_ins=STAND_INS):
     deck = folder / "run.sp"
     deck.write_text(f"{title}\n.lib {kit.models / 'cornerCAP.lib'} cap_typ\n.param {values}\n"
                     f".include {stand_ins}\n{body}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     print(f"running cmim_ac on stand-ins with {values}")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                             text=True, timeout=120)

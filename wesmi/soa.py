@@ -26,6 +26,8 @@ GROUND = ("0", "gnd")
 HBT_PAIRS = (("c", "e"),)
 MOS_PAIRS = tuple(itertools.combinations(("d", "g", "s", "b"), 2))
 
+ONE_THREAD = "set num_threads=1"
+
 RAW_NAME = re.compile(r"^soa_\w+\.raw$")
 WRITE_LINE = re.compile(r"^\s*write\s+['\"]?([^\s'\"]+)", re.I)
 NUMBER = re.compile(r"^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$")
@@ -475,7 +477,10 @@ def run_ngspice(folder: Path, deck: str = "run.sp") -> str:
         kit = kits.load()
     except kits.KitError as error:
         raise SoaError(str(error)) from error
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    # Hold ngspice to one thread. Its OpenMP worker otherwise spin-waits, and
+    # with more runs than cores each run took up to a hundred times its CPU time.
+    spiceinit = kit.spiceinit.read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\n" + ONE_THREAD + "\n")
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
