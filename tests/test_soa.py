@@ -381,3 +381,13 @@ def test_signoff_environment_drives_a_run(tmp_path, header, monkeypatch, capsys)
     assert soa.main(["--cell", "soa_probe", "--bench", str(CASES / "soa_first.sp")]) == 0
     assert figures(capsys.readouterr().out)["vce_max_v"] == pytest.approx(1.4, abs=1e-4)
     assert (tmp_path / "run.sp").read_text().startswith("* Safe operating area bench")
+
+
+def test_runs_hold_ngspice_to_one_thread(tmp_path):
+    (tmp_path / "run.sp").write_text("* one resistor\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n"
+                                     "print v(a)\n.endc\n.end\n")
+    log = soa.run_ngspice(tmp_path)
+    assert "v(a) = 1" in log
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == "set num_threads=1"
+    assert any(line.startswith("osdi") for line in lines)
