@@ -6,7 +6,7 @@ CI budget
 Timed runs
 ----------
 
-The two runs below were made on 22 December 2026 on a fresh clone of the release that adds the mirror, the rppd and cap_cmim arrays, the LO route and the layout check, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The second was pinned to two cores with `taskset -c 0,1`. Both ended in SIGNOFF PASS on the 13 primitive cells.
+The release that adds the mixer schematic and its benches was timed on 22 December 2026 on a fresh clone, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The two-core run was pinned with `taskset -c 0,1`. Both ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,23 @@ The two runs below were made on 22 December 2026 on a fresh clone of the release
      - Wall time
      - CPU time, user and system
      - Unit tests
-   * - 8 cores
-     - 93 s
-     - 125 s
-     - 300 passed and 1 listed miss in 50 s
+     - Mixer spec and faults
    * - 2 cores
-     - 100 s
-     - 119 s
-     - 300 passed and 1 listed miss in 47 s
+     - 243 s
+     - 343 s
+     - 408 passed and 1 listed miss in 99 s
+     - 54 s and 17 s
 
-In the two-core run `signoff` reported 10 s for DRC, 12 s for the spec benches and 16 s for the three fault entries. The release before this one took 51 s on 8 cores and 57 s on 2 cores with five cells, as this page recorded then.
+The mixer's spec item runs the `op` bench at the four corners and on 20 mismatch samples at each, and the `startup` and `soa` benches at 16 points each. Its fault entry rebuilds the netlist and runs `startup_demanding` at 16 points.
+
+The release before this one, with the six primitives and the layout check, took 93 s on 8 cores and 100 s on 2 cores, as this page recorded then.
+
+One thread a ngspice run
+------------------------
+
+ngspice 45 on this machine starts an OpenMP worker thread in every run, and `OMP_NUM_THREADS=1` does not stop it. When the threads outnumber the cores, that thread spin-waits for its partner. Four copies of the `soa` deck on two cores took 450 s each and 899 s of CPU time together, where one copy alone takes 2.5 s, and two copies on two cores took 200 s each. With `set num_threads=1` in the `.spiceinit`, the four copies took 4 to 6 s each. These runs were made on 22 December 2026 outside CI. Every configuration therefore sets `[spice] init = ["set num_threads=1"]`, and `wesmi.soa` adds the same line to the `.spiceinit` of its own runs.
 
 Against the plan
 ----------------
 
-The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. The noise, transient, IIP2 and fault items of the plan are not built yet, and none of them has been timed.
+The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. The mixer's DC and start-up items, the first of the plan's simulation items, cost 54 s of wall time on two cores at schematic level. The noise, transient, IIP2 and most fault items of the plan are not built yet, and none of them has been timed.
