@@ -6,7 +6,7 @@ CI budget
 Timed runs
 ----------
 
-The release that adds the mixer schematic and its benches was timed on 22 December 2026 on a fresh clone, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The two-core run was pinned with `taskset -c 0,1`. Both ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`.
+The release that adds the mixer schematic and its benches was timed on 22 December 2026 on a fresh clone, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The two-core run was pinned with `taskset -c 0,1`, and the eight-core run was made on the next commit, which changed only this page. Both ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`.
 
 .. list-table::
    :header-rows: 1
@@ -16,6 +16,11 @@ The release that adds the mixer schematic and its benches was timed on 22 Decemb
      - CPU time, user and system
      - Unit tests
      - Mixer spec and faults
+   * - 8 cores
+     - 195 s
+     - 420 s
+     - 408 passed and 1 listed miss in 105 s
+     - 20 s and 7 s
    * - 2 cores
      - 243 s
      - 343 s
