@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from wesmi.soa import SoaError, cell_body
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?f?$", re.I)
@@ -26,24 +28,11 @@ def spice_number(text: str) -> float:
 
 def subcircuit(text: str, cell: str) -> list:
     """Return the element lines of subcircuit CELL, continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
-    body, inside = [], False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return body
-        elif inside:
-            body.append(line)
-    raise MeasureError(f"the netlist holds no complete subcircuit {cell}")
+    try:
+        _, body = cell_body(text, cell)
+    except SoaError as error:
+        raise MeasureError(f"the netlist holds no complete subcircuit {cell}: {error}") from error
+    return [line for _, line in body]
 
 
 def net_capacitance(text: str, cell: str) -> dict:
