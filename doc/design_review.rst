@@ -22,7 +22,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
    * - 2
      - The gain estimate used the short-circuit input. With the source in series, a matched input gives -0.91 dB, so a 50 ohm match fails the 0 dB row.
      - Gain formula corrected, R_in at or below 22 ohm at the fast corner, R1 to R4 near 30 ohm at 1.5 mA, and the S11 stretch row expected to stay unmet.
-     - Not covered yet. The gain bench and its unit test are not written.
+     - `tests/test_conv.py` holds the gain measurement to -0.91 dB at 50 ohm and +5.11 dB at zero input resistance for an ideal transconductor and switch. The `conv` bench reads the input resistance at the fast corner as 21.5 ohm on the schematic, after R1 to R4 went from 30 to 24 ohm, and `gain_demanding` reads 1.28 dB at worst. `doc/mixer.rst` lists the sizing attempts.
    * - 3
      - Noise records far too short. A fixed seed freezes the draw but every layout edit redraws it, so a design near its limit passes or fails by chance.
      - Every noise figure carries its spread, the static check refuses T B below 840, and the running figure adds seeds while it lies within 4 sigma of its limit.
@@ -34,7 +34,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
    * - 5
      - An LO common mode that tracks VCC saturates Q1 and Q4 when cold at low supply, and the headroom table used base-emitter voltages 30 to 50 mV low.
      - The LO common mode is referred to ground through a replica, and the cold corner is in the locked specification.
-     - The cold corner runs in every configuration. `doc/node_voltages.rst` gives the mixer schematic's headroom at the four corners in both modes, and the plan's LO common mode, VB plus about 0.3 V, comes from the LO common-mode replica. The gain at the cold corner waits for the conversion gain bench.
+     - The cold corner runs in every configuration. `doc/node_voltages.rst` gives the mixer schematic's headroom at the four corners in both modes, and the plan's LO common mode, VB plus about 0.3 V, comes from the LO common-mode replica. The `conv` bench reads 1.77 dB of gain at the cold corner.
    * - 6
      - The npn13G2 PCell draws its own uncontacted ptap ring, and the substrate ties every ptap to ground, so a check that accepts any ring misses a deleted guard ring. A spacing cut that merges the rings breaks no rule.
      - A guard ring is the primitive's shape, closed, contacted, on Metal1, outside each device's own pSD and tied to `gnd` in metal. The spacing patch sets a 0.10 um gap, never an overlap.
@@ -75,11 +75,11 @@ A later reading of the plan gave five more cases, numbered 10 to 14 in the plan'
    * - 12
      - Gain is worst with fast resistors at 85 C, and no CI bench read gain there.
      - A second gain row with each corner's models at both temperature limits.
-     - Not covered yet. The conversion gain bench is not written, and the row `gain_demanding_extremes` stays pending.
+     - The `conv` bench under the row `gain_demanding_extremes`, which runs each corner's models and supply at -40 C and 85 C. The worst is 1.06 dB at the fast corner and 85 C, against 1.55 dB at the fast corner's own -40 C. The row is met on the schematic and stays pending until the layout is extracted.
    * - 13
      - No binding row saw mismatch, and a current ratio of 0.49 fails once the switched mirror leg is 5 % low.
      - Current, ratio, gain, IIP3 and leakage rows on fixed-seed mismatch samples, every sample held, and a mirror ratio with margin.
-     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 4.01 mA against 5 mA for `idd_demanding_mismatch` and 0.445 against 0.5 for `idd_ratio_relaxed_mismatch`. The gain, IIP3 and leakage rows on mismatch wait for their benches.
+     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 4.05 mA against 5 mA for `idd_demanding_mismatch` and 0.444 against 0.5 for `idd_ratio_relaxed_mismatch`. The `conv` bench runs 10 samples at tt, whose worst gain is 1.33 dB. The IIP3 and leakage rows on mismatch wait for their benches.
    * - 14
      - The CI budget counted the running noise figure at T B of 210, while the bench may grow its record to 840 near a limit. The IIP2 part was wrong, because samples run at the typical corner only.
      - The budget counts every noise row at 840.
@@ -88,7 +88,7 @@ A later reading of the plan gave five more cases, numbered 10 to 14 in the plan'
 Cases 15 to 18
 --------------
 
-The review as read here holds cases 1 to 14. The issue that drew the mixer schematic also names cases 15 and 18, for the cascode's headroom and for the mode switch, and the rules that it quotes for them are in the plan's Mixer section. They are recorded here with what covers them.
+The review as read here holds cases 1 to 14. The issue that drew the mixer schematic also names cases 15 and 18, for the cascode's headroom and for the mode switch, and the issue that added the gain bench names case 17, one bench a mode. The rules that they quote are in the plan's Mixer and CI sections. They are recorded here with what covers them.
 
 .. list-table::
    :header-rows: 1
@@ -104,4 +104,7 @@ The review as read here holds cases 1 to 14. The issue that drew the mixer schem
      - `tests/test_mixer.py` checks the connections, and the `startup` bench steps `mode` both ways.
    * - The mode ratio stays below 0.5 at the slow and cold corners by more than the mismatch spread.
      - The permanent leg has 4 fingers and the extra leg 6, a ratio of 0.4 for the core current, and 0.43 for the whole supply current with the bias.
-     - The rows `idd_ratio_relaxed` (worst 0.433 at slow) and `idd_ratio_relaxed_mismatch` (worst 0.445).
+     - The rows `idd_ratio_relaxed` (worst 0.433 at slow) and `idd_ratio_relaxed_mismatch` (worst 0.444).
+   * - A bench is rerun whole at every `at` point and mismatch sample, so each bench measures one mode.
+     - The conversion gain has two decks from one testbench, `conv` in the demanding mode and `conv_relaxed` in the relaxed mode, so the 8 temperature-limit runs and 10 mismatch samples of the demanding rows never run the relaxed mode.
+     - `signoff/mixer.toml`, and the mode level of each deck in `tests/test_conv.py`.

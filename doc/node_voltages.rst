@@ -3,7 +3,7 @@ Node voltages
 
 This page gives the DC operating point of the cell ``mixer`` at the corners of ``signoff/mixer.limits.toml``, in the demanding mode (``mode`` high) and in the relaxed mode (``mode`` low). It lists the voltage of every net of the cell and the terminal voltages of every npn13G2 and lv MOS device, so you can see how much room each device has below its safe operating area limits. The ``soa`` bench judges those limits at every pair of supply and temperature limits as well, and this page shows the nominal corners only.
 
-The page is generated, so do not edit it by hand. It was written on 2026-12-22 by this command, from the netlist ``build/netlist/mixer.spice`` (SHA-256 of its cards ``a0d43baf743b36e8``) and the bench ``build/benches/soa.sp`` (SHA-256 of its cards ``15eb624d2d73cc26``), of which only the operating points ``soa_op_demanding`` and ``soa_op_relaxed`` are used.
+The page is generated, so do not edit it by hand. It was written on 2026-12-22 by this command, from the netlist ``build/netlist/mixer.spice`` (SHA-256 of its cards ``89fddb0ad708ac19``) and the bench ``build/benches/soa.sp`` (SHA-256 of its cards ``6ce9e5bf4d8e8573``), of which only the operating points ``soa_op_demanding`` and ``soa_op_relaxed`` are used.
 
 ::
 
@@ -36,25 +36,25 @@ Each net's voltage is given to ground. The ports come first, then the cell's inn
    ``rf``, 0.000, 0.000, 0.000, 0.000
    ``lo_p``, 0.000, 0.000, 0.000, 0.000
    ``lo_n``, 0.000, 0.000, 0.000, 0.000
-   ``if_p``, 2.193, 2.054, 2.336, 2.043
-   ``if_n``, 2.193, 2.054, 2.336, 2.043
+   ``if_p``, 2.193, 2.054, 2.337, 2.043
+   ``if_n``, 2.193, 2.054, 2.337, 2.043
    ``iref``, 1.552, 1.572, 1.544, 1.702
    ``mode``, 1.200, 1.200, 1.200, 1.200
    ``vcc``, 2.500, 2.375, 2.625, 2.375
    ``gnd``, 0.000, 0.000, 0.000, 0.000
-   ``input``, 0.880, 0.842, 0.926, 0.948
+   ``input``, 0.871, 0.832, 0.917, 0.939
    ``tail_a``, 1.235, 1.177, 1.277, 1.316
-   ``vb``, 1.763, 1.685, 1.855, 1.899
-   ``e1a``, 0.926, 0.889, 0.970, 0.998
-   ``e1b``, 0.926, 0.889, 0.970, 0.998
-   ``e2a``, 0.046, 0.047, 0.044, 0.050
-   ``e2b``, 0.046, 0.047, 0.044, 0.050
-   ``mirror_out``, 0.880, 0.842, 0.926, 0.949
-   ``e3a``, 0.046, 0.047, 0.044, 0.050
-   ``e3b``, 0.046, 0.047, 0.044, 0.050
+   ``vb``, 1.744, 1.666, 1.837, 1.879
+   ``e1a``, 0.908, 0.870, 0.953, 0.978
+   ``e1b``, 0.908, 0.870, 0.953, 0.978
+   ``e2a``, 0.037, 0.038, 0.035, 0.040
+   ``e2b``, 0.037, 0.038, 0.035, 0.040
+   ``mirror_out``, 0.871, 0.833, 0.917, 0.939
+   ``e3a``, 0.037, 0.038, 0.035, 0.040
+   ``e3b``, 0.037, 0.038, 0.035, 0.040
    ``tail_b``, 1.235, 1.177, 1.277, 1.316
-   ``e4a``, 0.926, 0.889, 0.970, 0.998
-   ``e4b``, 0.926, 0.889, 0.970, 0.998
+   ``e4a``, 0.908, 0.871, 0.953, 0.979
+   ``e4b``, 0.908, 0.871, 0.953, 0.979
    ``lo_base_p``, 2.069, 1.971, 2.158, 2.216
    ``lo_base_n``, 2.069, 1.971, 2.158, 2.216
    ``load_p``, 2.347, 2.215, 2.481, 2.209
@@ -69,9 +69,9 @@ Each net's voltage is given to ground. The ports come first, then the cell's inn
    ``pmos_gate_cm``, 1.895, 1.746, 2.052, 1.700
    ``mode_n``, 0.000, 0.000, 0.000, 0.000
    ``mode_supply``, 0.790, 0.739, 0.849, 0.859
-   ``replica_e1``, 0.928, 0.891, 0.972, 1.000
-   ``replica_mid``, 0.881, 0.843, 0.927, 0.950
-   ``replica_e2``, 0.047, 0.048, 0.045, 0.050
+   ``replica_e1``, 0.909, 0.872, 0.954, 0.980
+   ``replica_mid``, 0.872, 0.833, 0.918, 0.940
+   ``replica_e2``, 0.037, 0.038, 0.036, 0.040
    ``cm_diode``, 1.580, 1.478, 1.698, 1.717
 
 npn13G2 devices in the demanding mode
@@ -82,12 +82,12 @@ VCE is the collector voltage less the emitter voltage, and VBE and VCB follow th
 .. csv-table::
    :header: "Device", "Voltage", "tt", "slow", "fast", "cold"
 
-   ``XQ1A``, VCE, 0.309, 0.288, 0.307, 0.318
+   ``XQ1A``, VCE, 0.327, 0.307, 0.324, 0.338
    , VBE, 0.836, 0.796, 0.884, 0.901
-   , VCB, -0.528, -0.508, -0.578, -0.583
-   ``XQ1B``, VCE, 0.309, 0.288, 0.307, 0.318
+   , VCB, -0.509, -0.489, -0.560, -0.563
+   ``XQ1B``, VCE, 0.327, 0.307, 0.324, 0.338
    , VBE, 0.836, 0.796, 0.884, 0.901
-   , VCB, -0.528, -0.508, -0.578, -0.583
+   , VCB, -0.509, -0.489, -0.560, -0.563
    ``XQ2A``, VCE, 0.834, 0.794, 0.882, **0.899**
    , VBE, 0.834, 0.794, 0.882, 0.899
    , VCB, 0.000, 0.000, 0.000, 0.000
@@ -100,24 +100,24 @@ VCE is the collector voltage less the emitter voltage, and VBE and VCB follow th
    ``XQ3B``, VCE, 0.834, 0.795, 0.882, **0.899**
    , VBE, 0.834, 0.794, 0.882, 0.899
    , VCB, 0.000, 0.001, 0.000, 0.000
-   ``XQ4A``, VCE, 0.309, 0.288, 0.307, 0.318
+   ``XQ4A``, VCE, 0.327, 0.307, 0.324, 0.338
    , VBE, 0.836, 0.796, 0.884, 0.901
-   , VCB, -0.528, -0.508, -0.578, -0.583
-   ``XQ4B``, VCE, 0.309, 0.288, 0.307, 0.318
+   , VCB, -0.509, -0.489, -0.560, -0.563
+   ``XQ4B``, VCE, 0.327, 0.307, 0.324, 0.338
    , VBE, 0.836, 0.796, 0.884, 0.901
-   , VCB, -0.528, -0.508, -0.578, -0.583
+   , VCB, -0.509, -0.489, -0.560, -0.563
    ``XQ5``, VCE, 0.958, **0.877**, 1.060, 0.727
    , VBE, 0.834, 0.794, 0.881, 0.899
-   , VCB, 0.125, 0.084, 0.178, -0.173
+   , VCB, 0.125, 0.084, 0.179, -0.173
    ``XQ6``, VCE, 0.958, **0.877**, 1.060, 0.727
    , VBE, 0.834, 0.794, 0.881, 0.899
-   , VCB, 0.125, 0.084, 0.178, -0.173
+   , VCB, 0.125, 0.084, 0.179, -0.173
    ``XQ7``, VCE, 0.958, **0.877**, 1.060, 0.727
    , VBE, 0.834, 0.793, 0.881, 0.899
-   , VCB, 0.125, 0.084, 0.178, -0.173
+   , VCB, 0.125, 0.084, 0.179, -0.173
    ``XQ8``, VCE, 0.958, **0.877**, 1.060, 0.727
    , VBE, 0.834, 0.793, 0.881, 0.899
-   , VCB, 0.125, 0.084, 0.178, -0.173
+   , VCB, 0.125, 0.084, 0.179, -0.173
    ``XQD``, VCE, 0.745, 0.687, 0.813, 0.825
    , VBE, 0.745, 0.687, 0.813, 0.825
    , VCB, 0.000, 0.000, 0.000, 0.000
@@ -127,11 +127,11 @@ VCE is the collector voltage less the emitter voltage, and VBE and VCB follow th
    ``XQC2``, VCE, **1.090**, 0.863, **1.323**, 0.824
    , VBE, 0.746, 0.689, 0.815, 0.826
    , VCB, 0.344, 0.174, 0.508, -0.002
-   ``XQR1``, VCE, 0.835, 0.795, 0.882, **0.899**
-   , VBE, 0.835, 0.795, 0.882, 0.899
+   ``XQR1``, VCE, 0.835, 0.795, 0.883, **0.899**
+   , VBE, 0.835, 0.795, 0.883, 0.899
    , VCB, 0.000, 0.000, 0.000, 0.000
-   ``XQR2``, VCE, 0.835, 0.795, 0.882, **0.899**
-   , VBE, 0.835, 0.795, 0.882, 0.899
+   ``XQR2``, VCE, 0.835, 0.795, 0.883, **0.899**
+   , VBE, 0.835, 0.795, 0.883, 0.899
    , VCB, 0.000, 0.000, 0.000, 0.000
    ``XQM1``, VCE, 0.790, 0.739, 0.849, 0.859
    , VBE, 0.790, 0.739, 0.849, 0.859
@@ -202,12 +202,12 @@ VDS is the drain voltage less the source voltage, and the other pairs follow the
    , VDB, -0.706, -0.755, -0.648, -0.744
    , VSB, 0.000, 0.000, 0.000, 0.000
    , VGD, 0.000, 0.000, 0.000, 0.000
-   ``XMP1``, VDS, -0.737, -0.690, -0.770, -0.476
+   ``XMP1``, VDS, -0.756, -0.709, -0.788, -0.496
    , VGS, -0.706, -0.755, -0.648, -0.744
    , VGB, -0.706, -0.755, -0.648, -0.744
-   , VDB, -0.737, -0.690, -0.770, -0.476
+   , VDB, -0.756, -0.709, -0.788, -0.496
    , VSB, 0.000, 0.000, 0.000, 0.000
-   , VGD, 0.031, -0.066, 0.123, -0.268
+   , VGD, 0.049, -0.047, 0.141, -0.248
    ``XMP2``, VDS, -0.605, -0.629, -0.573, -0.675
    , VGS, -0.605, -0.629, -0.573, -0.675
    , VGB, -0.605, -0.629, -0.573, -0.675
@@ -237,25 +237,25 @@ Each net's voltage is given to ground. The ports come first, then the cell's inn
    ``rf``, 0.000, 0.000, 0.000, 0.000
    ``lo_p``, 0.000, 0.000, 0.000, 0.000
    ``lo_n``, 0.000, 0.000, 0.000, 0.000
-   ``if_p``, 2.375, 2.244, 2.507, 2.239
-   ``if_n``, 2.375, 2.244, 2.507, 2.239
+   ``if_p``, 2.375, 2.243, 2.507, 2.239
+   ``if_n``, 2.375, 2.243, 2.507, 2.239
    ``iref``, 1.553, 1.575, 1.544, 1.703
    ``mode``, 0.000, 0.000, 0.000, 0.000
    ``vcc``, 2.500, 2.375, 2.625, 2.375
    ``gnd``, 0.000, 0.000, 0.000, 0.000
-   ``input``, 0.823, 0.777, 0.877, 0.892
+   ``input``, 0.819, 0.773, 0.873, 0.888
    ``tail_a``, 1.282, 1.260, 1.304, 1.357
-   ``vb``, 1.646, 1.555, 1.754, 1.785
-   ``e1a``, 0.841, 0.796, 0.895, 0.912
-   ``e1b``, 0.841, 0.796, 0.895, 0.912
-   ``e2a``, 0.019, 0.019, 0.018, 0.020
-   ``e2b``, 0.019, 0.019, 0.018, 0.020
-   ``mirror_out``, 0.823, 0.777, 0.877, 0.892
-   ``e3a``, 0.019, 0.019, 0.018, 0.020
-   ``e3b``, 0.019, 0.019, 0.018, 0.020
+   ``vb``, 1.638, 1.547, 1.747, 1.777
+   ``e1a``, 0.834, 0.789, 0.888, 0.904
+   ``e1b``, 0.834, 0.789, 0.888, 0.904
+   ``e2a``, 0.015, 0.016, 0.014, 0.016
+   ``e2b``, 0.015, 0.016, 0.014, 0.016
+   ``mirror_out``, 0.819, 0.773, 0.873, 0.888
+   ``e3a``, 0.015, 0.016, 0.014, 0.016
+   ``e3b``, 0.015, 0.016, 0.014, 0.016
    ``tail_b``, 1.282, 1.260, 1.304, 1.358
-   ``e4a``, 0.841, 0.797, 0.895, 0.912
-   ``e4b``, 0.841, 0.797, 0.895, 0.912
+   ``e4a``, 0.834, 0.789, 0.888, 0.904
+   ``e4b``, 0.834, 0.789, 0.888, 0.904
    ``lo_base_p``, 2.086, 2.017, 2.162, 2.229
    ``lo_base_n``, 2.086, 2.017, 2.162, 2.229
    ``load_p``, 2.437, 2.309, 2.566, 2.307
@@ -270,9 +270,9 @@ Each net's voltage is given to ground. The ports come first, then the cell's inn
    ``pmos_gate_cm``, 1.895, 1.746, 2.052, 1.700
    ``mode_n``, 0.791, 0.741, 0.849, 0.859
    ``mode_supply``, 0.791, 0.741, 0.849, 0.859
-   ``replica_e1``, 0.842, 0.797, 0.895, 0.913
-   ``replica_mid``, 0.823, 0.777, 0.877, 0.892
-   ``replica_e2``, 0.019, 0.020, 0.018, 0.020
+   ``replica_e1``, 0.834, 0.789, 0.888, 0.905
+   ``replica_mid``, 0.819, 0.773, 0.874, 0.888
+   ``replica_e2``, 0.015, 0.016, 0.015, 0.016
    ``cm_diode``, 1.581, 1.483, 1.698, 1.718
 
 npn13G2 devices in the relaxed mode
@@ -283,12 +283,12 @@ VCE is the collector voltage less the emitter voltage, and VBE and VCB follow th
 .. csv-table::
    :header: "Device", "Voltage", "tt", "slow", "fast", "cold"
 
-   ``XQ1A``, VCE, 0.441, 0.463, 0.410, 0.445
-   , VBE, 0.805, 0.758, 0.860, 0.873
-   , VCB, -0.364, -0.295, -0.450, -0.427
-   ``XQ1B``, VCE, 0.441, 0.463, 0.410, 0.445
-   , VBE, 0.805, 0.758, 0.860, 0.873
-   , VCB, -0.364, -0.295, -0.450, -0.427
+   ``XQ1A``, VCE, 0.448, 0.471, 0.417, 0.453
+   , VBE, 0.804, 0.758, 0.860, 0.873
+   , VCB, -0.356, -0.287, -0.443, -0.419
+   ``XQ1B``, VCE, 0.448, 0.471, 0.417, 0.453
+   , VBE, 0.804, 0.758, 0.860, 0.873
+   , VCB, -0.356, -0.287, -0.443, -0.419
    ``XQ2A``, VCE, 0.804, 0.757, 0.859, 0.872
    , VBE, 0.804, 0.757, 0.859, 0.872
    , VCB, 0.000, 0.000, 0.000, 0.000
@@ -301,12 +301,12 @@ VCE is the collector voltage less the emitter voltage, and VBE and VCB follow th
    ``XQ3B``, VCE, 0.804, 0.758, 0.859, 0.872
    , VBE, 0.804, 0.757, 0.859, 0.872
    , VCB, 0.000, 0.000, 0.000, 0.000
-   ``XQ4A``, VCE, 0.441, 0.463, 0.410, 0.445
+   ``XQ4A``, VCE, 0.448, 0.471, 0.417, 0.453
    , VBE, 0.804, 0.758, 0.860, 0.872
-   , VCB, -0.363, -0.295, -0.450, -0.427
-   ``XQ4B``, VCE, 0.441, 0.463, 0.410, 0.445
+   , VCB, -0.356, -0.287, -0.443, -0.419
+   ``XQ4B``, VCE, 0.448, 0.471, 0.417, 0.453
    , VBE, 0.804, 0.758, 0.860, 0.872
-   , VCB, -0.363, -0.295, -0.450, -0.427
+   , VCB, -0.356, -0.287, -0.443, -0.419
    ``XQ5``, VCE, 1.092, **0.984**, 1.203, **0.882**
    , VBE, 0.803, 0.757, 0.858, 0.872
    , VCB, 0.289, 0.227, 0.345, 0.010
@@ -403,12 +403,12 @@ VDS is the drain voltage less the source voltage, and the other pairs follow the
    , VDB, -0.569, -0.603, -0.527, -0.623
    , VSB, 0.000, 0.000, 0.000, 0.000
    , VGD, 0.000, 0.000, 0.000, 0.000
-   ``XMP1``, VDS, **-0.854**, -0.820, **-0.871**, -0.590
+   ``XMP1``, VDS, **-0.862**, -0.828, **-0.878**, -0.598
    , VGS, -0.569, -0.603, -0.527, -0.623
    , VGB, -0.569, -0.603, -0.527, -0.623
-   , VDB, **-0.854**, -0.820, **-0.871**, -0.590
+   , VDB, **-0.862**, -0.828, **-0.878**, -0.598
    , VSB, 0.000, 0.000, 0.000, 0.000
-   , VGD, 0.285, 0.217, 0.344, -0.033
+   , VGD, 0.292, 0.225, 0.351, -0.025
    ``XMP2``, VDS, -0.605, -0.629, -0.573, -0.675
    , VGS, -0.605, -0.629, -0.573, -0.675
    , VGB, -0.605, -0.629, -0.573, -0.675

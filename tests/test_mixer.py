@@ -133,7 +133,7 @@ def test_default_netlist_has_the_planned_devices(built):
     # Q1 units at VB, Q3 mirroring Q2 from the input node
     assert device(netlist, "XQ1A").split()[1:4] == ["tail_a", "vb", "e1a"]
     assert device(netlist, "XQ3B").split()[1:3] == ["mirror_out", "input"]
-    assert "w=2u l=0.655u m=2" in device(netlist, "XR1A")
+    assert "w=2.5u l=0.655u m=2" in device(netlist, "XR1A")
 
     # Cascode bases at the iref pin, never at VB
     for cascode in ("XQC1", "XQC2"):
@@ -196,3 +196,14 @@ def test_cascode_fault_patch_says_so_and_moves_the_bases(tmp_path):
                    capture_output=True)
     text = (tmp_path / "xschem" / "mixer.sch").read_text()
     assert "{name=l102 lab=vb}" in text
+
+
+def test_crossed_lo_fault_patch_says_so_and_swaps_one_pairs_bases(tmp_path):
+    patch = ROOT / "tests" / "faults" / "lo_pair_crossed.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    text = (tmp_path / "xschem" / "mixer.sch").read_text()
+    assert "{name=l60 lab=lo_base_p}" in text
+    assert "{name=l64 lab=lo_base_n}" in text

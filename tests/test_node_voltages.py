@@ -152,7 +152,7 @@ def test_generator_fails_without_both_operating_points(tmp_path, kit, capsys, de
 
 def test_committed_page_agrees_with_a_hand_calculation_of_the_load_drop():
     # By hand: each input-stage unit carries its emitter resistor's drop over
-    # half a 2 by 0.655 um rppd unit, and each load carries on average half of
+    # half an rppd unit of the sizing, and each load carries on average half of
     # the two branches' current, 1.5 mA through 200 ohm, so about 0.3 V.
     page = (ROOT / "doc" / "node_voltages.rst").read_text()
     demanding = page[:page.index("Relaxed mode\n")]
@@ -162,8 +162,10 @@ def test_committed_page_agrees_with_a_hand_calculation_of_the_load_drop():
         assert match, f"no tt value for {name}"
         return float(match.group(1))
 
-    unit_ohms = rppd_ohms(2.0, 0.655) / 2
+    sizing = mixer.read_sizing(ROOT / "sizing" / "default.toml")
+    resistor, load = sizing["input_stage"]["resistor"], sizing["load"]
+    unit_ohms = rppd_ohms(resistor["w"], resistor["l"]) / resistor["parallel"]
     branch = 2 * (net("e1a") - net("input")) / unit_ohms
     drop = net("vcc") - net("if_p")
     print(f"branch current {branch * 1e3:.3f} mA, load drop {drop:.3f} V")
-    assert drop == pytest.approx(rppd_ohms(2.0, 1.275) * branch, rel=0.03)
+    assert drop == pytest.approx(rppd_ohms(load["w"], load["l"]) * branch, rel=0.03)

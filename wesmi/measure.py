@@ -1,10 +1,13 @@
-"""Measurements on extracted netlists"""
+"""Measurements on netlists and waveforms"""
 
 import argparse
+import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from wesmi.soa import SoaError, cell_body
 
@@ -68,6 +71,103 @@ def total_ff(totals: dict, net: str) -> float:
     if net not in totals:
         raise MeasureError(f"net {net} has no capacitance in the netlist")
     return totals[net] * 1e15
+
+
+# Frequency grid of the benches. Every tone and every DFT window sits on it.
+GRID_HZ = 10e6
+
+# Largest step error, relative, that still counts as a uniform sample grid
+UNIFORM = 1e-6
+
+
+def resample(times, values, start: float, step: float, count: int):
+    """Return COUNT samples of a waveform from START at STEP, by linear interpolation."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError("times and values must be one column each, of equal length")
+    if times.size < 2:
+        raise MeasureError("the waveform holds fewer than two points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not a finite number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the waveform's times do not rise strictly")
+    if step <= 0 or count < 2:
+        raise MeasureError("a window needs a positive step and at least two samples")
+    grid = start + step * np.arange(count)
+    if grid[0] < times[0] or grid[-1] > times[-1]:
+        raise MeasureError(f"the waveform covers {times[0]:.6g} to {times[-1]:.6g} s, not the "
+                           f"window {grid[0]:.6g} to {grid[-1]:.6g} s")
+    return grid, np.interp(grid, times, values)
+
+
+def phasor(times, values, frequency: float, grid: float = GRID_HZ) -> complex:
+    """Return the peak phasor A of VALUES at FREQUENCY, so that VALUES ~ Re(A exp(j w t)).
+
+    The samples must be uniform and span a whole number of periods of GRID,
+    and FREQUENCY must lie on GRID, so that the DFT is coherent.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise MeasureError("a phasor needs one column of times and one of values, equal and "
+                           "at least two long")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not a finite number")
+
+    # Check the grid, the window and the tone
+    steps = np.diff(times)
+    step = float(np.mean(steps))
+    if step <= 0 or np.max(np.abs(steps - step)) > UNIFORM * step:
+        raise MeasureError("the samples are not uniform in time")
+    periods = times.size * step * grid
+    if abs(periods - round(periods)) > UNIFORM * max(periods, 1) or round(periods) < 1:
+        raise MeasureError(f"the window is {periods:.6g} periods of the {grid / 1e6:g} MHz grid, "
+                           f"not a whole number")
+    harmonic = frequency / grid
+    if abs(harmonic - round(harmonic)) > UNIFORM * max(harmonic, 1):
+        raise MeasureError(f"{frequency:.6g} Hz is not on the {grid / 1e6:g} MHz grid")
+    if not 0 < frequency < 0.5 / step:
+        raise MeasureError(f"{frequency:.6g} Hz is not between zero and half the sample rate")
+
+    return complex(2 * np.sum(values * np.exp(-2j * np.pi * frequency * times)) / times.size)
+
+
+def conversion(if_phasor: complex, rf_phasor: complex, lo_phasor: complex) -> complex:
+    """Return the IF phasor over the RF phasor, with the LO phase taken out.
+
+    The LO sits below the RF, so the IF carries the RF phase less the LO phase.
+    A positive real part means that if_p - if_n follows the RF while lo_p is
+    above lo_n, the mixer's documented sense.
+    """
+    if rf_phasor == 0 or lo_phasor == 0:
+        raise MeasureError("the RF or the LO source has no tone at its frequency")
+    return if_phasor / (rf_phasor * np.exp(-1j * np.angle(lo_phasor)))
+
+
+def conversion_gain_db(ratio: complex, load_ohms: float, source_ohms: float) -> float:
+    """Return the power into the two loads over the power available from the source, in dB.
+
+    RATIO is the differential IF phasor over the source's open-circuit RF
+    phasor. The loads take |V|^2 / (4 R) between them, and the source makes
+    |E|^2 / (8 Rs) available.
+    """
+    if not (load_ohms > 0 and source_ohms > 0):
+        raise MeasureError("the load and source resistances must be positive")
+    if ratio.real <= 0:
+        raise MeasureError(f"the IF pair is of the wrong sense: its phase is "
+                           f"{math.degrees(np.angle(ratio)):.1f} degrees from the RF, so "
+                           f"if_p - if_n does not follow the RF while lo_p is high")
+    gain = 2 * source_ohms * abs(ratio) ** 2 / load_ohms
+    return 10 * math.log10(gain)
+
+
+def input_impedance(source_phasor: complex, port_phasor: complex, source_ohms: float) -> complex:
+    """Return the port's impedance from its voltage and the source's open-circuit voltage."""
+    current = (source_phasor - port_phasor) / source_ohms
+    if current == 0:
+        raise MeasureError("no current flows into the port at this frequency")
+    return port_phasor / current
 
 
 def main(argv=None) -> int:

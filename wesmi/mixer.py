@@ -9,12 +9,17 @@ import sys
 import tomllib
 from pathlib import Path
 
+from wesmi import conv
 from wesmi.pcell import cmim_farads, rppd_ohms
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 CELL = "mixer"
 PORTS = ("rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "mode", "vcc", "gnd")
-TESTBENCHES = ("op", "startup", "soa")
+
+# Bench decks: deck name -> (testbench schematic, the bench's own tokens)
+TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_tb", {}),
+               "conv": ("conv_tb", conv.deck_values("demanding")),
+               "conv_relaxed": ("conv_tb", conv.deck_values("relaxed"))}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 
 # Keys of the sizing file: table -> key -> kind. A kind is "length" (a positive
@@ -235,12 +240,13 @@ def build(sizing_path, build_dir: Path) -> dict:
     check_cell(netlist)
 
     # Netlist the testbenches to decks
-    for bench in TESTBENCHES:
-        source = SCHEMATICS / f"{bench}_tb.sch"
-        text, _ = fill(source.read_text(), table, source.name)
-        (filled / source.name).write_text(text)
-        print(f"mixer: netlisting {source.name}")
-        deck = xschem_netlist(filled / source.name, build_dir / "benches" / f"{bench}.sp",
+    for bench, (schematic, tokens) in TESTBENCHES.items():
+        source = SCHEMATICS / f"{schematic}.sch"
+        text, _ = fill(source.read_text(), {**table, **tokens}, source.name)
+        filled_source = filled / f"{bench}_tb.sch"
+        filled_source.write_text(text)
+        print(f"mixer: netlisting {source.name} to the {bench} deck")
+        deck = xschem_netlist(filled_source, build_dir / "benches" / f"{bench}.sp",
                               subcircuit=False)
         if "{{" in deck:
             raise NetlistError(f"a sizing token was left in the {bench} deck")

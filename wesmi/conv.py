@@ -1,0 +1,167 @@
+"""Conversion-gain bench figures"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wesmi.measure import (GRID_HZ, MeasureError, conversion, conversion_gain_db,
+                           input_impedance, phasor, resample)
+
+# Tones and sources of the bench. The LO sits below the RF.
+LO_HZ = 2.33e9
+RF_HZ = 2.4e9
+IF_HZ = RF_HZ - LO_HZ
+SOURCE_OHMS = 50.0
+LO_SOURCE_OHMS = 100.0
+RF_DBM = -30.0
+LO_DBM = 0.0
+
+# Settling and window, counted in LO periods. 233 periods are 100 ns, one
+# period of the 10 MHz grid, so every tone of the bench is coherent.
+SETTLE_PERIODS = 47
+WINDOW_PERIODS = 233
+POINTS_PER_PERIOD = 100
+
+MODES = {"demanding": 1.2, "relaxed": 0.0}
+WAVES = "conv_waves.txt"
+COLUMNS = ("time", "v(if_p)", "v(if_n)", "v(rf_source)", "v(rf)", "v(lo_source_p)",
+           "v(lo_source_n)")
+LOAD = re.compile(r"^\s*load_ohm\s*=\s*(\S+)\s*$", re.M)
+
+# Largest relative error of the RF source's amplitude as read from the window.
+# Linear interpolation between ngspice's points reads a 2.4 GHz tone up to
+# about 0.05 % low at 100 points an LO period.
+SOURCE_TOLERANCE = 0.005
+
+
+def open_circuit_amplitude(dbm: float, ohms: float) -> float:
+    """Return the peak open-circuit voltage of a source of OHMS that makes DBM available."""
+    return math.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def deck_values(mode: str) -> dict:
+    """Return the tokens that the conv testbench takes for MODE."""
+    if mode not in MODES:
+        raise ValueError(f"no mode {mode}; the modes are {', '.join(MODES)}")
+    period = 1 / LO_HZ
+    step = period / POINTS_PER_PERIOD
+
+    # Each LO side carries half the differential source and half its resistance
+    return {"mode": mode, "mode_level": f"{MODES[mode]:g}",
+            "rf_ghz": f"{RF_HZ / 1e9:g}", "lo_ghz": f"{LO_HZ / 1e9:g}",
+            "rf_dbm": f"{RF_DBM:g}", "lo_dbm": f"{LO_DBM:g}",
+            "settle_periods": str(SETTLE_PERIODS), "window_periods": str(WINDOW_PERIODS),
+            "rf_hz": f"{RF_HZ:.10g}", "lo_hz": f"{LO_HZ:.10g}",
+            "rf_amplitude": f"{open_circuit_amplitude(RF_DBM, SOURCE_OHMS):.10g}",
+            "lo_amplitude": f"{open_circuit_amplitude(LO_DBM, LO_SOURCE_OHMS) / 2:.10g}",
+            "rf_ohms": f"{SOURCE_OHMS:g}", "lo_ohms": f"{LO_SOURCE_OHMS / 2:g}",
+            "conv_step": f"{step:.10g}",
+            "conv_start": f"{(SETTLE_PERIODS - 1) * period:.10g}",
+            "conv_stop": f"{(SETTLE_PERIODS + WINDOW_PERIODS) * period:.10g}"}
+
+
+def read_waves(path: Path) -> dict:
+    """Return the columns of the deck's wrdata file by name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = tuple(lines[0].split())
+    if names != COLUMNS:
+        raise MeasureError(f"{path} has the columns {' '.join(names)}, not {' '.join(COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number} is not a row of numbers") from error
+        if len(row) != len(COLUMNS):
+            raise MeasureError(f"{path} line {number} has {len(row)} values, not {len(COLUMNS)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+
+
+def read_load(text: str) -> float:
+    """Return the replica load's resistance that the deck's log prints."""
+    found = LOAD.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"the log prints load_ohm {len(found)} times, not once")
+    try:
+        ohms = float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"load_ohm reads '{found[0]}', which is no number") from error
+    if not ohms > 0 or math.isinf(ohms):
+        raise MeasureError(f"load_ohm reads {ohms}, which is no resistance")
+    return ohms
+
+
+def measure(waves: dict, load_ohms: float) -> dict:
+    """Return the gain in dB, the input resistance and the conversion phase of a run."""
+    period = 1 / LO_HZ
+    count = WINDOW_PERIODS * POINTS_PER_PERIOD
+    start = SETTLE_PERIODS * period
+    step = period / POINTS_PER_PERIOD
+
+    # Resample every column onto the window's exact grid
+    window = {}
+    for name in COLUMNS[1:]:
+        times, window[name] = resample(waves["time"], waves[name], start, step, count)
+
+    # Read each tone
+    if_phasor = phasor(times, window["v(if_p)"] - window["v(if_n)"], IF_HZ)
+    source = phasor(times, window["v(rf_source)"], RF_HZ)
+    port = phasor(times, window["v(rf)"], RF_HZ)
+    lo = phasor(times, window["v(lo_source_p)"] - window["v(lo_source_n)"], LO_HZ)
+
+    # Take the RF level from the bench, which the interpolation leaves exact,
+    # once the window shows that the deck made that level
+    amplitude = open_circuit_amplitude(RF_DBM, SOURCE_OHMS)
+    if abs(abs(source) / amplitude - 1) > SOURCE_TOLERANCE:
+        raise MeasureError(f"the RF source reads {abs(source):.5g} V, not the bench's "
+                           f"{amplitude:.5g} V")
+    exact = amplitude * np.exp(1j * np.angle(source))
+
+    ratio = conversion(if_phasor, exact, lo)
+    return {"gain_db": conversion_gain_db(ratio, load_ohms, SOURCE_OHMS),
+            "rin_ohm": input_impedance(source, port, SOURCE_OHMS).real,
+            "phase_deg": math.degrees(np.angle(ratio))}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="Report the conversion gain of a conv run.")
+    parser.add_argument("--mode", choices=tuple(MODES), required=True)
+    parser.add_argument("--folder", type=Path, help="the run's folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    try:
+        try:
+            log = (folder / "run.log").read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read the deck's log: {error}") from error
+        load = read_load(log)
+        print(f"conv: {args.mode} mode, load {load:.5g} ohm, window {WINDOW_PERIODS} LO periods "
+              f"after {SETTLE_PERIODS}, {GRID_HZ / 1e6:g} MHz grid")
+        figures = measure(read_waves(folder / WAVES), load)
+    except MeasureError as error:
+        print(f"conv: {error}", file=sys.stderr)
+        return 1
+
+    print(f"gain_{args.mode}_db = {figures['gain_db']:.5g}")
+    print(f"rin_{args.mode}_ohm = {figures['rin_ohm']:.5g}")
+    print(f"phase_{args.mode}_deg = {figures['phase_deg']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
