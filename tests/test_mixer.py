@@ -188,22 +188,22 @@ def test_main_reports_errors_with_a_nonzero_exit(tmp_path, capsys):
     assert "cannot read" in capsys.readouterr().err
 
 
-def test_cascode_fault_patch_says_so_and_moves_the_bases(tmp_path):
-    patch = ROOT / "tests" / "faults" / "cascode_at_vb.patch"
+def patched_schematic(tmp_path, name):
+    """Apply fault patch NAME to a copy of the schematics, and return the mixer's text."""
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True,
                    capture_output=True)
-    text = (tmp_path / "xschem" / "mixer.sch").read_text()
+    return (tmp_path / "xschem" / "mixer.sch").read_text()
+
+
+def test_cascode_fault_patch_says_so_and_moves_the_bases(tmp_path):
+    text = patched_schematic(tmp_path, "cascode_at_vb")
     assert "{name=l102 lab=vb}" in text
 
 
 def test_crossed_lo_fault_patch_says_so_and_swaps_one_pairs_bases(tmp_path):
-    patch = ROOT / "tests" / "faults" / "lo_pair_crossed.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True,
-                   capture_output=True)
-    text = (tmp_path / "xschem" / "mixer.sch").read_text()
+    text = patched_schematic(tmp_path, "lo_pair_crossed")
     assert "{name=l60 lab=lo_base_p}" in text
     assert "{name=l64 lab=lo_base_n}" in text
