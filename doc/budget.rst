@@ -6,6 +6,24 @@ CI budget
 Timed runs
 ----------
 
+The release that adds the conversion-gain benches was timed on 22 December 2026 on a fresh clone, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. It ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`. It was not timed on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time, user and system
+     - Unit tests
+     - Mixer spec and faults
+   * - 2 cores
+     - 438 s
+     - 688 s
+     - 438 passed and 1 listed miss in 107 s
+     - 205 s and 59 s
+
+The `conv` bench adds 23 transient runs to the mixer's spec item, at the four corners, at both temperature limits of each corner, on 10 mismatch samples at tt, and once in the relaxed mode at tt. One run of the schematic takes about 12 s of CPU time alone, a 120 ns transient at one hundredth of an LO period, and about twice that when eight run at once on eight cores. The fault entry `lo_pair_crossed` rebuilds the netlist and runs `conv` at the four corners. The unit test `tests/test_conv_ac.py` runs one `conv` transient and one static `.ac`, 13 s in all.
+
 The release that adds the mixer schematic and its benches was timed on 22 December 2026 on a fresh clone, with `shared/` beside it, `HOME` empty and `CI=true`, as CI runs the script. The two-core run was pinned with `taskset -c 0,1`, and the eight-core run was made on the next commit, which changed only this page. Both ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`.
 
 .. list-table::
@@ -39,4 +57,4 @@ ngspice 45 on this machine starts an OpenMP worker thread in every run, and `OMP
 Against the plan
 ----------------
 
-The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. The mixer's DC and start-up items, the first of the plan's simulation items, cost 54 s of wall time on two cores at schematic level. The noise, transient, IIP2 and most fault items of the plan are not built yet, and none of them has been timed.
+The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. The mixer's DC, start-up and gain items cost 205 s of wall time on two cores at schematic level, and its two fault entries 59 s. The plan estimates 29 CPU-seconds for a 120 ns transient of the extracted mixer, and the schematic takes about 12 s. The two-tone, leakage, noise and IIP2 items of the plan are not built yet, and none of them has been timed.
