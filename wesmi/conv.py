@@ -123,8 +123,8 @@ def measure(waves: dict, load_ohms: float) -> dict:
     port = phasor(times, window["v(rf)"], RF_HZ)
     lo = phasor(times, window["v(lo_source_p)"] - window["v(lo_source_n)"], LO_HZ)
 
-    # Take the RF level from the bench, which the interpolation leaves exact,
-    # once the window shows that the deck made that level
+    # Use the bench's own RF level, since linear interpolation reads the 2.4 GHz
+    # tone slightly low. The window must still show that the deck made it.
     amplitude = open_circuit_amplitude(RF_DBM, SOURCE_OHMS)
     if abs(abs(source) / amplitude - 1) > SOURCE_TOLERANCE:
         raise MeasureError(f"the RF source reads {abs(source):.5g} V, not the bench's "
