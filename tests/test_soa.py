@@ -9,6 +9,7 @@ from conftest import CASES, ROOT
 from wesmi import corners, soa
 
 PROBE = CASES / "soa_probe.spice"
+FORWARD = CASES / "soa_forward.spice"
 
 
 @pytest.fixture(scope="session")
@@ -19,10 +20,11 @@ def header(kit, tmp_path_factory):
     return path
 
 
-def run(bench, folder, header, netlist=PROBE, cell="soa_probe"):
-    print(f"running {bench.name if hasattr(bench, 'name') else bench} on {cell}")
+def run(bench, folder, header, netlist=PROBE, cell="soa_probe", options=()):
+    print(f"running {bench.name if hasattr(bench, 'name') else bench} on {cell}",
+          *options)
     return soa.main(["--cell", cell, "--bench", str(bench), "--netlist", str(netlist),
-                     "--header", str(header), "--dir", str(folder)])
+                     "--header", str(header), "--dir", str(folder), *options])
 
 
 def figures(output):
@@ -391,3 +393,189 @@ def test_runs_hold_ngspice_to_one_thread(tmp_path):
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines[-1] == "set num_threads=1"
     assert any(line.startswith("osdi") for line in lines)
+
+
+# Quad forward bias
+
+# Quiet levels of the forward-bias cell's nets. They hold XQ1 and XQ2 reverse
+# biased at -0.2 V and XQ3, off the quad's nets, forward biased at 0.7 V.
+QUIET = {"if_p": 1.0, "if_n": 1.0, "lo_p": 0.8, "lo_n": 0.8, "tail": 0.1, "d": 0.5, "g": 0.5}
+
+
+def forward_plot(levels, times=None):
+    """Build a plot of the forward-bias cell with every net not in LEVELS at its quiet level."""
+    points = 1 if times is None else len(times)
+    columns = {f"xdut.{net}": levels.get(net, [quiet] * points) for net, quiet in QUIET.items()}
+    return plot_of(columns, times)
+
+
+def forward_measure(analyses, nets="if_p,if_n"):
+    cell = soa.read_cell(FORWARD.read_text(), "soa_forward")
+    quad = soa.select_quad(cell, soa.forward_nets(nets)) if nets else ()
+    print(f"measuring {' '.join(analyses)} over quad {' '.join(device.name for device in quad)}")
+    return soa.measure(soa.Run(cell, None, Direct(), analyses, quad))["worst"]
+
+
+def forward_options(nets="if_p,if_n"):
+    return {"netlist": FORWARD, "cell": "soa_forward", "options": ("--forward-bias", nets)}
+
+
+def command_lines(output):
+    return [line for line in output.splitlines() if not line.startswith("running ")]
+
+
+@pytest.mark.parametrize("value, within", [
+    (0.6001, False),
+    (0.5999, True),
+    (0.6, True),
+])
+def test_forward_bias_limit_holds_at_and_below_point_six(value, within):
+    assert soa.FORWARD_BIAS_LIMIT == 0.6
+    assert soa.forward_bias_within(value) is within
+    assert soa.forward_bias_within(value, limit=0.7)
+
+
+def test_forward_net_list_is_lowered_and_refuses_an_empty_name():
+    assert soa.forward_nets("IF_P, if_n,if_p") == ("if_p", "if_n")
+    for value, message in (("", "names no net"), (" , ", "names no net"),
+                           ("if_p,,if_n", "empty net name")):
+        with pytest.raises(soa.SoaError, match=message):
+            soa.forward_nets(value)
+
+
+def test_quad_is_chosen_by_collector_net_and_not_by_name():
+    cell = soa.read_cell(FORWARD.read_text(), "soa_forward")
+    assert [device.name for device in soa.select_quad(cell, ("if_p", "if_n"))] == ["XQ1", "XQ2"]
+    assert [device.name for device in soa.select_quad(cell, ("tail",))] == ["XQ3"]
+    with pytest.raises(soa.SoaError, match="net if_x is neither a port nor a net"):
+        soa.select_quad(cell, ("if_p", "if_x"))
+    with pytest.raises(soa.SoaError, match="net lo_p of cell soa_forward holds no npn13G2"):
+        soa.select_quad(cell, ("lo_p",))
+
+
+def test_forward_figure_leaves_out_a_device_off_the_named_nets():
+    worst = forward_measure({"soa_op": forward_plot({"lo_p": [0.9], "if_p": [0.6]})})
+    peak = worst["vbc_forward"]
+    assert peak.device == "XQ1" and peak.pair == ("b", "c")
+    assert peak.value == pytest.approx(0.3)
+
+    # Judge XQ3 alone to show the 0.8 V that was left out
+    assert forward_measure({"soa_op": forward_plot({"lo_p": [0.9]})}, nets="tail")[
+        "vbc_forward"].value == pytest.approx(0.8)
+    assert set(forward_measure({"soa_op": forward_plot({})}, nets=None)) == {"vce", "mos_lv"}
+
+
+@pytest.mark.parametrize("levels, device", [
+    ({"if_p": [0.5], "if_n": [0.6]}, "XQ1"),
+    ({"if_p": [0.6], "if_n": [0.5]}, "XQ2"),
+])
+def test_forward_worst_device_wins_first_or_last(levels, device):
+    peak = forward_measure({"soa_op": forward_plot(levels)})["vbc_forward"]
+    assert peak.device == device and peak.value == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("op, ramp, device, analysis, time", [
+    ({"if_p": [0.45]}, {"if_n": [1.0, 0.55, 1.0]}, "XQ1", "soa_op", 0.0),
+    ({"if_p": [0.55]}, {"if_n": [1.0, 0.45, 1.0]}, "XQ2", "soa_ramp", 1e-9),
+])
+def test_forward_worst_point_wins_in_the_first_or_second_analysis(op, ramp, device,
+                                                                  analysis, time):
+    times = [0.0, 1e-9, 2e-9]
+    peak = forward_measure({"soa_op": forward_plot(op),
+                            "soa_ramp": forward_plot(ramp, times)})["vbc_forward"]
+    assert (peak.device, peak.analysis) == (device, analysis)
+    assert peak.value == pytest.approx(0.35) and peak.time == pytest.approx(time)
+
+
+def test_forward_figure_of_a_reverse_biased_quad_is_negative():
+    peak = forward_measure({"soa_op": forward_plot({"if_n": [1.1]})})["vbc_forward"]
+    assert peak.device == "XQ1" and peak.value == pytest.approx(-0.2)
+
+
+def test_forward_figure_matches_a_hand_calculation_on_a_real_run(tmp_path, header, capsys):
+    assert run(CASES / "soa_forward_hand.sp", tmp_path, header, **forward_options("IF_P,If_N")) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert list(values) == ["vce_max_v", "mos_lv_max_v", "vbc_forward_max_v"]
+
+    # XQ1's base at 0.9 V over if_p at the bottom of its ramp, 0.5 V
+    assert values["vbc_forward_max_v"] == pytest.approx(0.9 - 0.5, abs=1e-6)
+    assert worst(output, "vbc_forward") == "worst vbc_forward: XQ1 b to c in soa_ramp at 1e-09 s"
+    lines = output.splitlines()
+    assert lines.index(worst(output, "vbc_forward")) == lines.index(worst(output, "mos_lv")) + 1
+    assert lines[-1] == f"soa: quad forward bias {values['vbc_forward_max_v']!r} V is within " \
+                        "the 0.6 V limit"
+
+    record = json.loads((tmp_path / "soa.json").read_text())
+    assert record["vbc_forward_max_v"] == values["vbc_forward_max_v"]
+    assert record["worst"]["vbc_forward"] == {
+        "value": values["vbc_forward_max_v"], "device": "XQ1", "pair": "b-c",
+        "analysis": "soa_ramp", "time_s": pytest.approx(1e-9)}
+
+
+@pytest.mark.parametrize("level, verdict", [
+    ("0.6001", "past"),
+    ("0.5999", "within"),
+    pytest.param("0.6", "within", marks=pytest.mark.xfail(
+        strict=True, reason="ngspice solves the base node to 0.6000000000000001 V, one unit "
+                            "in the last place above its source, so a bench set exactly at "
+                            "the limit reads as past")),
+])
+def test_forward_bias_near_the_limit_reads_within_or_past(tmp_path, header, capsys,
+                                                          level, verdict):
+    bench = tmp_path / "limit.sp"
+    bench.write_text((CASES / "soa_forward_limit.sp").read_text()
+                     .replace("Vlo_p lo_p 0 0.6001", f"Vlo_p lo_p 0 {level}"))
+    assert run(bench, tmp_path / "run", header, **forward_options()) == 0
+    output = capsys.readouterr().out
+    value = figures(output)["vbc_forward_max_v"]
+    assert value == pytest.approx(float(level), abs=1e-9)
+    assert soa.forward_bias_within(value) is (verdict == "within")
+    assert f"V is {verdict} the 0.6 V limit" in output
+
+
+def test_forward_figure_of_a_reverse_biased_run_is_printed_negative(tmp_path, header, capsys):
+    bench = tmp_path / "reverse.sp"
+    bench.write_text((CASES / "soa_forward_limit.sp").read_text()
+                     .replace("Vif_p if_p 0 0", "Vif_p if_p 0 0.85"))
+    assert run(bench, tmp_path / "run", header, **forward_options()) == 0
+    output = capsys.readouterr().out
+    assert figures(output)["vbc_forward_max_v"] == pytest.approx(0.6001 - 0.85, abs=1e-6)
+    assert "vbc_forward_max_v = -0.2" in output
+    assert "XQ1 b to c" in worst(output, "vbc_forward")
+
+
+def test_forward_option_absent_leaves_the_output_unchanged(tmp_path, header, capsys):
+    bench = CASES / "soa_forward_hand.sp"
+    assert run(bench, tmp_path / "with", header, **forward_options()) == 0
+    with_option = capsys.readouterr().out
+    assert run(bench, tmp_path / "without", header, netlist=FORWARD, cell="soa_forward") == 0
+    without = capsys.readouterr().out
+
+    assert "vbc_forward" not in without and "forward bias" not in without
+    assert set(figures(without)) == {"vce_max_v", "mos_lv_max_v"}
+    # Compare the command's own lines, which differ only in the run folder
+    kept = [line for line in command_lines(with_option)
+            if "vbc_forward" not in line and not line.startswith("soa: quad")]
+    assert command_lines(without.replace("without", "with")) == kept
+
+    record = json.loads((tmp_path / "without" / "soa.json").read_text())
+    assert "vbc_forward_max_v" not in record and set(record["worst"]) == {"vce", "mos_lv"}
+
+
+@pytest.mark.parametrize("bench, nets, message", [
+    ("soa_forward_hand.sp", "if_p,if_x", "net if_x is neither a port nor a net of cell"),
+    ("soa_forward_hand.sp", "if_p,LO_P", "net lo_p of cell soa_forward holds no npn13G2 collector"),
+    ("soa_forward_hand.sp", "", "--forward-bias names no net"),
+    ("soa_forward_hand.sp", "if_p,", "empty net name"),
+    ("soa_forward_garbled_raw.sp", "if_p,if_n", "not a number"),
+])
+def test_forward_option_that_cannot_give_the_figure_fails(tmp_path, header, capsys,
+                                                          bench, nets, message):
+    assert run(CASES / bench, tmp_path, header, **forward_options(nets)) == 2
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert " = " not in captured.out
+    assert not (tmp_path / "soa.json").exists()
+    if "garbled" not in bench:
+        assert not (tmp_path / "run.sp").exists()

@@ -26,6 +26,13 @@ GROUND = ("0", "gnd")
 HBT_PAIRS = (("c", "e"),)
 MOS_PAIRS = tuple(itertools.combinations(("d", "g", "s", "b"), 2))
 
+# Quad forward bias, base over collector
+FORWARD_PAIR = ("b", "c")
+
+# The kit's npn13G2 model keeps its current gain up to 0.6 V of collector-base
+# forward bias, so the project holds the quad's figure to that.
+FORWARD_BIAS_LIMIT = 0.6
+
 ONE_THREAD = "set num_threads=1"
 
 RAW_NAME = re.compile(r"^soa_\w+\.raw$")
@@ -506,6 +513,38 @@ class Run:
     bench: Bench
     probe: Probe
     analyses: dict
+    quad: tuple = ()
+
+
+def forward_nets(text: str) -> tuple:
+    """Split the value of --forward-bias into lowercase cell net names."""
+    names = [name.strip().lower() for name in text.split(",")]
+    if not any(names):
+        raise SoaError("--forward-bias names no net")
+    if "" in names:
+        raise SoaError(f"--forward-bias '{text}' holds an empty net name")
+    return tuple(dict.fromkeys(names))
+
+
+def select_quad(cell: Cell, nets: tuple) -> tuple:
+    """Return the npn13G2 devices whose collector lies on one of NETS.
+
+    Extracted device names change from run to run, so the quad is found by its
+    collector nets and never by instance name.
+    """
+    for net in nets:
+        if net not in cell.nets:
+            raise SoaError(f"--forward-bias net {net} is neither a port nor a net of cell "
+                           f"{cell.name}")
+        if not any(device.nets["c"] == net for device in cell.hbts):
+            raise SoaError(f"--forward-bias net {net} of cell {cell.name} holds no npn13G2 "
+                           "collector, so it names no quad device")
+    return tuple(device for device in cell.hbts if device.nets["c"] in nets)
+
+
+def forward_bias_within(value: float, limit: float = FORWARD_BIAS_LIMIT) -> bool:
+    """Tell whether a collector-base forward bias stays at or below LIMIT."""
+    return value <= limit
 
 
 def read_inputs(netlist: Path, cell_name: str, bench_path: Path, report=print) -> tuple:
@@ -528,9 +567,17 @@ def read_inputs(netlist: Path, cell_name: str, bench_path: Path, report=print) -
 
 
 def simulate(netlist: Path, cell_name: str, bench_path: Path, header: Path, folder: Path,
-             report=print) -> Run:
-    """Run the bench on the cell in FOLDER and read every soa_*.raw that it writes."""
+             report=print, forward=None) -> Run:
+    """Run the bench on the cell in FOLDER and read every soa_*.raw that it writes.
+
+    FORWARD, when given, names the collector nets of the quad whose forward bias is judged.
+    """
     cell, bench = read_inputs(netlist, cell_name, bench_path, report)
+    quad = ()
+    if forward is not None:
+        quad = select_quad(cell, forward)
+        report(f"soa: quad of {len(quad)} npn13G2 on {', '.join(forward)}: "
+               f"{' '.join(device.name for device in quad)}")
     if not Path(header).is_file():
         raise SoaError(f"the corner header {header} does not exist")
 
@@ -561,7 +608,7 @@ def simulate(netlist: Path, cell_name: str, bench_path: Path, header: Path, fold
         else:
             for number, plot in enumerate(plots, start=1):
                 analyses[f"{stem} plot {number}"] = plot
-    return Run(cell, bench, Probe(cell, bench), analyses)
+    return Run(cell, bench, Probe(cell, bench), analyses, quad)
 
 
 # Measurement
@@ -581,9 +628,24 @@ def device_peak(device: Device, plot: Plot, probe: Probe, analysis: str) -> Peak
     return best
 
 
+def forward_peak(device: Device, plot: Plot, probe: Probe, analysis: str) -> Peak:
+    """Return the device's largest base-to-collector voltage over the plot's points, signed."""
+    base = probe.voltage(plot, device.nets["b"], analysis)
+    collector = probe.voltage(plot, device.nets["c"], analysis)
+    forward = base - collector
+    point = int(numpy.argmax(forward))
+    return Peak(float(forward[point]), device.name, FORWARD_PAIR, analysis,
+                float(plot.times()[point]))
+
+
 def measure(run: Run) -> dict:
-    """Return the worst HBT and lv MOS peaks and every device's peak in every analysis."""
+    """Return the worst peak of each group and every device's peak in every analysis.
+
+    The quad's forward bias is a group of its own only when the run names a quad.
+    """
     worst = {"vce": None, "mos_lv": None}
+    if run.quad:
+        worst["vbc_forward"] = None
     analyses = {}
     for analysis, plot in run.analyses.items():
         peaks = {}
@@ -593,6 +655,12 @@ def measure(run: Run) -> dict:
             group = "vce" if device.is_hbt else "mos_lv"
             if worst[group] is None or peak.value > worst[group].value:
                 worst[group] = peak
+
+        # Keep the sign, as a reverse-biased quad gives a negative figure
+        for device in run.quad:
+            peak = forward_peak(device, plot, run.probe, analysis)
+            if worst["vbc_forward"] is None or peak.value > worst["vbc_forward"].value:
+                worst["vbc_forward"] = peak
         analyses[analysis] = {"plot": plot.name, "points": plot.points, "devices": peaks}
     return {"worst": worst, "analyses": analyses}
 
@@ -600,7 +668,8 @@ def measure(run: Run) -> dict:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         description="Largest npn13G2 collector-emitter voltage and largest lv MOS terminal "
-                    "voltage of a cell, over every soa_*.raw that its bench writes.")
+                    "voltage of a cell, over every soa_*.raw that its bench writes, and "
+                    "optionally the largest collector-base forward bias of its quad.")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--bench", type=Path, required=True)
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
@@ -608,6 +677,10 @@ def main(argv=None) -> int:
                         help="corner header, $SIGNOFF_HEADER by default")
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, $SIGNOFF_DIR by default; its soa_*.raw files are removed")
+    parser.add_argument("--forward-bias", metavar="NET[,NET...]",
+                        help="cell nets of the quad's collectors, such as if_p,if_n; prints "
+                             "vbc_forward_max_v over the npn13G2 devices whose collector "
+                             "lies on them")
     args = parser.parse_args(argv)
 
     try:
@@ -617,22 +690,39 @@ def main(argv=None) -> int:
             raise SoaError("no corner header: give --header or set SIGNOFF_HEADER")
         if args.dir is None:
             raise SoaError("no run folder: give --dir or set SIGNOFF_DIR")
+        forward = None if args.forward_bias is None else forward_nets(args.forward_bias)
 
         run = simulate(args.netlist, args.cell, args.bench, args.header, args.dir,
-                       report=lambda line: print(line, flush=True))
+                       report=lambda line: print(line, flush=True), forward=forward)
         result = measure(run)
         vce, mos = result["worst"]["vce"], result["worst"]["mos_lv"]
+        quad = result["worst"].get("vbc_forward")
 
+        # Write the record
         record = {"cell": run.cell.name, "netlist": str(args.netlist), "bench": str(args.bench),
-                  "vce_max_v": vce.value, "mos_lv_max_v": mos.value,
-                  "worst": {"vce": vce.record(), "mos_lv": mos.record()},
-                  "analyses": result["analyses"]}
+                  "vce_max_v": vce.value, "mos_lv_max_v": mos.value}
+        worst = {"vce": vce.record(), "mos_lv": mos.record()}
+        if quad is not None:
+            record["vbc_forward_max_v"] = quad.value
+            worst["vbc_forward"] = quad.record()
+        record.update(worst=worst, analyses=result["analyses"])
         (Path(args.dir) / "soa.json").write_text(json.dumps(record, indent=1) + "\n")
 
+        # Print the figures, then their worst devices
         print(f"vce_max_v = {vce.value!r}")
         print(f"mos_lv_max_v = {mos.value!r}")
+        if quad is not None:
+            print(f"vbc_forward_max_v = {quad.value!r}")
         print(f"worst vce: {vce.describe()}")
         print(f"worst mos_lv: {mos.describe()}")
+        if quad is not None:
+            print(f"worst vbc_forward: {quad.describe()}")
+
+            # Report the limit only, since signoff judges the locked rows and the
+            # project's test holds this one
+            verdict = "within" if forward_bias_within(quad.value) else "past"
+            print(f"soa: quad forward bias {quad.value!r} V is {verdict} the "
+                  f"{FORWARD_BIAS_LIMIT:g} V limit")
     except SoaError as error:
         print(f"soa: {error}", file=sys.stderr)
         return 2
