@@ -45,10 +45,14 @@ def test_transient_gain_agrees_with_the_static_quad_by_hand(typical, tmp_path):
     log = run(tmp_path / "static", "* static quad\n" + header + netlist
               + (CASES / "conv_static_ac.sp").read_text())
     found = {name: float(value) for name, value in FIGURE.findall(log)}
-    transfer, z_rf, z_if = (complex(found[f"{name}_re"], found[f"{name}_im"])
-                            for name in ("transfer", "z_rf", "z_if"))
+    transfer, z_rf, z_if, lo = (complex(found[f"{name}_re"], found[f"{name}_im"])
+                                for name in ("transfer", "z_rf", "z_if", "lo_transfer"))
     assert found["lo_base_v"] > 0.3, "the static LO does not switch the quad fully"
-    predicted = 2 / math.pi * transfer * z_if / z_rf
+
+    # The IF takes the RF's phase less the LO's at the quad bases, which the
+    # coupling arrays and bias resistors turn from the LO source's
+    predicted = 2 / math.pi * transfer * z_if / z_rf * abs(lo) / lo
+    print(f"LO transfer to the bases {abs(lo):.3f} at {math.degrees(cmath.phase(lo)):.1f} degrees")
 
     # The conv deck as signoff runs it, with the corner header after the title
     deck = (build / "benches" / "conv.sp").read_text().split("\n", 1)

@@ -3,7 +3,8 @@
 import pytest
 
 from conftest import CASES
-from wesmi.measure import MeasureError, balance_pct, main, net_capacitance, spice_number, total_ff
+from wesmi.measure import (MeasureError, balance_pct, disagreements, main, net_capacitance,
+                           spice_number, total_ff)
 
 CASE = CASES / "quad_capacitance.spice"
 
@@ -70,3 +71,38 @@ def test_totals_print_in_femtofarads_and_fail_on_a_missing_net(capsys):
     assert main(["--netlist", str(CASE), "--cell", "quad", "--total", "tail_a"]) == 2
     assert main(["--netlist", str(CASE), "--cell", "quad"]) == 2
     assert "nothing to measure" in capsys.readouterr().err
+
+
+# Step and settling comparisons
+
+TOLERANCES = {"gain_db": 0.01, "phase_deg": 0.5}
+
+
+@pytest.mark.parametrize("name, tolerance", sorted(TOLERANCES.items()))
+def test_a_difference_just_past_a_tolerance_is_named_in_either_order(name, tolerance):
+    first = {"gain_db": 1.0, "phase_deg": -30.0}
+    inside = dict(first, **{name: first[name] + 0.999 * tolerance})
+    past = dict(first, **{name: first[name] + 1.001 * tolerance})
+    assert disagreements(first, inside, TOLERANCES) == []
+    assert disagreements(inside, first, TOLERANCES) == []
+    assert disagreements(first, past, TOLERANCES) == [name]
+    assert disagreements(past, first, TOLERANCES) == [name]
+
+
+def test_every_figure_past_its_tolerance_is_named():
+    first = {"gain_db": 1.0, "phase_deg": -30.0}
+    second = {"gain_db": 1.02, "phase_deg": -31.0}
+    assert disagreements(first, second, TOLERANCES) == ["gain_db", "phase_deg"]
+
+
+@pytest.mark.parametrize("second, message", [
+    ({"gain_db": 1.0}, "second run has no figure phase_deg"),
+    ({"gain_db": float("nan"), "phase_deg": 0.0}, "no number"),
+    ({"gain_db": "1.0", "phase_deg": 0.0}, "no number"),
+    ({"gain_db": True, "phase_deg": 0.0}, "no number"),
+])
+def test_a_missing_or_garbled_figure_fails(second, message):
+    with pytest.raises(MeasureError, match=message):
+        disagreements({"gain_db": 1.0, "phase_deg": 0.0}, second, TOLERANCES)
+    with pytest.raises(MeasureError):
+        disagreements(second, {"gain_db": 1.0, "phase_deg": 0.0}, TOLERANCES)

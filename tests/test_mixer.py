@@ -1,5 +1,6 @@
 """Micromixer schematic build"""
 
+import math
 import re
 import shutil
 import subprocess
@@ -10,6 +11,7 @@ import pytest
 from wesmi import mixer
 from wesmi.mixer import NetlistError, SizingError
 from wesmi.pcell import cmim_farads, rppd_ohms
+from wesmi.primitives.hbt_quad import HbtQuad
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "default.toml"
@@ -54,7 +56,7 @@ def test_unknown_and_missing_keys_are_refused(tmp_path):
     with pytest.raises(SizingError, match="missing key nx"):
         mixer.read_sizing(edited(tmp_path, "[quad]\nnx = 2", "[quad]"))
     with pytest.raises(SizingError, match="must be a table"):
-        mixer.read_sizing(edited(tmp_path, "lo_bias = { w = 0.5, l = 4.0 }", "lo_bias = 4.0"))
+        mixer.read_sizing(edited(tmp_path, "lo_bias = { w = 4.5, l = 0.5 }", "lo_bias = 4.0"))
 
 
 @pytest.mark.parametrize("value", ["0", "2.5", "true", "-1"])
@@ -91,19 +93,45 @@ def test_cmim_unit_matches_the_kit_model_by_hand():
     assert cmim_farads(20, 20) == pytest.approx(603.2e-15, rel=1e-4)
 
 
-def test_startup_timing_is_counted_in_time_constants():
+def test_startup_timing_takes_the_least_ramp_then_counts_time_constants():
     sizing = mixer.read_sizing(SIZING)
     table = mixer.values(sizing)
 
-    # By hand: RM is 260 * 9.5 / 0.506 + 2 * 35 / 0.5 = 5021 ohm, and CCM is
-    # nine 603.2 fF units, 5.429 pF, so tau is 27.26 ns.
-    assert rppd_ohms(0.5, 9.5) == pytest.approx(5021, rel=1e-3)
+    # By hand: RM is 260 * 8 / 0.506 + 2 * 35 / 0.5 = 4251 ohm, and CCM is
+    # nine 603.2 fF units, 5.429 pF, so tau is 23.08 ns.
+    assert rppd_ohms(0.5, 8.0) == pytest.approx(4251, rel=1e-3)
     tau = float(table["tau"])
-    assert tau == pytest.approx(27.26e-9, rel=1e-3)
-    assert float(table["ramp"]) == pytest.approx(20 * tau, rel=1e-3)
-    assert float(table["t_mode"]) == pytest.approx(60 * tau, rel=1e-3)
-    assert float(table["t_stop"]) == pytest.approx(101 * tau, rel=1e-3)
-    assert float(table["tran_step"]) == pytest.approx(tau / 20, rel=1e-3)
+    assert tau == pytest.approx(23.08e-9, rel=1e-3)
+    assert float(table["ramp"]) == pytest.approx(2e-6, rel=1e-3)
+    assert float(table["t_mode"]) == pytest.approx(2e-6 + 40 * tau, rel=1e-3)
+    assert float(table["t_mode_end"]) == pytest.approx(2e-6 + 41 * tau, rel=1e-3)
+    assert float(table["t_stop"]) == pytest.approx(2e-6 + 81 * tau, rel=1e-3)
+    assert float(table["tran_step"]) == pytest.approx(tau / 10, rel=1e-3)
+    assert table["mode_high"] == "1"
+
+    # Halve the step for the step tests
+    assert float(mixer.startup_timing(sizing, 20)["tran_step"]) == pytest.approx(tau / 20,
+                                                                                   rel=1e-3)
+
+
+def test_soa_tones_crest_where_the_bench_says():
+    tokens = mixer.soa_values()
+    period = 1 / 2.33e9
+    crest = mixer.TONE_CREST_PERIODS * period
+    for frequency, phase in ((2.400e9, "tone1_phase"), (2.410e9, "tone2_phase")):
+        # A sine with this phase is a cosine about the crest, so it peaks there
+        argument = 2 * math.pi * frequency * crest + math.radians(float(tokens[phase]))
+        assert math.sin(argument) == pytest.approx(1.0, abs=1e-9)
+    assert float(tokens["tone_stop"]) == pytest.approx(80 * period, rel=1e-9)
+    assert float(tokens["tone_step"]) == pytest.approx(period / 50, rel=1e-9)
+    assert float(tokens["tone_amplitude"]) == pytest.approx(math.sqrt(8 * 50 * 10 ** -4.5),
+                                                            rel=1e-9)
+
+
+def test_quad_units_other_than_the_primitives_are_refused(tmp_path):
+    for units in ("1", "3"):
+        with pytest.raises(SizingError, match="quad primitive draws 2 units"):
+            mixer.read_sizing(edited(tmp_path, "units = 2", f"units = {units}"))
 
 
 def test_fill_refuses_unknown_tokens():
@@ -128,7 +156,7 @@ def test_default_netlist_has_the_planned_devices(built):
     mixer.check_cell(netlist)
     hbts = re.findall(r"^X\S+ .* npn13G2 ", netlist, re.M)
     print(f"{len(hbts)} npn13G2 instances")
-    assert len(hbts) == 8 + 4 + 1 + 2 + 2 + 2
+    assert len(hbts) == 8 + 8 + 1 + 2 + 2 + 2
 
     # Q1 units at VB, Q3 mirroring Q2 from the input node
     assert device(netlist, "XQ1A").split()[1:4] == ["tail_a", "vb", "e1a"]
@@ -144,7 +172,24 @@ def test_default_netlist_has_the_planned_devices(built):
     assert device(netlist, "XM2").split()[1:3] == ["mirror_drain", "extra_gate"]
     assert device(netlist, "XM1").split()[1] == "mirror_drain"
     assert device(netlist, "XMPASS").split()[1:4] == ["ref_gate", "mode", "extra_gate"]
-    assert "m=" not in device(netlist, "XQ5")
+    assert "m=" not in device(netlist, "XQ5A")
+
+
+def test_quad_units_are_the_ones_that_the_quad_primitive_draws(built):
+    netlist = (built / "netlist" / "mixer.spice").read_text()
+
+    # Map the primitive's ports to the mixer's nets, and leave its dummies out
+    ports = {"out_p": "if_p", "out_n": "if_n", "lo_p": "lo_base_p", "lo_n": "lo_base_n",
+             "tail_a": "tail_a", "tail_b": "tail_b"}
+    drawn = {name: [ports[net] for net in nets] for name, *nets in HbtQuad().devices()
+             if not name.startswith("XD")}
+    print(f"quad units of the primitive: {' '.join(sorted(drawn))}")
+    assert len(drawn) == 4 * mixer.QUAD_UNITS
+    for name, nets in drawn.items():
+        words = device(netlist, name).split()
+        assert words[1:4] == nets, name
+        assert f"Nx={HbtQuad().nx}" in words
+    assert not re.search(r"^XQ[5-8] ", netlist, re.M)
 
 
 def test_benches_are_decks_with_a_title(built):
@@ -155,7 +200,11 @@ def test_benches_are_decks_with_a_title(built):
         assert re.search(r"^xdut rf lo_p lo_n if_p if_n iref mode vcc 0 mixer$", deck, re.M)
         assert ".control" in deck and "{{" not in deck
     startup = (built / "benches" / "startup.sp").read_text()
-    assert "tran 1.363e-09 2.753e-06 uic" in startup
+    assert "tran 2.308e-09 3.869e-06 uic" in startup
+    soa = (built / "benches" / "soa.sp").read_text()
+    assert "tran 2.308e-09 3.869e-06 uic" in soa
+    assert re.search(r"^tran 8.58369\d*e-12 3.43347\d*e-08 0 8.58369\d*e-12$", soa, re.M)
+    assert "write soa_two_tone.raw" in soa
 
 
 def test_one_sizing_file_drives_the_netlist(tmp_path):

@@ -129,7 +129,7 @@ def test_generator_runs_every_corner_of_the_mixer(tmp_path, kit, default_build):
     page = out.read_text()
     for name in ("tt", "slow", "fast", "cold"):
         assert (tmp_path / "runs" / name / "soa_op_relaxed.raw").is_file()
-    for device in ("XQC1", "XQ5", "XMP3", "XMINVP"):
+    for device in ("XQC1", "XQ5A", "XMP3", "XMINVP"):
         assert f"``{device}``, V" in page
     assert page.count("against the limit of 1.5 V") == 2
     assert page.count("against the limit of 1.32 V") == 2

@@ -11,21 +11,17 @@ import numpy as np
 
 from wesmi.measure import (GRID_HZ, MeasureError, conversion, conversion_gain_db,
                            input_impedance, phasor, resample)
+from wesmi.stimulus import (IF_HZ, LO_DBM, LO_HZ, LO_SOURCE_OHMS, POINTS_PER_PERIOD, RF_HZ,
+                            SOURCE_OHMS, lo_period, lo_tokens, open_circuit_amplitude,
+                            time_step)
 
-# Tones and sources of the bench. The LO sits below the RF.
-LO_HZ = 2.33e9
-RF_HZ = 2.4e9
-IF_HZ = RF_HZ - LO_HZ
-SOURCE_OHMS = 50.0
-LO_SOURCE_OHMS = 100.0
 RF_DBM = -30.0
-LO_DBM = 0.0
 
 # Settling and window, counted in LO periods. 233 periods are 100 ns, one
-# period of the 10 MHz grid, so every tone of the bench is coherent.
-SETTLE_PERIODS = 47
+# period of the 10 MHz grid, so every tone of the bench is coherent. The
+# settling is the least whose figures stay within 0.001 dB when it is doubled.
+SETTLE_PERIODS = 12
 WINDOW_PERIODS = 233
-POINTS_PER_PERIOD = 100
 
 MODES = {"demanding": 1.2, "relaxed": 0.0}
 WAVES = "conv_waves.txt"
@@ -34,35 +30,28 @@ COLUMNS = ("time", "v(if_p)", "v(if_n)", "v(rf_source)", "v(rf)", "v(lo_source_p
 LOAD = re.compile(r"^\s*load_ohm\s*=\s*(\S+)\s*$", re.M)
 
 # Largest relative error of the RF source's amplitude as read from the window.
-# Linear interpolation between ngspice's points reads a 2.4 GHz tone up to
-# about 0.05 % low at 100 points an LO period.
+# Linear interpolation between ngspice's points reads a 2.4 GHz tone about
+# 0.05 % low at 100 points an LO period and about 0.2 % low at 50.
 SOURCE_TOLERANCE = 0.005
 
 
-def open_circuit_amplitude(dbm: float, ohms: float) -> float:
-    """Return the peak open-circuit voltage of a source of OHMS that makes DBM available."""
-    return math.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
+def deck_values(mode: str, points: int = POINTS_PER_PERIOD, settle: int = SETTLE_PERIODS) -> dict:
+    """Return the tokens that the conv testbench takes for MODE.
 
-
-def deck_values(mode: str) -> dict:
-    """Return the tokens that the conv testbench takes for MODE."""
+    POINTS and SETTLE differ from the bench's own only in the step and settling tests.
+    """
     if mode not in MODES:
         raise ValueError(f"no mode {mode}; the modes are {', '.join(MODES)}")
-    period = 1 / LO_HZ
-    step = period / POINTS_PER_PERIOD
-
-    # Each LO side carries half the differential source and half its resistance
-    return {"mode": mode, "mode_level": f"{MODES[mode]:g}",
-            "rf_ghz": f"{RF_HZ / 1e9:g}", "lo_ghz": f"{LO_HZ / 1e9:g}",
-            "rf_dbm": f"{RF_DBM:g}", "lo_dbm": f"{LO_DBM:g}",
-            "settle_periods": str(SETTLE_PERIODS), "window_periods": str(WINDOW_PERIODS),
-            "rf_hz": f"{RF_HZ:.10g}", "lo_hz": f"{LO_HZ:.10g}",
+    period = lo_period()
+    return {"mode": mode, "mode_level": f"{MODES[mode]:g}", **lo_tokens(),
+            "rf_ghz": f"{RF_HZ / 1e9:g}", "rf_dbm": f"{RF_DBM:g}",
+            "settle_periods": str(settle), "window_periods": str(WINDOW_PERIODS),
+            "rf_hz": f"{RF_HZ:.10g}",
             "rf_amplitude": f"{open_circuit_amplitude(RF_DBM, SOURCE_OHMS):.10g}",
-            "lo_amplitude": f"{open_circuit_amplitude(LO_DBM, LO_SOURCE_OHMS) / 2:.10g}",
-            "rf_ohms": f"{SOURCE_OHMS:g}", "lo_ohms": f"{LO_SOURCE_OHMS / 2:g}",
-            "conv_step": f"{step:.10g}",
-            "conv_start": f"{(SETTLE_PERIODS - 1) * period:.10g}",
-            "conv_stop": f"{(SETTLE_PERIODS + WINDOW_PERIODS) * period:.10g}"}
+            "rf_ohms": f"{SOURCE_OHMS:g}",
+            "conv_step": f"{time_step(points):.10g}",
+            "conv_start": f"{(settle - 1) * period:.10g}",
+            "conv_stop": f"{(settle + WINDOW_PERIODS) * period:.10g}"}
 
 
 def read_waves(path: Path) -> dict:
@@ -105,12 +94,12 @@ def read_load(text: str) -> float:
     return ohms
 
 
-def measure(waves: dict, load_ohms: float) -> dict:
+def measure(waves: dict, load_ohms: float, points: int = POINTS_PER_PERIOD,
+            settle: int = SETTLE_PERIODS) -> dict:
     """Return the gain in dB, the input resistance and the conversion phase of a run."""
-    period = 1 / LO_HZ
-    count = WINDOW_PERIODS * POINTS_PER_PERIOD
-    start = SETTLE_PERIODS * period
-    step = period / POINTS_PER_PERIOD
+    count = WINDOW_PERIODS * points
+    start = settle * lo_period()
+    step = time_step(points)
 
     # Resample every column onto the window's exact grid
     window = {}

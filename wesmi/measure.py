@@ -170,6 +170,23 @@ def input_impedance(source_phasor: complex, port_phasor: complex, source_ohms: f
     return port_phasor / current
 
 
+def disagreements(first: dict, second: dict, tolerances: dict) -> list:
+    """Return the figures on which two runs differ by more than their tolerance.
+
+    TOLERANCES maps each figure's name to the largest difference that it may show.
+    """
+    for name in tolerances:
+        for run, figures in (("first", first), ("second", second)):
+            if name not in figures:
+                raise MeasureError(f"the {run} run has no figure {name}")
+            value = figures[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise MeasureError(f"the {run} run's {name} reads {value!r}, which is no number")
+    return [name for name, tolerance in tolerances.items()
+            if abs(first[name] - second[name]) > tolerance]
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Capacitance balance of net pairs in a cell.")
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))

@@ -9,15 +9,36 @@ import sys
 import tomllib
 from pathlib import Path
 
-from wesmi import conv
+from wesmi import conv, stimulus
 from wesmi.pcell import cmim_farads, rppd_ohms
+from wesmi.primitives.hbt_quad import ROWS as QUAD_ROWS
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 CELL = "mixer"
 PORTS = ("rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "mode", "vcc", "gnd")
 
+# Two-tone run of the soa bench. The envelope crests after 60 LO periods, and
+# the run ends 20 periods later, so that it holds one whole IF period about the crest.
+TONE_CREST_PERIODS = 60
+TONE_STOP_PERIODS = 80
+
+
+def soa_values(points: int = stimulus.POINTS_PER_PERIOD) -> dict:
+    """Return the two-tone tokens of the soa testbench."""
+    first, second = stimulus.tone_phases(TONE_CREST_PERIODS)
+    amplitude = stimulus.open_circuit_amplitude(stimulus.UPPER_TONE_DBM, stimulus.SOURCE_OHMS)
+    return {**stimulus.lo_tokens(), "rf_ohms": f"{stimulus.SOURCE_OHMS:g}",
+            "tone_dbm": f"{stimulus.UPPER_TONE_DBM:g}", "tone_amplitude": f"{amplitude:.10g}",
+            "tone1_hz": f"{stimulus.TONES_HZ[0]:.10g}", "tone2_hz": f"{stimulus.TONES_HZ[1]:.10g}",
+            "tone1_phase": f"{first:.6f}", "tone2_phase": f"{second:.6f}",
+            "tone_crest_periods": str(TONE_CREST_PERIODS),
+            "tone_stop_periods": str(TONE_STOP_PERIODS),
+            "tone_step": f"{stimulus.time_step(points):.10g}",
+            "tone_stop": f"{TONE_STOP_PERIODS * stimulus.lo_period():.10g}"}
+
+
 # Bench decks: deck name -> (testbench schematic, the bench's own tokens)
-TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_tb", {}),
+TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_tb", soa_values()),
                "conv": ("conv_tb", conv.deck_values("demanding")),
                "conv_relaxed": ("conv_tb", conv.deck_values("relaxed"))}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
@@ -27,7 +48,7 @@ TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 UNIT = {"w": "length", "l": "length"}
 SCHEMA = {
     "input_stage": {"nx": "count", "resistor": {**UNIT, "parallel": "count"}},
-    "quad": {"nx": "count"},
+    "quad": {"nx": "count", "units": "count"},
     "load": {**UNIT, "parallel": "count"},
     "coupling": {"rf": {**UNIT, "units": "count"}, "lo": {**UNIT, "units": "count"},
                  "lo_bias": UNIT},
@@ -44,12 +65,24 @@ SCHEMA = {
 # Units of Q1 to Q4 drawn in the schematic, each with its own emitter node
 CORE_UNITS = 2
 
-# Decoupling time constants that the start-up bench counts in
+# Units of each of Q5 to Q8. The quad primitive draws one unit of each device in
+# each of its rows, and the schematic draws Q5A and Q5B and so on to match.
+QUAD_UNITS = len(QUAD_ROWS)
+
+# Least supply ramp time of the port table, which the start-up and soa benches
+# apply. A faster ramp lets VB lead the LO common mode, so the input stage pulls
+# the tails down while the IF outputs follow the supply: 0.55 us put 1.46 V
+# across Q5, and 1.78 V with CCM doubled.
+SUPPLY_RAMP = 2e-6
+
+# Least mode high level of the port table, which the start-up bench steps to
+MODE_HIGH = 1.0
+
+# Settling and step of the start-up bench, in LO common-mode decoupling time constants
 SETTLING_TIME_CONSTANTS = 40
-RAMP_TIME_CONSTANTS = 20
-STEPS_PER_TIME_CONSTANT = 20
+STEPS_PER_TIME_CONSTANT = 10
 TIMING = ("tau", "ramp", "tran_step", "t_settled_from", "t_mode", "t_mode_end", "t_stop_from",
-          "t_stop", "ramp_count", "settle_count")
+          "t_stop", "ramp_us", "settle_count", "mode_high")
 
 
 class SizingError(ValueError):
@@ -88,6 +121,13 @@ def read_sizing(path) -> dict:
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read sizing file {path}: {error}") from error
     check_table(sizing, SCHEMA, str(path))
+
+    # Hold the quad to the units that the schematic and the quad primitive draw
+    units = sizing["quad"]["units"]
+    if units != QUAD_UNITS:
+        raise SizingError(f"{path}: quad.units = {units}, but the quad primitive draws "
+                          f"{QUAD_UNITS} units of each of Q5 to Q8, one in each row, and the "
+                          "schematic draws the same")
 
     # Hold the VB replica to a scaled copy of the input stage
     stage = sizing["input_stage"]
@@ -152,19 +192,24 @@ def values(sizing: dict) -> dict:
         found[f"{token}_w"] = unit["w"] * count
         found[f"{token}_ng"] = count
 
-    # Start-up bench timing
-    tau = decoupling_time_constant(sizing)
-    timing = {"tau": 1, "ramp": RAMP_TIME_CONSTANTS, "tran_step": 1 / STEPS_PER_TIME_CONSTANT,
-              "t_settled_from": RAMP_TIME_CONSTANTS + SETTLING_TIME_CONSTANTS - 1,
-              "t_mode": RAMP_TIME_CONSTANTS + SETTLING_TIME_CONSTANTS,
-              "t_mode_end": RAMP_TIME_CONSTANTS + SETTLING_TIME_CONSTANTS + 1,
-              "t_stop_from": RAMP_TIME_CONSTANTS + 2 * SETTLING_TIME_CONSTANTS,
-              "t_stop": RAMP_TIME_CONSTANTS + 2 * SETTLING_TIME_CONSTANTS + 1}
-    for token, count in timing.items():
-        found[token] = f"{count * tau:.4g}"
-    found["ramp_count"] = str(RAMP_TIME_CONSTANTS)
-    found["settle_count"] = str(SETTLING_TIME_CONSTANTS)
+    found.update(startup_timing(sizing))
     return {key: value if isinstance(value, str) else number(value) for key, value in found.items()}
+
+
+def startup_timing(sizing: dict, steps: int = STEPS_PER_TIME_CONSTANT) -> dict:
+    """Return the start-up tokens: the ramp, then settling and mode step in time constants."""
+    tau = decoupling_time_constant(sizing)
+    counts = {"tau": 0, "t_settled_from": SETTLING_TIME_CONSTANTS - 1,
+              "t_mode": SETTLING_TIME_CONSTANTS, "t_mode_end": SETTLING_TIME_CONSTANTS + 1,
+              "t_stop_from": 2 * SETTLING_TIME_CONSTANTS, "t_stop": 2 * SETTLING_TIME_CONSTANTS + 1}
+    found = {token: f"{SUPPLY_RAMP + count * tau:.4g}" for token, count in counts.items()}
+    found["tau"] = f"{tau:.4g}"
+    found["ramp"] = f"{SUPPLY_RAMP:.4g}"
+    found["tran_step"] = f"{tau / steps:.4g}"
+    found["ramp_us"] = f"{SUPPLY_RAMP * 1e6:g}"
+    found["settle_count"] = str(SETTLING_TIME_CONSTANTS)
+    found["mode_high"] = f"{MODE_HIGH:g}"
+    return found
 
 
 def fill(text: str, table: dict, where: str) -> tuple[str, set]:
@@ -241,16 +286,25 @@ def build(sizing_path, build_dir: Path) -> dict:
 
     # Netlist the testbenches to decks
     for bench, (schematic, tokens) in TESTBENCHES.items():
-        source = SCHEMATICS / f"{schematic}.sch"
-        text, _ = fill(source.read_text(), {**table, **tokens}, source.name)
-        filled_source = filled / f"{bench}_tb.sch"
-        filled_source.write_text(text)
-        print(f"mixer: netlisting {source.name} to the {bench} deck")
-        deck = xschem_netlist(filled_source, build_dir / "benches" / f"{bench}.sp",
-                              subcircuit=False)
-        if "{{" in deck:
-            raise NetlistError(f"a sizing token was left in the {bench} deck")
+        netlist_bench(bench, schematic, {**table, **tokens}, build_dir)
     return table
+
+
+def netlist_bench(bench: str, schematic: str, table: dict, build_dir: Path) -> Path:
+    """Fill testbench SCHEMATIC from TABLE and netlist it to BUILD_DIR/benches/BENCH.sp.
+
+    The mixer's filled schematic and symbol must already be in BUILD_DIR/xschem.
+    """
+    source = SCHEMATICS / f"{schematic}.sch"
+    text, _ = fill(source.read_text(), table, source.name)
+    filled_source = build_dir / "xschem" / f"{bench}_tb.sch"
+    filled_source.write_text(text)
+    print(f"mixer: netlisting {source.name} to the {bench} deck")
+    deck_path = build_dir / "benches" / f"{bench}.sp"
+    deck = xschem_netlist(filled_source, deck_path, subcircuit=False)
+    if "{{" in deck:
+        raise NetlistError(f"a sizing token was left in the {bench} deck")
+    return deck_path
 
 
 def main(argv=None) -> int:

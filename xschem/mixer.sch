@@ -6,7 +6,7 @@ S {}
 E {}
 T {Adaptive micromixer, SG13G2. Values in double braces come from the sizing file; the build fills them in before netlisting.} -400 -240 0 0 0.5 0.5 {}
 T {Input stage: Q1 and Q4 common-base at VB, Q2 diode and Q3 mirror, two units each with their own emitter resistors R1 to R4} -400 -140 0 0 0.35 0.35 {}
-T {Switching quad, loads, LO coupling and bias, decoupling} -400 190 0 0 0.35 0.35 {}
+T {Switching quad, two units a device as the quad primitive draws them, loads, LO coupling and bias, decoupling} -400 190 0 0 0.35 0.35 {}
 T {Reference and NMOS mirrors. Both legs of the scaled mirror share one cascode, so the extra leg's drain never floats when its gate is off. The cascode bases sit at the iref pin, which the reference current raises on its own, never at VB.} -400 490 0 0 0.35 0.35 {}
 T {Mode switch at the extra leg's gate, and the PMOS turnaround at VCC} -400 790 0 0 0.35 0.35 {}
 T {Ground-referenced VB replica (one quarter of Q1, R1, Q2, R2) and LO common-mode replica} -400 1090 0 0 0.35 0.35 {}
@@ -86,26 +86,46 @@ C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=gnd}
 C {sg13g2_pr/rppd.sym} 1700 0 0 0 {name=R4B model=rppd w={{r_core_w}}u l={{r_core_l}}u m={{r_core_m}} b=0 body=gnd spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l49 lab=e4b}
 C {lab_pin.sym} 1700 30 0 1 {name=l50 lab=mirror_out}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q5A model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
 C {lab_pin.sym} 20 270 0 1 {name=l51 lab=if_p}
 C {lab_pin.sym} -20 300 0 0 {name=l52 lab=lo_base_p}
 C {lab_pin.sym} 20 330 0 1 {name=l53 lab=tail_a}
 C {lab_pin.sym} 20 300 0 1 {name=l54 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {sg13g2_pr/npn13G2.sym} 100 300 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {lab_pin.sym} 120 270 0 1 {name=l175 lab=if_p}
+C {lab_pin.sym} 80 300 0 0 {name=l176 lab=lo_base_p}
+C {lab_pin.sym} 120 330 0 1 {name=l177 lab=tail_a}
+C {lab_pin.sym} 120 300 0 1 {name=l178 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 200 300 0 0 {name=Q6A model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
 C {lab_pin.sym} 220 270 0 1 {name=l55 lab=if_n}
 C {lab_pin.sym} 180 300 0 0 {name=l56 lab=lo_base_n}
 C {lab_pin.sym} 220 330 0 1 {name=l57 lab=tail_a}
 C {lab_pin.sym} 220 300 0 1 {name=l58 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=Q6B model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {lab_pin.sym} 320 270 0 1 {name=l179 lab=if_n}
+C {lab_pin.sym} 280 300 0 0 {name=l180 lab=lo_base_n}
+C {lab_pin.sym} 320 330 0 1 {name=l181 lab=tail_a}
+C {lab_pin.sym} 320 300 0 1 {name=l182 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q7A model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
 C {lab_pin.sym} 420 270 0 1 {name=l59 lab=if_p}
 C {lab_pin.sym} 380 300 0 0 {name=l60 lab=lo_base_n}
 C {lab_pin.sym} 420 330 0 1 {name=l61 lab=tail_b}
 C {lab_pin.sym} 420 300 0 1 {name=l62 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {sg13g2_pr/npn13G2.sym} 500 300 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {lab_pin.sym} 520 270 0 1 {name=l183 lab=if_p}
+C {lab_pin.sym} 480 300 0 0 {name=l184 lab=lo_base_n}
+C {lab_pin.sym} 520 330 0 1 {name=l185 lab=tail_b}
+C {lab_pin.sym} 520 300 0 1 {name=l186 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=Q8A model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
 C {lab_pin.sym} 620 270 0 1 {name=l63 lab=if_n}
 C {lab_pin.sym} 580 300 0 0 {name=l64 lab=lo_base_p}
 C {lab_pin.sym} 620 330 0 1 {name=l65 lab=tail_b}
 C {lab_pin.sym} 620 300 0 1 {name=l66 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 700 300 0 0 {name=Q8B model=npn13G2 spiceprefix=X Nx={{quad_nx}}}
+C {lab_pin.sym} 720 270 0 1 {name=l187 lab=if_n}
+C {lab_pin.sym} 680 300 0 0 {name=l188 lab=lo_base_p}
+C {lab_pin.sym} 720 330 0 1 {name=l189 lab=tail_b}
+C {lab_pin.sym} 720 300 0 1 {name=l190 lab=gnd}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RLPA model=rppd w={{load_w}}u l={{load_l}}u m={{load_m}} b=0 body=gnd spiceprefix=X}
 C {lab_pin.sym} 800 270 0 1 {name=l67 lab=vcc}
 C {lab_pin.sym} 800 330 0 1 {name=l68 lab=load_p}

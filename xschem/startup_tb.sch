@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Start-up from a zero state. The supply, the reference current and the mode level ramp together over {{ramp_count}} decoupling time constants, the block settles for {{settle_count}}, and then the mode steps to the other level. wesmi.startup reports each mode's reading farthest from one.} -720 -260 0 0 0.35 0.35 {}
+T {Start-up from a zero state. The supply, the reference current and the mode level ramp together over the least supply ramp time of {{ramp_us}} us, the block settles for {{settle_count}} decoupling time constants, and then the mode steps to the other level. The mode's high level is the least one of the port table, {{mode_high}} V, and each reading is taken over the operating-point current at the 1.2 V logic level. wesmi.startup reports each mode's reading farthest from one.} -720 -260 0 0 0.35 0.35 {}
 C {vsource.sym} -700 0 0 0 {name=Vcc value="dc \{vdd\} pwl(0 0 {{ramp}} \{vdd\})" savecurrent=false}
 C {isource.sym} -600 0 0 0 {name=Iref value="dc 20u pwl(0 0 {{ramp}} 20u)"}
-C {vsource.sym} -500 0 0 0 {name=Vmode value="dc \{mode_start\} pwl(0 0 {{ramp}} \{mode_start\} {{t_mode}} \{mode_start\} {{t_mode_end}} \{1.2 - mode_start\})" savecurrent=false}
+C {vsource.sym} -500 0 0 0 {name=Vmode value="dc \{mode_op\} pwl(0 0 {{ramp}} \{mode_start\} {{t_mode}} \{mode_start\} {{t_mode_end}} \{{{mode_high}} - mode_start\})" savecurrent=false}
 C {mixer.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -120 -80 0 0 {name=l1 lab=rf}
 C {lab_pin.sym} -120 -40 0 0 {name=l2 lab=lo_p}
@@ -40,12 +40,13 @@ C {capa.sym} 350 40 0 0 {name=Cifn value=0.5p m=1}
 C {lab_pin.sym} 350 10 0 0 {name=l24 lab=if_n}
 C {gnd.sym} 350 70 0 0 {name=l25 lab=0}
 C {code_shown.sym} -720 200 0 0 {name=control only_toplevel=false value="
-.param mode_start = 1.2
+.param mode_op = 1.2
+.param mode_start = 0
 .control
-* Operating points of both modes
+* Operating points of both modes at the logic levels
 op
 let idd_op_demanding = i(vcc)
-alterparam mode_start = 0
+alterparam mode_op = 0
 reset
 op
 let idd_op_relaxed = i(vcc)
@@ -60,7 +61,7 @@ echo \\"ramp_relaxed = $&ramp_relaxed\\"
 echo \\"step_demanding = $&step_demanding\\"
 
 * Demanding ramp from a zero state, then a step to the relaxed mode
-alterparam mode_start = 1.2
+alterparam mode_start = {{mode_high}}
 reset
 tran {{tran_step}} {{t_stop}} uic
 meas tran idd_settled avg i(vcc) from={{t_settled_from}} to={{t_mode}}

@@ -1,0 +1,147 @@
+"""Step and settling of the mixer's transient benches"""
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import ROOT
+from wesmi import conv, corners, mixer, soa, stimulus
+from wesmi.measure import disagreements
+from wesmi.startup import read_log
+
+LIMITS = ROOT / "signoff" / "mixer.limits.toml"
+SIZING = ROOT / "sizing" / "default.toml"
+QUAD_COLLECTORS = ("if_p", "if_n")
+
+# Largest differences that a halved step or a doubled settling may make
+STEP_TOLERANCES = {"gain_db": 0.01, "phase_deg": 0.5}
+SETTLE_TOLERANCES = {"gain_db": 0.001}
+STARTUP_TOLERANCES = {f"{reading}_{mode}": 0.001 for reading in ("ramp", "step")
+                      for mode in ("demanding", "relaxed")}
+SOA_TOLERANCES = {"vce_max_v": 0.005, "mos_lv_max_v": 0.005, "vbc_forward_max_v": 0.005}
+
+# Points of each run: corner, temperature and supply. The conv checks run where
+# the gain is least, the soa check where the collector-emitter voltage is
+# largest, and the start-up check where the mode level settles slowest.
+GAIN_POINT = ("fast", 85, None)
+SOA_POINT = ("fast", 85, 2.625)
+COLD_POINT = ("cold", -40, 2.375)
+
+# The quad's forward bias is largest cold and at the low supply, where the LO
+# common mode is highest and the IF outputs lowest. The slow corner shares the
+# cold corner's models there.
+FORWARD_POINTS = (("tt", -40, 2.375), ("fast", -40, 2.375), COLD_POINT)
+
+
+def header_at(kit, corner, temp, vdd):
+    """Return the corner's header with its temperature and supply moved to an `at` point."""
+    text = corners.header(corners.read_corners(LIMITS), corner, kit.models)
+    text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
+    if vdd is not None:
+        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
+    return text
+
+
+def run_deck(folder, deck, header):
+    """Run a bench deck with the header after its title line, and return the log."""
+    folder.mkdir(parents=True)
+    title, body = deck.read_text().split("\n", 1)
+    (folder / "run.sp").write_text(title + "\n" + header + body)
+    print(f"running ngspice in {folder}")
+    return soa.run_ngspice(folder)
+
+
+def conv_figures(folder, deck, header, points, settle):
+    log = run_deck(folder, deck, header)
+    waves = conv.read_waves(folder / conv.WAVES)
+    return conv.measure(waves, conv.read_load(log), points=points, settle=settle)
+
+
+def startup_figures(folder, deck, header):
+    return read_log(run_deck(folder, deck, header))
+
+
+def soa_figures(folder, build, deck, header):
+    folder.mkdir(parents=True)
+    (folder / "header.sp").write_text(header)
+    run = soa.simulate(build / "netlist" / "mixer.spice", "mixer", deck, folder / "header.sp",
+                       folder, forward=QUAD_COLLECTORS)
+    worst = soa.measure(run)["worst"]
+    return {f"{group}_max_v": peak.value for group, peak in worst.items()}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory, kit):
+    """Build the benches at their own step and at half of it, and run them all at once."""
+    build = tmp_path_factory.mktemp("steps")
+    print("building the mixer netlist and decks")
+    sizing = mixer.read_sizing(SIZING)
+    table = mixer.build(SIZING, build)
+    points, settle = stimulus.POINTS_PER_PERIOD, conv.SETTLE_PERIODS
+    steps = mixer.STEPS_PER_TIME_CONSTANT
+
+    # Decks with the step halved, and the conv deck with its settling doubled
+    conv_half = mixer.netlist_bench(
+        "conv_half", "conv_tb", {**table, **conv.deck_values("demanding", points=2 * points)},
+        build)
+    conv_settled = mixer.netlist_bench(
+        "conv_settled", "conv_tb", {**table, **conv.deck_values("demanding", settle=2 * settle)},
+        build)
+    startup_half = mixer.netlist_bench(
+        "startup_half", "startup_tb", {**table, **mixer.startup_timing(sizing, 2 * steps)}, build)
+    soa_half = mixer.netlist_bench(
+        "soa_half", "soa_tb",
+        {**table, **mixer.startup_timing(sizing, 2 * steps), **mixer.soa_values(2 * points)},
+        build)
+
+    gain, soa_point, cold = (header_at(kit, *point) for point in (GAIN_POINT, SOA_POINT,
+                                                                   COLD_POINT))
+    forward = {point[0]: header_at(kit, *point) for point in FORWARD_POINTS}
+    benches = build / "benches"
+    folder = build / "runs"
+    jobs = {
+        "conv": (conv_figures, folder / "conv", benches / "conv.sp", gain, points, settle),
+        "conv_half": (conv_figures, folder / "conv_half", conv_half, gain, 2 * points, settle),
+        "conv_settled": (conv_figures, folder / "conv_settled", conv_settled, gain, points,
+                         2 * settle),
+        "startup": (startup_figures, folder / "startup", benches / "startup.sp", cold),
+        "startup_half": (startup_figures, folder / "startup_half", startup_half, cold),
+        "soa": (soa_figures, folder / "soa", build, benches / "soa.sp", soa_point),
+        "soa_half": (soa_figures, folder / "soa_half", build, soa_half, soa_point),
+    }
+    for corner, header in forward.items():
+        jobs[f"forward_{corner}"] = (soa_figures, folder / f"forward_{corner}", build,
+                                      benches / "soa.sp", header)
+
+    # Run one ngspice a core, each in its own folder
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+        futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    for name, figures in results.items():
+        print(name, " ".join(f"{key} {value:.6g}" for key, value in figures.items()))
+    return results
+
+
+def test_conv_figures_hold_with_the_step_halved(runs):
+    assert disagreements(runs["conv"], runs["conv_half"], STEP_TOLERANCES) == []
+
+
+def test_conv_figures_hold_with_the_settling_doubled(runs):
+    assert disagreements(runs["conv"], runs["conv_settled"], SETTLE_TOLERANCES) == []
+
+
+def test_startup_ratios_hold_with_the_step_halved(runs):
+    assert disagreements(runs["startup"], runs["startup_half"], STARTUP_TOLERANCES) == []
+
+
+def test_soa_figures_hold_with_the_step_halved(runs):
+    assert disagreements(runs["soa"], runs["soa_half"], SOA_TOLERANCES) == []
+
+
+@pytest.mark.parametrize("corner", [point[0] for point in FORWARD_POINTS])
+def test_quad_forward_bias_stays_within_the_limit_cold_at_the_low_supply(runs, corner):
+    figure = runs[f"forward_{corner}"]["vbc_forward_max_v"]
+    print(f"quad forward bias at {corner}, -40 C and 2.375 V: {figure:.4f} V")
+    assert soa.forward_bias_within(figure)

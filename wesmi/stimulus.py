@@ -1,0 +1,52 @@
+"""Transient bench stimulus"""
+
+import math
+
+# LO and RF of every transient bench of the mixer. The LO sits below the RF.
+LO_HZ = 2.33e9
+RF_HZ = 2.4e9
+IF_HZ = RF_HZ - LO_HZ
+LO_DBM = 0.0
+LO_SOURCE_OHMS = 100.0
+SOURCE_OHMS = 50.0
+
+# Points in each LO period of every transient bench of the mixer. 50 costs
+# half of 100, and each bench's halving test holds its figures at 50.
+POINTS_PER_PERIOD = 50
+
+# Two tones of the iip3 bench, and the upper level that the soa bench applies
+TONES_HZ = (2.400e9, 2.410e9)
+UPPER_TONE_DBM = -15.0
+
+
+def open_circuit_amplitude(dbm: float, ohms: float) -> float:
+    """Return the peak open-circuit voltage of a source of OHMS that makes DBM available."""
+    return math.sqrt(8 * ohms * 1e-3 * 10 ** (dbm / 10))
+
+
+def lo_period() -> float:
+    return 1 / LO_HZ
+
+
+def time_step(points: int = POINTS_PER_PERIOD) -> float:
+    """Return the largest time step of a run with POINTS in each LO period."""
+    if isinstance(points, bool) or not isinstance(points, int) or points < 1:
+        raise ValueError(f"points in an LO period must be a whole number of 1 or more, "
+                         f"not {points!r}")
+    return lo_period() / points
+
+
+def lo_tokens() -> dict:
+    """Return the LO tokens of a testbench, half the differential source on each side."""
+    return {"lo_ghz": f"{LO_HZ / 1e9:g}", "lo_dbm": f"{LO_DBM:g}", "lo_hz": f"{LO_HZ:.10g}",
+            "lo_amplitude": f"{open_circuit_amplitude(LO_DBM, LO_SOURCE_OHMS) / 2:.10g}",
+            "lo_ohms": f"{LO_SOURCE_OHMS / 2:g}"}
+
+
+def tone_phases(peak_periods: int) -> tuple:
+    """Return the sine phases in degrees that put both tones' crests after PEAK_PERIODS LO periods.
+
+    Each tone is a cosine about the crest, so the two-tone envelope peaks there.
+    """
+    crest = peak_periods * lo_period()
+    return tuple((90.0 - 360.0 * frequency * crest) % 360.0 for frequency in TONES_HZ)
