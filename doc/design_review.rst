@@ -1,7 +1,31 @@
 Design review
 =============
 
-The mixer plan went through a first review before design work began and a second one after it. This page is the project's own record of both. Each row says what failed in the plan, how the plan was changed, and which test or run covers it in this repository. A row that nothing here covers yet says so.
+The mixer plan was read five times, once before design work began and four times as the work went on, and the plan's design review holds the 26 rows that those readings gave. This page is the project's own record of them. Each row says what failed, the severity that the review gave it (serious, moderate or minor), how the plan or the design was fixed, and which test or run covers it in this repository. Where the covering test comes with a later part of the work, the row names that part. A row that nothing here covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Rows
+     - What was read
+   * - First review
+     - 1 to 9
+     - The plan, before design work began
+   * - Second set of cases
+     - 10 to 14
+     - The plan, read again against the requirements
+   * - Review of the revised plan
+     - 15 to 18
+     - The plan as fixed after the second set of cases
+   * - Review of the mixer layout plan
+     - 19 to 23
+     - The plan's section Mixer layout and its budgets, against the schematic as built
+   * - Review of the landed schematic
+     - 24 to 26
+     - The schematic as built after the gain bench
+
+The What failed column gives the review's own figures. The mixer is not laid out yet, so the figures of the mixer in the Covered by column come from `signoff run signoff/mixer.toml` of 22 December 2026 on the schematic, unless the row names another run, such as a unit test or a prototype run outside the benches. A row of the specification that such a figure meets stays in `signoff/pending` until the extracted netlist meets it too.
 
 First review
 ------------
@@ -13,98 +37,228 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
 
    * - #
      - What failed
-     - Change to the plan
+     - Severity
+     - Fix
      - Covered by
    * - 1
      - Shot sources sized from terminal currents. A quad device's base current swings negative under a 0 dBm LO, so ngspice aborts on the square root, and a clamp with abs() makes base shot noise about 12 dB too large.
+     - serious
      - Shot sources follow the quasi-static collector and base currents from a DC table of the same instance, floored at zero, and the injector stops on a negative argument.
-     - Not covered yet. The trnoise injector is not written.
+     - Not covered yet. The trnoise injector and its unit case come with the noise benches, which are not written yet.
    * - 2
      - The gain estimate used the short-circuit input. With the source in series, a matched input gives -0.91 dB, so a 50 ohm match fails the 0 dB row.
+     - serious
      - Gain formula corrected, R_in at or below 22 ohm at the fast corner, R1 to R4 near 30 ohm at 1.5 mA, and the S11 stretch row expected to stay unmet.
-     - `tests/test_conv.py` holds the gain measurement to -0.91 dB at 50 ohm and +5.11 dB at zero input resistance for an ideal transconductor and switch. The `conv` bench reads the input resistance at the fast corner as 21.5 ohm on the schematic, after R1 to R4 went from 30 to 24 ohm, and `gain_demanding` reads 1.28 dB at worst. `doc/mixer.rst` lists the sizing attempts.
+     - `tests/test_conv.py` holds the gain measurement to -0.91 dB at 50 ohm and +5.11 dB at zero input resistance for an ideal transconductor and switch. After R1 to R4 went from 30 to 24 ohm, the `conv` bench reads the input resistance at the fast corner as 21.6 ohm, and `gain_demanding` reads 1.15 dB at worst, at the slow corner. The Micromixer page lists the sizing attempts in its section Input resistance attempts. The S11 stretch row is not measured yet, because its `match` bench is not written.
    * - 3
      - Noise records far too short. A fixed seed freezes the draw but every layout edit redraws it, so a design near its limit passes or fails by chance.
+     - serious
      - Every noise figure carries its spread, the static check refuses T B below 840, and the running figure adds seeds while it lies within 4 sigma of its limit.
-     - Not covered yet.
+     - Not covered yet. The spread, the refusal and the growing record come with the noise benches, which are not written yet.
    * - 4
      - The 50 ohm source at the corner temperature biases the noise figure by about 0.9 dB at 85 C and -40 C.
+     - serious
      - The source resistor is held at 290 K in every noise run.
-     - Not covered yet.
+     - Not covered yet. The source at 290 K and its attenuator test come with the noise benches.
    * - 5
      - An LO common mode that tracks VCC saturates Q1 and Q4 when cold at low supply, and the headroom table used base-emitter voltages 30 to 50 mV low.
+     - serious
      - The LO common mode is referred to ground through a replica, and the cold corner is in the locked specification.
-     - The cold corner runs in every configuration. `doc/node_voltages.rst` gives the mixer schematic's headroom at the four corners in both modes, and the plan's LO common mode, VB plus about 0.3 V, comes from the LO common-mode replica. The `conv` bench reads 1.77 dB of gain at the cold corner.
+     - The cold corner runs in every configuration, and the `conv` bench reads 1.71 dB of gain there. The Node voltages page gives the mixer schematic's headroom at the four corners in both modes. The LO common mode comes from the LO common-mode replica, and row 24 lowered it by about 0.07 V.
    * - 6
      - The npn13G2 PCell draws its own uncontacted ptap ring, and the substrate ties every ptap to ground, so a check that accepts any ring misses a deleted guard ring. A spacing cut that merges the rings breaks no rule.
+     - serious
      - A guard ring is the primitive's shape, closed, contacted, on Metal1, outside each device's own pSD and tied to `gnd` in metal. The spacing patch sets a 0.10 um gap, never an overlap.
-     - For the primitives. `wesmi/primitives/guard_ring.py` draws that shape, 0.8 um outside the PCell pSD in `hbt_quad_ring`. `wesmi.layout_check` counts only that shape, and `tests/test_layout_check.py` shows a bare PCell quad, a ring without contacts and a ring tied only through the substrate each failing. The fault entry `quad_ring_spacing_cut` is caught by DRC, and `guard_ring_deleted` by the layout check. The same fault on the mixer waits for the mixer layout.
+     - For the primitives. `wesmi/primitives/guard_ring.py` draws that shape, 0.8 um outside the PCell pSD in `hbt_quad_ring`. `wesmi.layout_check` counts only that shape, and `tests/test_layout_check.py` shows a bare PCell quad, a ring without contacts and a ring tied only through the substrate each failing. The fault entry `quad_ring_spacing_cut` is caught by DRC, and `guard_ring_deleted` by the layout check. The same fault on the mixer, `guard_ring_deleted_mixer`, comes with the mixer layout issue (see row 20).
    * - 7
      - Halving R1 to R4 barely moves IIP3, and if the replica keeps its resistors the current row moves instead.
+     - moderate
      - The patch halves the replica's copies too, and the entry is expected to be a miss.
-     - Not covered yet. The two-tone bench is not written.
+     - Not covered yet. The fault entry `input_resistors_halved` comes with the two-tone bench issue, and its layout needs the resistor room of row 23.
    * - 8
      - lv NMOS devices that feed the replica see up to 2.1 V, and a single cascode sees up to 1.8 V.
+     - moderate
      - Every lv NMOS drain that leads above about 1.2 V is cascoded by an npn13G2 with its base at VB, and the mode switch sits in the source leg.
-     - The `soa` bench of `signoff/mixer.toml` on the schematic, at 16 points of each corner in both modes, and `doc/node_voltages.rst`. Case 10 later moved the cascode base from VB to the `iref` pin.
+     - The `soa` bench of `signoff/mixer.toml` at 16 points of each corner in both modes, and the Node voltages page. The largest voltage across any lv MOS device is 1.201 V, the 1.2 V `mode` level across the mode inverter MINVN. Row 10 later moved the cascode base from VB to the `iref` pin, and row 18 moved the mode switch to the gate.
    * - 9
      - After extraction the short form would cost about 90 CPU-minutes, beyond 60 minutes on two cores.
+     - serious
      - Budgets kept in CPU-minutes from the first extracted mixer, with a list of cost cuts.
-     - Started. `doc/budget.rst` records the CI run of the primitives. The mixer's budget is not measured yet.
+     - Started. The CI budget page records the two-core CI runs of the schematic releases so far. The CPU-minute budget of the extracted mixer comes with the mixer layout issue, and row 21 makes each transient cheaper ahead of it.
 
 Second set of cases
 -------------------
 
-A later reading of the plan gave five more cases, numbered 10 to 14 in the plan's review. Four held and were fixed in the plan and the locked specification. The fifth was partly wrong, because `signoff` runs a row's mismatch samples at the typical corner only, and its noise part held. No limit was eased. The figures below come from `signoff run signoff/mixer.toml` of 22 December 2026 on the schematic, since the mixer is not laid out yet.
+A later reading of the plan gave five more cases, numbered 10 to 14 in the plan's review. Four held and were fixed in the plan and the locked specification. The fifth was partly wrong, because `signoff` runs a row's mismatch samples at the typical corner only, and its noise part held. No limit was eased.
 
 .. list-table::
    :header-rows: 1
 
    * - #
      - What failed
-     - Change to the plan
+     - Severity
+     - Fix
      - Covered by
    * - 10
      - The bias loop had a zero-current state. With the cascode of the scaled NMOS mirror based at VB, a ramp of the supply and the reference current from 0 V leaves VB and its decoupling uncharged, and every bench started from a solved operating point.
+     - serious
      - The cascode bases come from a node that `iref` raises on its own, never from VB, and a bench ramps the supply and the reference current from a zero state in both modes.
-     - The `startup` bench of `signoff/mixer.toml`. The rows `startup_demanding` and `startup_relaxed` read 1.000 at all 16 points of each corner's supply and temperature limits, after the ramp and after a mode step. The fault entry `cascode_at_vb` puts the cascode base back at VB, and `startup_demanding` then reads 0.037 to 0.040, so the bench sees a dead bias. Both are on the schematic only.
+     - The `startup` bench of `signoff/mixer.toml`. The row `startup_relaxed` reads 1.000 at all 16 points of each corner. The row `startup_demanding` reads 0.995 at the slow and cold corners at -40 C, where the 1.0 V `mode` level of row 26 settles slowest, and 1.000 at the other points. The fault entry `cascode_at_vb` puts the cascode base back at VB, and `startup_demanding` then reads 0.037 to 0.040, so the bench sees a dead bias. Both are on the schematic only.
    * - 11
      - The static noise check holds the LO at its peak, where each conducting quad device is a cascode, so a quad noise source that is missing or half size goes unseen.
+     - serious
      - A second static case with zero differential LO, held to the same 0.5 dB, and parasitic resistors ranked at both cases.
-     - Not covered yet. The trnoise injector and its static check are not written, and the row `noise_model_error_balanced` stays pending.
+     - Not covered yet. The trnoise injector and its static check come with the noise benches, and the row `noise_model_error_balanced` stays pending.
    * - 12
      - Gain is worst with fast resistors at 85 C, and no CI bench read gain there.
+     - serious
      - A second gain row with each corner's models at both temperature limits.
-     - The `conv` bench under the row `gain_demanding_extremes`, which runs each corner's models and supply at -40 C and 85 C. The worst is 1.06 dB at the fast corner and 85 C, against 1.55 dB at the fast corner's own -40 C. The row is met on the schematic and stays pending until the layout is extracted.
+     - The `conv` bench under the row `gain_demanding_extremes`, which runs each corner's models and supply at -40 C and 85 C. The worst is 0.89 dB at the fast corner and 85 C, against 1.47 dB at the fast corner's own -40 C. The row is met on the schematic and stays pending until the mixer layout issue gives it an extracted netlist.
    * - 13
      - No binding row saw mismatch, and a current ratio of 0.49 fails once the switched mirror leg is 5 % low.
+     - serious
      - Current, ratio, gain, IIP3 and leakage rows on fixed-seed mismatch samples, every sample held, and a mirror ratio with margin.
-     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 4.05 mA against 5 mA for `idd_demanding_mismatch` and 0.444 against 0.5 for `idd_ratio_relaxed_mismatch`. The `conv` bench runs 10 samples at tt, whose worst gain is 1.33 dB. The IIP3 and leakage rows on mismatch wait for their benches.
+     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 3.99 mA against 5 mA for `idd_demanding_mismatch` and 0.442 against 0.5 for `idd_ratio_relaxed_mismatch`. The `conv` bench runs 10 samples at tt, whose worst gain is 1.24 dB. The IIP3 and leakage rows on mismatch come with the two-tone and leakage benches, which are not written yet.
    * - 14
      - The CI budget counted the running noise figure at T B of 210, while the bench may grow its record to 840 near a limit. The IIP2 part was wrong, because samples run at the typical corner only.
+     - serious
      - The budget counts every noise row at 840.
-     - Not covered yet. The noise benches are not written.
+     - Not covered yet. The noise benches are not written, and the budget of the extracted mixer comes with the mixer layout issue.
 
-Cases 15 to 18
---------------
+Review of the revised plan
+--------------------------
 
-The review as read here holds cases 1 to 14. The issue that drew the mixer schematic also names cases 15 and 18, for the cascode's headroom and for the mode switch, and the issue that added the gain bench names case 17, one bench a mode. The rules that they quote are in the plan's Mixer and CI sections. They are recorded here with what covers them.
+One reviewer worked the plan, as fixed after the second set of cases, through short ngspice decks on the kit's models and through the ngspice 45 source. The four faults below were shown and accepted, and the plan and the locked specification were fixed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
 
-   * - Rule of the plan
-     - What was built
+   * - #
+     - What failed
+     - Severity
+     - Fix
      - Covered by
-   * - The cascode base sits high enough that the cascode stays under 1.5 V at fast, 85 C and 2.625 V in the relaxed mode.
-     - With the plan's 13 kOhm between the `iref` pin and the reference diode, this schematic's cascode reads 1.474 V there at DC, and the step from the demanding to the relaxed mode adds about 0.06 V for a moment. The resistor is therefore 17.9 kOhm (0.5 by 34.5 um of rppd), which holds the cascode to 1.386 V at DC. It raises the pin to 1.70 V at the cold corner and leaves the reference source 0.67 V of headroom at 2.375 V.
-     - The `soa` bench at 16 points of each corner, and the node-voltage table in `doc/node_voltages.rst`. The worst cascode voltage at an operating point is 1.386 V. The worst collector-emitter voltage of the block, 1.460 V on Q5, falls during the start-up ramp at the slow corner, -40 C and 2.625 V.
-   * - The `mode` input switches the scaled mirror's extra leg at its gate, so no switch carries leg current.
-     - MPASS passes the mirror's gate line to the extra leg's gate, and MPULL grounds that gate, driven by a small inverter. Both legs share one cascode, because a leg's own cascode left its drain floating near 1.9 V after the gate was switched off, which the start-up ramp showed at the fast corner.
-     - `tests/test_mixer.py` checks the connections, and the `startup` bench steps `mode` both ways.
-   * - The mode ratio stays below 0.5 at the slow and cold corners by more than the mismatch spread.
-     - The permanent leg has 4 fingers and the extra leg 6, a ratio of 0.4 for the core current, and 0.43 for the whole supply current with the bias.
-     - The rows `idd_ratio_relaxed` (worst 0.433 at slow) and `idd_ratio_relaxed_mismatch` (worst 0.444).
-   * - A bench is rerun whole at every `at` point and mismatch sample, so each bench measures one mode.
-     - The conversion gain has two decks from one testbench, `conv` in the demanding mode and `conv_relaxed` in the relaxed mode, so the 8 temperature-limit runs and 10 mismatch samples of the demanding rows never run the relaxed mode.
-     - `signoff/mixer.toml`, and the mode level of each deck in `tests/test_conv.py`.
+   * - 15
+     - With the cascode bases moved off VB to the `iref` pin, above one diode-connected npn13G2 and the NMOS reference diode, the pin is only 1.12 V with fast models at 85 C. The NMOS drain falls to 0.4 V, and the cascode sees 1.6 V in the relaxed mode, over the 1.5 V limit.
+     - serious
+     - An rppd between the `iref` pin and the diode raises the cascode bias. With the plan's 13 kOhm, this schematic's cascode read 1.474 V at DC in an earlier run at the fast corner, 85 C and 2.625 V in the relaxed mode, and the mode step adds about 0.06 V for a moment. RREF is therefore 17.9 kOhm (0.5 by 34.5 um of rppd). It raises the pin to 1.70 V at the cold corner and leaves the reference source 0.67 V of headroom at 2.375 V.
+     - The rows `vce_max` and `mos_lv_max` on the `soa` bench at 16 points of each corner, and the node-voltage table of the Node voltages page. The worst cascode voltage at an operating point is 1.386 V on QC1, in the relaxed mode at the fast corner, 85 C and 2.625 V. The worst collector-emitter voltage of the block is 1.448 V on QC1 at the same point, during the step from the relaxed into the demanding mode.
+   * - 16
+     - The npn13G2 is a VBIC model whose collector and base shot sources sit at the internal emitter node, inside its emitter resistance. Sources at the external terminals count the collector shot noise about 1.8 times too strongly in a balanced quad, and ngspice 45 places the thermal noise of `rbp` across the emitter resistance. Two injectors, one right and one wrong, gave the same total within 0.5 dB, so the totals alone cannot accept a sizing.
+     - serious
+     - Each generator is injected where ngspice places it, as a terminal current with a fully correlated series voltage in the emitter lead. Every generator above 5 % of the total is compared by `.ac` transfer against `.noise` and held to 0.5 dB, and the share of the `rbp` artefact is reported.
+     - Not covered yet. The trnoise injector and its per-generator comparison come with the noise benches, and the row `noise_model_generator_error` stays pending.
+   * - 17
+     - Every `at` point and every mismatch sample reruns a whole bench. With both modes in one deck, the start-up, safe-operating-area and mismatch rows ran both modes each time, about 197 CPU-minutes on the extracted mixer.
+     - serious
+     - One bench a mode, start-up in its own bench, the `op` bench at DC only, and the relaxed stretch rows at the typical corner. The conversion gain has two decks from one testbench, `conv` in the demanding mode and `conv_relaxed` in the relaxed mode, so the 8 temperature-limit runs and 10 mismatch samples of the demanding rows never run the relaxed mode.
+     - The bench list of `signoff/mixer.toml`, and the mode level of each deck in `tests/test_conv.py`. The `iip3` and `leak` pairs come with the two-tone and leakage benches. The CI budget page records the two-core CI time of each schematic release, and the extracted mixer's comes with the mixer layout issue.
+   * - 18
+     - A mode switch in the source leg of the extra mirror leg drops several millivolts at the slow corner and leaves the leg 1 to 5 % low. With the cascodes' base currents that pushes the relaxed current ratio over 0.5 at the slow corner.
+     - moderate
+     - The extra leg M2 is switched at its gate. MPASS passes the mirror's gate line to M2's gate, and MPULL, driven by a small inverter, grounds that gate, so no switch carries leg current. Both legs share one cascode, because a leg's own cascode left its drain floating near 1.9 V after the gate was switched off, which the start-up ramp showed at the fast corner. The permanent leg has 4 fingers and the extra leg 6, a ratio of 0.4 for the core current and about 0.43 for the whole supply current with the bias.
+     - The row `idd_ratio_relaxed` at the four corners, worst 0.433 at the slow corner, and `idd_ratio_relaxed_mismatch` on 20 samples at each corner, worst 0.442 at the slow corner. `tests/test_mixer.py` checks the switch's connections, and the `startup` bench steps `mode` both ways.
+
+Review of the mixer layout plan
+-------------------------------
+
+One reviewer worked the plan's section Mixer layout and its budgets against the schematic that the project has built, with `signoff` runs on the primitive layouts and short ngspice decks. The five faults below were shown and accepted, and the plan was fixed. No limit was eased. Most of the fixes belong to the mixer layout, so most of these rows are covered only when the mixer layout issue lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - What failed
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The quad primitive draws each of Q5 to Q8 as two npn13G2 units of Nx = 2, while the mixer schematic had one Nx = 2 device each. LVS of the ringed quad against a four-device schematic failed on XQ5, with 2 emitters in the schematic and 4 in the layout, and no extracted netlist is written after that.
+     - serious
+     - The schematic draws each quad device as the units that the quad primitive draws, XQ5A and XQ5B and so on, from the sizing key `quad.units` (2). The schematic build refuses any other value, because the primitive draws one unit of each device in each of its two rows.
+     - `tests/test_mixer.py` matches each unit's nets and emitter count to the quad primitive's devices (`test_quad_units_are_the_ones_that_the_quad_primitive_draws`) and refuses other unit counts (`test_quad_units_other_than_the_primitives_are_refused`). The gain rows on this page come from the new schematic. LVS of the mixer comes with the mixer layout issue, and the noise rows with the noise benches.
+   * - 20
+     - The layout check cannot pass a correct mixer, and it passes a net that it cannot find. An rppd head on `lo_base_p` fails for lack of metal below on Metal1, and a coupling array between `lo_p` and `lo_base_p` fails because the Metal5 below its top plate is the LO plate itself. With `--lo lo_base_p lo_base_n` on a cell without those labels, the check printed pass and exited 0, so the ring-deleted fault on the mixer would catch nothing.
+     - serious
+     - The check leaves the outlines of cap_cmim and rppd devices out of the shield test, as it does the quad, and tests the wiring between devices. A named LO label that the layout lacks exits 2. The mixer labels `lo_base_p` and `lo_base_n` on metal.
+     - Not covered yet. The changes to the check and its test cases come with the issue of repairs to the layout library. The check run on the mixer with `make check-layout` and the fault entry `guard_ring_deleted_mixer` come with the mixer layout issue.
+   * - 21
+     - The budget took 29 CPU-seconds for an extracted transient, 4.7 times a 6.2 s prototype. The project's `conv` deck took 10 to 12 s on the schematic, so at the same factor an extracted transient takes about 56 s, and the recount comes to 190 to 215 CPU-minutes, 110 to 123 minutes on two cores. One two-tone run for each mismatch sample cannot stand in for the benches, because the locked figures name four benches, leakage is defined with no RF signal and IIP3 needs two levels.
+     - serious
+     - Each transient is made cheaper before the layout enters the configuration, with fewer points in each LO period and a shorter settling time, each proven by a halving check. A reduced parasitic netlist, signed off through the `extracted` key of `signoff`, must match the schematic, hold at least half of Magic's capacitance, and agree within 0.1 dB of gain, IIP3 and noise figure and 1 % of current. The layout enters the configuration only when the recount is under 50 minutes on two cores.
+     - Partly. Every transient bench of the mixer takes its points in each LO period from one setting, `wesmi.stimulus.POINTS_PER_PERIOD`, now 50 in place of 100. The `conv` bench settles for 12 LO periods in place of 47, and the start-up and `soa` benches step at a tenth of the LO common-mode decoupling time constant. `tests/test_bench_steps.py` holds each of them to its figures with the step halved, and `conv` also with its settling doubled, as the table below shows. The reduced parasitic netlist and the two-core recount of the extracted mixer come with the mixer layout issue. The CI budget page records the two-core CI times.
+   * - 22
+     - The DC tail current is 1.54 mA at tt, 1.57 mA at fast and 1.67 mA on the worst mismatch sample, and each IF net carries the same. The quad's 0.72 um tracks allow 1.44 mA at 2 mA per um, so a track that carries a whole tail runs at 2.1 to 2.3 mA per um. The plan set a current-density rule for `vcc` and `gnd` only.
+     - moderate
+     - Every net that carries bias current is sized from its largest DC current over corners and mismatch at the kit's limit for its layer at 105 C, the quad's tracks included. Tails are kept short rather than narrow, since a 1 um tail 30 um long adds only a few fF.
+     - Not covered yet. No tool checks electromigration, so the project's own test of the drawn widths and via counts against the largest currents of the `op` bench comes with the mixer layout issue.
+   * - 23
+     - The mirror primitive at the Nx = 2 pitch draws no R2 under 15.13 ohm at any resistor width, and `HbtMirror(degeneration=12.0, resistor_width=2.5)` raises. The input-resistors-halved patch therefore crashes the layout build, `signoff` counts the crash as no catch, and the planned miss with both figures can never be shown.
+     - serious
+     - The input stage's resistor rows have room for four units under each HBT unit, so that half of R1 to R4 is drawn from the same unit.
+     - Not covered yet. The room for four resistor units comes with the mixer layout issue, and the fault entry `input_resistors_halved`, built and simulated on the extracted netlist, with the two-tone bench issue.
+
+`tests/test_bench_steps.py` runs each check below at the point where its figure has the least margin. Each bench runs at its own step and at half of it, or with its settling doubled, and every figure must agree within the tolerance. These readings come from one run of the test on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Point
+     - Change
+     - Tolerance
+     - At the bench's own step and settling
+     - With the change
+   * - `conv`
+     - fast, 85 C
+     - Step halved, 100 points an LO period
+     - 0.01 dB of gain, 0.5 degree of phase
+     - 0.8887 dB, -32.438 degrees
+     - 0.8906 dB, -32.451 degrees
+   * - `conv`
+     - fast, 85 C
+     - Settling doubled, 24 LO periods
+     - 0.001 dB of gain
+     - 0.88871 dB
+     - 0.88844 dB
+   * - `startup`
+     - cold, -40 C, 2.375 V
+     - Step halved, a twentieth of the time constant
+     - 0.001 in each ratio
+     - 0.99518 after the step into the demanding mode
+     - 0.99518
+   * - `soa`
+     - fast, 85 C, 2.625 V
+     - Step halved in the ramps and in the two-tone run
+     - 5 mV in each figure
+     - 1.448 V collector-emitter, 1.201 V lv MOS
+     - 1.451 V collector-emitter, 1.200 V lv MOS
+
+Review of the landed schematic
+------------------------------
+
+One reviewer worked the schematic as built after the gain bench, with ngspice decks at the four corners and on mismatch samples, and found one serious fault and two minor ones. All three were accepted, and no limit was eased. The fixes changed the sizing and the start-up and `soa` benches, and the port table of the Micromixer page now gives the least supply ramp time and the least `mode` high level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - What failed
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - At the cold corner in the demanding mode, with the 0 dBm LO and two tones at 2.400 and 2.410 GHz, the on quad device's base reached `lo_cm` (2.22 V) plus 0.43 V while `if_p` swung down to 1.77 V. Its collector-base junction was forward biased by 0.63 V at -30 dBm a tone and by 0.82 V at -15 dBm, past the plan's 0.6 V, and the IM3 slope between -20 and -15 dBm a tone read 3.63 against the row's 2.7 to 3.3. IIP3 read at -15 dBm alone fell to +7.8 dBm, so the IIP3 row hid the fault. MP3, which feeds the LO common-mode replica, had only 0.135 to 0.165 V across it at cold, which pinned `lo_cm` near VCC less 0.155 V.
+     - serious
+     - The LO bias resistors RBP and RBN went from 2.2 kOhm to 44 ohm (rppd 4.5 by 0.5 um), which divides the LO to about 0.19 V peak at each quad base at the cold corner, against 0.43 V before. The LO common-mode replica resistor RM went from 5.0 to 4.25 kOhm (0.5 by 8 um), which lowers `lo_cm` by about 0.07 V and takes MP3 out of triode, with 0.22 V across it at cold against 0.125 V of saturation voltage, where it had 0.155 V before. The `soa` bench now applies the two tones at -15 dBm each with the 0 dBm LO, from a settled operating point up to 80 LO periods, past the envelope's crest at 60, and `wesmi.soa` reports `vbc_forward_max_v`, the quad's largest collector-base forward bias. The review's own suggestion, about 0.29 V at the bases and `lo_cm` 88 mV lower, still read 0.607 V at cold in a prototype run. A 60 ohm bias resistor with `lo_cm` about 0.11 V lower read 0.551 V at cold, but put 1.485 V across the quad at the fast corner, 85 C and 2.625 V under the tones. The common mode therefore came down by only 0.07 V, and the swing went lower than the review proposed. The Micromixer page lists the attempts.
+     - `tests/test_bench_steps.py` holds `vbc_forward_max_v` to 0.6 V at -40 C and 2.375 V at the tt, fast and cold corners, where it reads 0.486, 0.400 and 0.566 V. In the signoff run the `soa` bench prints it at all 16 points of each corner, at most 0.566 V at the slow and cold corners, -40 C and 2.375 V, though no locked row judges it. `tests/test_soa.py` holds the figure's measurement, and `tests/test_mixer.py` the tones' crest, stop and step. The row itself is judged by the IM3 slope of the `iip3` bench, which comes with the two-tone bench issue. In a prototype run of this sizing at 100 points an LO period, that slope between -20 and -15 dBm a tone read 3.20 at cold and 3.03 to 3.11 at the other corners. The noise figure recheck comes with the noise bench issue.
+   * - 25
+     - The start-up bench ramped the supply over 545 ns. A 200 ns ramp puts 2.29 V across Q5 and a 100 ns ramp 2.62 V, for 170 to 180 ns, while the quad carries no current.
+     - minor
+     - The start-up and `soa` benches ramp the supply over 2 us, the least supply ramp time that the port table of the Micromixer page gives. In prototype runs at the slow corner, -40 C and 2.625 V, a 0.55 us ramp put 1.46 V across Q5, and 1.78 V with CCM doubled. At 2 us the ramp's peak stayed at or below the DC maximum with CCM and CVB each doubled, and reached 1.26 V with both tripled.
+     - The `soa` bench at the 2 us ramp, whose worst collector-emitter voltage at the slow corner, -40 C and 2.625 V is 1.191 V, under the two tones and not during the ramp. `tests/test_mixer.py` holds the benches' ramp to 2 us. The datasheet repeats the ramp time when the datasheet is written, and its generator is not written yet.
+   * - 26
+     - At the cold corner a `mode` high of 0.9 V reached only 0.75 of the demanding current after 1.1 us, while 1.08 V settled to 0.995 within 0.1 us.
+     - minor
+     - The port table of the Micromixer page gives 1.0 V as the least `mode` high level, and the start-up bench steps `mode` to 1.0 V. At the cold corner, -40 C and 2.375 V, the bench reads 0.995 of the demanding current 40 time constants (0.92 us) after a step to 1.0 V, and prototype runs read 0.89 after a step to 0.95 V and 0.74 after one to 0.9 V.
+     - The `startup` bench's mode step at 1.0 V, under the row `startup_demanding`, which reads 0.995 at worst, at the slow and cold corners at -40 C. `tests/test_mixer.py` holds the bench's mode level to 1.0 V.

@@ -9,19 +9,21 @@ Design
 Input stage
 ~~~~~~~~~~~
 
-The RF input reaches the emitter node `input` through the 9.7 pF coupling array CRF. Q1 is common-base with its base at VB, Q2 is diode-connected from `input`, and Q3 mirrors Q2 into `mirror_out`. Q4 is common-base at VB on the collector of Q3 and isolates the mirror from the quad. The RF current therefore splits into equal and opposite currents in Q1 and Q4, and the differential current into the quad equals the RF input current. Each of Q1 to Q4 is two npn13G2 units of Nx = 2, and every unit has its own emitter node and two rppd units of 2.5 by 0.655 um in parallel, so R1 to R4 are each 24 ohm. The input resistance is about half of the emitter resistance plus R, plus about 2 ohm from the base resistances and the mirror at 2.4 GHz. With the LO running it reads 21.5 ohm at the fast corner and 25.3 ohm at tt, from 1.5 mA in each branch.
+The RF input reaches the emitter node `input` through the 9.7 pF coupling array CRF. Q1 is common-base with its base at VB, Q2 is diode-connected from `input`, and Q3 mirrors Q2 into `mirror_out`. Q4 is common-base at VB on the collector of Q3 and isolates the mirror from the quad. The RF current therefore splits into equal and opposite currents in Q1 and Q4, and the differential current into the quad equals the RF input current. Each of Q1 to Q4 is two npn13G2 units of Nx = 2, and every unit has its own emitter node and two rppd units of 2.5 by 0.655 um in parallel, so R1 to R4 are each 24 ohm. The input resistance is about half of the emitter resistance plus R, plus about 2 ohm from the base resistances and the mirror at 2.4 GHz. With the LO running it reads 21.6 ohm at the fast corner and 25.3 ohm at tt, from 1.5 mA in each branch.
 
 Switching quad and loads
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Q5 to Q8 (npn13G2, Nx = 2) switch the tails `tail_a` and `tail_b` between the IF outputs. Each IF output has a 200 ohm load of two rppd stages in series, each stage two 2 by 1.275 um units in parallel. The LO inputs reach the quad bases through two 1.2 pF coupling arrays, and 2.2 kOhm rppd resistors bias the bases from the LO common mode `lo_cm`.
+Q5 to Q8 switch the tails `tail_a` and `tail_b` between the IF outputs. Each of them is drawn as the two npn13G2 units of Nx = 2 that the quad primitive draws, one in each of its rows, so the schematic holds XQ5A and XQ5B and so on, and LVS of the laid-out mixer compares like with like. The sizing key `quad.units` gives the count, and the build refuses any count but the primitive's two. Each IF output has a 200 ohm load of two rppd stages in series, each stage two 2 by 1.275 um units in parallel.
+
+The LO inputs reach the quad bases through two 1.2 pF coupling arrays, and the 44 ohm rppd resistors RBP and RBN bias the bases from the LO common mode `lo_cm`. The bias resistors also divide the 0 dBm LO down to about 0.17 to 0.19 V peak at each base, which is still enough to switch the quad hard. A larger swing lets the on device's base rise so far above its collector under the largest RF signal that the collector-base junction is forward biased by more than 0.6 V at the cold corner, as the section on the cold corner below shows. The divider also turns the LO's phase at the bases about 30 degrees ahead of the LO source, so the IF's phase against the sources is about -30 degrees.
 
 Bias
 ~~~~
 
 The reference current flows into the `iref` pin, through the 17.9 kOhm resistor RREF and the diode QD, into the NMOS reference diode M0. The lv NMOS mirror M1 (4 fingers) and M2 (6 fingers) sink the scaled current from the PMOS diode MP0 through the cascode QC1. M3 (4 fingers) feeds the LO common-mode leg through its own cascode QC2. Both cascodes take their base from the `iref` pin, which the reference current raises on its own, so the loop starts whenever the supply and the reference current are present. The resistor raises the pin, and with it the NMOS drains, far enough that the cascodes stay under 1.5 V at the fast corner, 85 C and 2.625 V.
 
-MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and its resistors are single units of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, RM over the diodes QM1 and QM2, which puts `lo_cm` about 0.3 V above VB at every corner in the demanding mode and 0.41 to 0.47 V above it in the relaxed mode. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them.
+MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and its resistors are single units of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, the 4.25 kOhm resistor RM over the diodes QM1 and QM2, which puts `lo_cm` 0.25 to 0.28 V above VB over the corners in the demanding mode. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them. At the cold corner MP3 has 0.22 V across it, against a saturation voltage of 0.125 V, so it stays a current source.
 
 Modes
 ~~~~~
@@ -40,7 +42,7 @@ In the relaxed mode M1 alone, 4 of the 10 fingers, sets the input stage current.
    * - Demanding
      - high (1.2 V)
      - about 1.5 mA in each branch
-     - 3.67 mA
+     - 3.66 mA
    * - Relaxed
      - low (0 V)
      - about 0.6 mA in each branch
@@ -69,10 +71,10 @@ Ports
      - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V over the corners and their supply and temperature limits.
    * - `mode`
      - input
-     - 1.2 V logic, high selects the demanding mode
+     - 1.2 V logic, high selects the demanding mode. The least high level is 1.0 V.
    * - `vcc`
      - supply
-     - 2.5 V
+     - 2.5 V. The least supply ramp time from 0 V is 2 us, which the start-up and `soa` benches apply.
    * - `gnd`
      - supply
      - Ground and substrate
@@ -92,8 +94,8 @@ Sizing file
      - `nx`, `resistor` (`w`, `l`, `parallel`)
      - Q1 to Q4 units and their emitter resistors, which the VB replica copies
    * - `quad`
-     - `nx`
-     - Q5 to Q8
+     - `nx`, `units`
+     - Q5 to Q8, each drawn as `units` npn13G2 units, which must be the quad primitive's 2
    * - `load`
      - `w`, `l`, `parallel`
      - The two stages of each 200 ohm load
@@ -122,7 +124,7 @@ Sizing file
 Building the netlist
 --------------------
 
-`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and the bench decks `build/benches/op.sp`, `startup.sp`, `soa.sp`, `conv.sp` and `conv_relaxed.sp`. The two conversion-gain decks come from one testbench, `xschem/conv_tb.sch`, filled once for each mode. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
+`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and the bench decks `build/benches/op.sp`, `startup.sp`, `soa.sp`, `conv.sp` and `conv_relaxed.sp`. The two conversion-gain decks come from one testbench, `xschem/conv_tb.sch`, filled once for each mode. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
 
 Benches
 -------
@@ -140,10 +142,10 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
      - The operating point with `mode` high and then low, giving `idd_demanding_ma`, `idd_relaxed_ma` and `idd_ratio`. The reference current is included, because its source hangs from VCC.
    * - `startup`
      - `xschem/startup_tb.sch`
-     - From a zero state (`uic`), the supply, the reference current and the `mode` level ramp together over 20 time constants of the LO common-mode decoupling, the block settles for 40, and then `mode` steps to the other level and the block settles for 40 more. The time constant is RM times CCM, 27.3 ns for the default sizing, so the ramp takes 0.55 us. The deck runs this once starting in each mode, and `wesmi.startup` reports each mode's reading farthest from one, after its ramp or after the step into it, over that mode's operating-point current.
+     - From a zero state (`uic`), the supply, the reference current and the `mode` level ramp together over the least supply ramp time of 2 us, the block settles for 40 time constants of the LO common-mode decoupling, and then `mode` steps to the other level and the block settles for 40 more. The time constant is RM times CCM, 23.1 ns for the default sizing, and the step is a tenth of it. The mode's high level is the least one of the port table, 1.0 V. The deck runs this once starting in each mode, and `wesmi.startup` reports each mode's reading farthest from one, after its ramp or after the step into it, over that mode's operating-point current at the 1.2 V logic level.
    * - `soa`
      - `xschem/soa_tb.sch` and `wesmi.soa`
-     - The largest npn13G2 collector-emitter voltage and the largest voltage between any two terminals of any lv MOS device, over the operating points of both modes and the whole start-up transient of both modes.
+     - The largest npn13G2 collector-emitter voltage and the largest voltage between any two terminals of any lv MOS device, over the operating points of both modes, the whole start-up transient of both modes at a 1.2 V `mode` level, and a two-tone run. The two-tone run starts from the settled demanding mode and applies the `iip3` bench's tones at their upper level, 2.400 and 2.410 GHz at -15 dBm each, with the 0 dBm LO, for 80 LO periods. The tones' envelope crests at 60 periods, so the run holds one whole IF period about the crest. With `--forward-bias if_p,if_n` the command also prints `vbc_forward_max_v`, the largest collector-base forward bias of the npn13G2 devices whose collectors are the IF outputs, which is the quad.
    * - `conv`, `conv_relaxed`
      - `xschem/conv_tb.sch` and `wesmi.conv`
      - The conversion gain in one mode each, `gain_demanding_db` or `gain_relaxed_db`, with the input resistance at 2.4 GHz (`rin_<mode>_ohm`) and the conversion phase (`phase_<mode>_deg`). See below.
@@ -151,11 +153,11 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
 The conversion-gain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The RF source is a 2.4 GHz cosine at -30 dBm from 50 ohm, and the LO is a 2.33 GHz sine at 0 dBm from 100 ohm differential, 0.447 V peak on each side behind 50 ohm. The IF outputs carry 0.5 pF each. The run settles for 47 LO periods and saves the next 233, which are exactly 100 ns, one period of the 10 MHz grid on which every tone of the bench sits. The time step is one hundredth of an LO period. `wesmi.conv` resamples the window onto that exact grid and reads each tone by a coherent DFT (`wesmi.measure.phasor`), which refuses a window that is not a whole number of grid periods.
+The RF source is a 2.4 GHz cosine at -30 dBm from 50 ohm, and the LO is a 2.33 GHz sine at 0 dBm from 100 ohm differential, 0.447 V peak on each side behind 50 ohm. The IF outputs carry 0.5 pF each. The run settles for 12 LO periods and saves the next 233, which are exactly 100 ns, one period of the 10 MHz grid on which every tone of the bench sits. The time step is one fiftieth of an LO period, the setting `wesmi.stimulus.POINTS_PER_PERIOD` that every transient bench of the mixer reads. `wesmi.conv` resamples the window onto that exact grid and reads each tone by a coherent DFT (`wesmi.measure.phasor`), which refuses a window that is not a whole number of grid periods.
 
 The gain is the power that the differential IF voltage at 70 MHz puts into the two loads, over the power available from the RF source. The loads' resistance comes from a replica of one load in the testbench, two rppd stages from `vcc` to a copy of `if_p`, with `mm_ok=0` so that mismatch samples leave it alone. The bench prints it as `load_ohm`, 199.8 ohm at tt, 184.1 ohm at fast and 216.7 ohm at slow and cold. The post script also checks the sense of the IF pair. A conversion phase more than 90 degrees from the documented sense, as from a swapped IF pair or the image sideband's phase, stops the run with an error, because the I/Q tile's image rejection depends on it.
 
-The gain is settled and resolved well inside its margin. Moving the window to start after 94 or 141 LO periods changed the gain at the fast corner and 85 C by less than 0.0001 dB, and 200 points an LO period in place of 100 changed the tt gain by 0.002 dB. Both checks ran on a prototype of the deck outside the benches on 22 December 2026.
+The step and the settling are each set by a test in `tests/test_bench_steps.py`, which runs the bench at the fast corner and 85 C, where the gain is least. With the step halved to 100 points an LO period, the gain must stay within 0.01 dB and the phase within 0.5 degree, and it reads 0.8906 dB at -32.45 degrees against 0.8887 dB at -32.44 degrees. With the settling doubled to 24 periods, the gain must stay within 0.001 dB, and it reads 0.8884 dB. In prototype runs at the same point, 6 periods of settling read 0.8894 dB and 47 periods 0.8886 dB, and 25 points an LO period left the RF source 0.7 % low in the window, which the post script refuses. Fifty points is therefore the least step that the bench accepts. Six periods of settling would pass the settling test at two thirds of its limit, and 12 periods pass it at a quarter, which leaves room for the numerical noise of the extracted netlist.
 
 The rows that hold the start-up and safe-operating-area figures carry an `at` key, so `signoff` runs those benches with each corner's models at all four pairs of supply and temperature limits. The row `gain_demanding_extremes` runs `conv` with each corner's models and supply at -40 C and 85 C.
 
@@ -181,46 +183,74 @@ These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on 
      - slow
    * - `idd_demanding_mismatch`
      - 5 mA or less on each of 20 samples at each corner
-     - 4.05 mA
-     - fast, sample 14
+     - 3.99 mA
+     - fast, sample 11
    * - `idd_ratio_relaxed_mismatch`
      - 0.5 or less on each of 20 samples at each corner
-     - 0.444
+     - 0.442
      - slow, sample 14
    * - `gain_demanding`
      - 0 dB or more
-     - 1.28 dB
+     - 1.15 dB
      - slow
    * - `gain_demanding_extremes`
      - 0 dB or more at -40 C and 85 C
-     - 1.06 dB
+     - 0.89 dB
      - fast, 85 C
    * - `gain_demanding_mismatch`
      - 0 dB or more on each of 10 samples at tt
-     - 1.33 dB
-     - tt, sample 1
+     - 1.24 dB
+     - tt, sample 4
    * - `gain_relaxed` (stretch)
      - 0 dB or more
-     - 0.11 dB
+     - 0.02 dB
      - tt
    * - `startup_demanding`
      - 0.95 to 1.05
-     - 1.000 at all 16 points
-     -
+     - 0.995
+     - slow and cold, -40 C, both supplies, after the step to 1.0 V
    * - `startup_relaxed`
      - 0.95 to 1.05
      - 1.000 at all 16 points
      -
    * - `vce_max`
      - 1.5 V or less
-     - 1.460 V on Q5, during the demanding start-up ramp
-     - slow, -40 C, 2.625 V
+     - 1.448 V on QC1, at the step into the demanding mode
+     - fast, 85 C, 2.625 V
    * - `mos_lv_max`
      - 1.32 V or less
      - 1.201 V across MINVN, at the mode step
-     - slow, -40 C, 2.375 V
+     - fast, 85 C, 2.375 V
 
-The largest collector-emitter voltage falls during the start-up ramp, not at a settled operating point, where the worst is 1.386 V on QC1 in the relaxed mode at the fast corner, 85 C and 2.625 V. While the supply passes about 1.6 V at -40 C, the bias legs have too little headroom to charge the LO common-mode decoupling, so the quad bases and tails lag while the IF outputs follow the supply through the loads. In a DC sweep of the supply from 0 to 2.625 V at the same corner and temperature, run once outside the benches on 22 December 2026, the quad's largest collector-emitter voltage is 0.94 V, at the end of the sweep. The peak therefore comes from the speed of the ramp, and a slower supply ramp than the bench's 20 time constants gives less. The margin of 40 mV is the smallest of any row here. The bench does not yet apply the two-tone stimulus of the `iip3` bench, which the plan adds when that bench exists. The largest lv MOS voltage is the 1.2 V logic level of `mode` across the mode inverter.
+The `soa` bench also prints the quad's collector-base forward bias, which no locked row judges. The project holds it to 0.6 V, the forward bias that the kit's model carries without a loss of current gain, in `tests/test_bench_steps.py` at -40 C and 2.375 V of the tt, fast and cold corners. The signoff run prints it at all 16 points of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C, 2.375 V
+     - -40 C, 2.625 V
+     - 85 C, 2.375 V
+     - 85 C, 2.625 V
+   * - tt
+     - 0.486 V
+     - 0.258 V
+     - 0.226 V
+     - 0.047 V
+   * - slow and cold
+     - 0.566 V
+     - 0.342 V
+     - 0.297 V
+     - 0.058 V
+   * - fast
+     - 0.400 V
+     - 0.168 V
+     - 0.143 V
+     - 0.039 V
+
+Each figure falls under the two tones, where the on device's base rides the LO's crest while its collector swings down with the largest IF current, except at 85 C and 2.625 V, where it falls during the ramp.
+
+The largest collector-emitter voltage of the block is 1.448 V, on the cascode QC1 for a moment after the step from the relaxed into the demanding mode at the fast corner, 85 C and 2.625 V. QC1 holds 1.386 V there at the relaxed operating point. The quad's largest is 1.409 V, under the two tones at the same point, where the LO common mode is lowest and the IF outputs highest. The start-up ramp no longer sets the peak. Over the 2 us ramp the quad reads at most 1.37 V, below its own operating-point figure in the relaxed mode. The largest lv MOS voltage is the 1.2 V logic level of `mode` across the mode inverter.
 
 Conversion gain
 ~~~~~~~~~~~~~~~
@@ -238,34 +268,36 @@ The gain and the input resistance at each corner and temperature limit are below
      - Input resistance at -40 C and 85 C
    * - tt
      - 2.5 V
-     - 1.68 dB
-     - 1.43 dB
-     - 1.20 dB
+     - 1.61 dB
+     - 1.32 dB
+     - 1.05 dB
      - 23.5 and 27.0 ohm, 25.3 ohm at 27 C
    * - slow
      - 2.375 V
-     - 1.77 dB
+     - 1.71 dB
      - not a limit of this corner
-     - 1.28 dB
+     - 1.15 dB
      - 25.5 and 29.0 ohm
    * - fast
      - 2.625 V
-     - 1.55 dB
+     - 1.47 dB
      - not a limit of this corner
-     - 1.06 dB
-     - 21.5 and 25.1 ohm
+     - 0.89 dB
+     - 21.6 and 25.1 ohm
    * - cold
      - 2.375 V
-     - 1.77 dB
+     - 1.71 dB
      - not a limit of this corner
-     - 1.28 dB
+     - 1.15 dB
      - 25.5 and 29.0 ohm
 
-The slow and cold corners share their models and supply, so they read the same at each temperature. The 10 mismatch samples at tt read 1.33 to 1.50 dB, against 1.43 dB without mismatch, and their input resistance reads 24.8 to 26.5 ohm. The relaxed mode reads 0.11 dB at tt with an input resistance of 37.8 ohm, which meets its stretch row by a small margin.
+The slow and cold corners share their models and supply, so they read the same at each temperature. The 10 mismatch samples at tt read 1.24 to 1.46 dB, against 1.32 dB without mismatch, and their input resistance reads 24.6 to 25.7 ohm. The relaxed mode reads 0.02 dB at tt with an input resistance of 37.8 ohm, which meets its stretch row by a very small margin.
 
-As a second simulation, `tests/test_conv_ac.py` holds the bench's gain against a static quad. An `.ac` run with a DC current holding `lo_p` high gives the RF-to-IF transfer at 2.4 GHz, and the IF impedance at 2.4 GHz and at 70 MHz. The hard-switching factor 2/pi and the impedance ratio, applied by hand, predict 1.458 dB at 0.0 degrees at tt, and the transient bench reads 1.426 dB at 0.2 degrees. The test allows 0.5 dB and 20 degrees, which a factor of two in power, a swapped IF pair or the image sideband's phase would each exceed. The unit tests of `wesmi.conv` hold the measurement to the plan's ideal transconductor and switch, -0.91 dB at a 50 ohm input resistance and +5.11 dB at zero.
+The gain is 0.1 to 0.2 dB lower than before the repairs for the cold corner, and all of it comes from the smaller LO swing at the quad bases. Prototype runs of the `conv` deck on 22 December 2026 added the repairs one at a time at tt and at the fast corner and 85 C. The landed schematic read 1.426 and 1.065 dB. Drawing the quad as its units, with 50 points an LO period and 12 periods of settling, read 1.440 and 1.075 dB. The 44 ohm LO bias resistors then read 1.321 and 0.891 dB, and the lower LO common mode 1.320 and 0.889 dB, which are the bench's figures.
 
-The fault entry `lo_pair_crossed` bases Q7 on `lo_base_p` and Q8 on `lo_base_n`, so both quad pairs switch the same way. The gain at the four corners then reads -39.0 to -34.3 dB, so `gain_demanding` catches the entry.
+As a second simulation, `tests/test_conv_ac.py` holds the bench's gain against a static quad. An `.ac` run with a DC current holding `lo_p` high gives the RF-to-IF transfer at 2.4 GHz, the IF impedance at 2.4 GHz and at 70 MHz, and the LO's transfer from its source to the quad bases at 2.33 GHz. The hard-switching factor 2/pi and the impedance ratio, with the phase of the LO at the bases taken out, predict 1.460 dB at -30.1 degrees at tt, and the transient bench reads 1.320 dB at -29.3 degrees. The LO at the bases leads its source by 30.0 degrees. The test allows 0.5 dB and 20 degrees, which a factor of two in power, a swapped IF pair or the image sideband's phase would each exceed. The transient reads 0.14 dB below the hard-switching prediction, where it read 0.03 dB below it with the larger LO swing before the repairs, because the quad now spends more of each LO period between its states. The unit tests of `wesmi.conv` hold the measurement to the plan's ideal transconductor and switch, -0.91 dB at a 50 ohm input resistance and +5.11 dB at zero.
+
+The fault entry `lo_pair_crossed` bases both units of Q7 on `lo_base_p` and both units of Q8 on `lo_base_n`, so both quad pairs switch the same way. The gain at the four corners then reads -38.9 to -34.2 dB, so `gain_demanding` catches the entry.
 
 The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The operating point still finds the live state, while the start-up ramp leaves the input stage dead, and `startup_demanding` reads 0.037 to 0.040 at the 16 points, so the entry is caught. As a hand check of that figure, a dead input stage leaves only the reference current, the LO common-mode leg and its replica, about 140 uA, which is 0.038 of the 3.65 mA operating point at the cold corner.
 
@@ -274,12 +306,14 @@ The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The
 Against the plan
 ----------------
 
-The schematic follows the plan's Mixer section, with five changes that the simulations asked for.
+The schematic follows the plan's Mixer section, with seven changes that the simulations asked for.
 
 * The resistor between the `iref` pin and the reference diode is 17.9 kOhm, not the plan's 13 kOhm, because 13 kOhm left the cascode at 1.474 V at DC at the fast corner, 85 C and 2.625 V in the relaxed mode, and the mode step adds about 0.06 V.
 * Both legs of the scaled mirror share one cascode. With a cascode of its own, the extra leg's drain floated up to 1.96 V after its gate was switched off during the start-up bench at the fast corner, -40 C and 2.625 V, which put 1.99 V across M2.
 * The mode inverter runs from the lower diode of the LO common-mode replica, since no port gives a 1.2 V supply.
-* The LO common-mode replica has its own fixed 100 uA, so the drop above VB does not change with the mode. Its source MP3 has 0.14 to 0.16 V across it at the cold corner, the least headroom of any device in the bias, so the LO common mode sits 30 mV lower at 2.375 V than at 2.625 V there.
+* The LO common-mode replica has its own fixed 100 uA, so the drop above VB does not change with the mode. Its resistor is 4.25 kOhm, which puts `lo_cm` 0.25 to 0.28 V above VB rather than the plan's 0.3 V, so that MP3 stays out of triode at the cold corner. The LO common mode then sits 22 mV lower at 2.375 V than at 2.625 V at the cold corner.
+* The LO bias resistors are 44 ohm, not the 2.2 kOhm of the landed schematic, so that the LO swing at the quad bases is about 0.19 V peak rather than 0.43 V at the cold corner. The section on the cold corner below gives the reason and the attempts.
+* The supply must ramp over 2 us or more, and a `mode` high level must be 1.0 V or more. The sections below give the reasons.
 * R1 to R4 are 24 ohm, not the plan's 30 ohm, so that the input resistance at the fast corner meets the plan's gain budget of 22 ohm or less. The plan's hand estimate left out about 2 ohm of base resistance and mirror loading at 2.4 GHz. The attempts are listed below.
 
 Input resistance attempts
@@ -322,6 +356,119 @@ Each attempt was run with the `conv` bench's sources and window in a prototype d
      - 8.76 dB
 
 More branch current moves the input resistance only through the emitter resistance, 0.7 ohm for 13 % more current, and costs supply current and load headroom. The third attempt meets the budget with the least change to the noise, 0.18 dB in the static figure. It leaves 0.5 ohm for the layout's wiring in the emitter paths, which the extracted netlist will show. The loads were left at 200 ohm, since the gain rows already hold with more than 1 dB of margin.
+
+Headroom at the cold corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quad's collector-base junction is forward biased most at the cold corner and the low supply. There the LO common mode is highest, because it follows two base-emitter voltages, and the IF outputs are lowest. Under the `iip3` bench's tones at -15 dBm each, the input stage carries up to about 3 mA into one tail, so `if_p` swings down to about 1.77 V while the on device's base rides the LO's crest. The plan holds this forward bias to 0.6 V. At the other end of the range, at the fast corner, 85 C and 2.625 V, the LO common mode is lowest and the off device's collector highest, so a lower common mode raises the quad's collector-emitter voltage toward the 1.5 V row. The two limits leave a narrow window, and the swing at the bases and the common mode were set between them.
+
+Each attempt below ran in prototype decks outside the benches on 22 December 2026, with the two tones at -15 dBm each and the 0 dBm LO, at 50 points an LO period over the `conv` bench's 100 ns window. The forward bias is at the cold corner, the collector-emitter voltage is the quad's under the tones at the fast corner, 85 C and 2.625 V, and the gain is the change of the 70 MHz output at the fast corner and 85 C at -20 dBm a tone. The chosen sizing was then run by the `soa` bench itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - RBP and RBN
+     - RM
+     - Swing at the bases, cold
+     - Forward bias, cold
+     - Quad VCE, fast, 85 C, 2.625 V
+     - Gain change
+   * - 1, as landed
+     - 2.2 kOhm
+     - 5.0 kOhm
+     - 0.43 V
+     - 0.825 V
+     - 1.377 V
+     - 0
+   * - 2, the review's suggestion
+     - 96 ohm
+     - 3.7 kOhm
+     - 0.28 V
+     - 0.607 V
+     - not run
+     - -0.08 dB
+   * - 3
+     - 60 ohm
+     - 3.7 kOhm
+     - 0.23 V
+     - 0.551 V
+     - 1.485 V
+     - -0.16 dB
+   * - 4
+     - 60 ohm
+     - 4.0 kOhm
+     - 0.23 V
+     - 0.575 V
+     - 1.462 V
+     - not run
+   * - 5
+     - 50 ohm
+     - 4.25 kOhm
+     - 0.21 V
+     - 0.576 V
+     - 1.439 V
+     - -0.22 dB
+   * - 6
+     - 40 ohm
+     - 4.25 kOhm
+     - 0.18 V
+     - 0.548 V
+     - 1.437 V
+     - -0.31 dB
+   * - 7, chosen
+     - 44 ohm
+     - 4.25 kOhm
+     - 0.19 V
+     - 0.566 V in the `soa` bench
+     - 1.409 V in the `soa` bench
+     - -0.18 dB in the `conv` bench
+
+The review's suggestion left the forward bias just past the limit, and the third attempt met it only by pushing the quad within 15 mV of the collector-emitter row. The chosen sizing keeps 34 mV below the forward-bias limit and 91 mV below the collector-emitter limit. The common mode cannot come down further without eating the second margin, so the rest of the forward bias is taken from the swing, at the cost of 0.1 to 0.2 dB of gain. The smaller swing also slows the switching, which may raise the noise figure. That is measured when the noise bench exists.
+
+The same prototype decks read the IM3 slope between -20 and -15 dBm a tone with 100 points an LO period. The landed schematic read 3.60 at the cold corner, against the row's 2.7 to 3.3. The chosen sizing reads 3.20 at the cold corner, 3.06 at tt, 3.03 at slow and 3.11 at fast, and IIP3 at -15 dBm a tone reads 8.8 to 9.3 dBm. The `iip3` bench judges the slope when it is built. With 50 points an LO period the second attempt's slope at the cold corner read 0.15 higher than with 100, so that bench's own halving test decides its step.
+
+MP3 feeds the LO common-mode replica. In the landed schematic it had 0.155 V across it at the cold corner against its saturation voltage of 0.125 V, so it sat at the edge of triode and pinned `lo_cm` near VCC less 0.155 V. With the 4.25 kOhm resistor it has 0.22 V across it and carries 99.3 uA of its 100 uA, and `lo_cm` moves by 22 mV when the supply moves from 2.375 to 2.625 V at the cold corner, against 34 mV before.
+
+Supply ramp and decoupling
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fast supply ramp lets VB lead the LO common mode, because the PMOS turnaround charges CVB with about 375 uA while MP3 charges CCM with 100 uA. Q1 and Q4 then conduct while the quad's bases lag, and they pull the tails down toward the input node while the IF outputs follow the supply through the loads. The peak grows with the decoupling capacitance and falls with the ramp time, so the port table gives a least supply ramp time, and the start-up and `soa` benches ramp over exactly that time. The table gives the largest collector-emitter voltage of the chosen sizing over a demanding-mode ramp, in prototype runs at the slow corner, -40 C and 2.625 V on 22 December 2026, with CCM and CVB at their drawn value and scaled up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Drawn
+     - CCM doubled
+     - CVB doubled
+     - Both doubled
+     - Both tripled
+   * - 0.55 us, the landed bench's
+     - 1.455 V
+     - 1.774 V
+     - 1.661 V
+     - 1.774 V
+     - 1.973 V
+   * - 1 us
+     - 1.205 V
+     - 1.233 V
+     - 1.388 V
+     - 1.400 V
+     - 1.567 V
+   * - 2 us, the least ramp time
+     - 1.153 V
+     - 1.153 V
+     - 1.156 V
+     - 1.157 V
+     - 1.259 V
+
+At 2 us the ramp adds nothing to the operating point's 1.153 V even with both decoupling arrays doubled, and tripling both still leaves 0.24 V of margin. The layout's own capacitance on `vb` and `lo_cm` is small against 5.4 pF, so the peak keeps its margin after extraction. A slower ramp only lowers the peak.
+
+Least mode level
+~~~~~~~~~~~~~~~~
+
+MPASS passes the mirror's gate line to the extra leg's gate when `mode` is high, and its gate drive is least at the cold corner. The `startup` bench steps `mode` to the least high level of the port table, 1.0 V, and reads the current 40 time constants (0.92 us) after the step. At the cold corner, -40 C and 2.375 V, 1.0 V reads 0.995 of the demanding current. Prototype runs of the bench on 22 December 2026 read 0.89 after a step to 0.95 V and 0.74 after one to 0.9 V, so 1.0 V is the least level that settles within the row's 0.95.
 
 Kit mismatch library
 ~~~~~~~~~~~~~~~~~~~~
