@@ -116,7 +116,7 @@ def runs(tmp_path_factory, kit):
                                       benches / "soa.sp", header)
 
     # Run one ngspice a core, each in its own folder
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
     for name, figures in results.items():
