@@ -6,6 +6,61 @@ CI budget
 Timed runs
 ----------
 
+The release that repairs the schematic from review was timed on 22 December 2026 against the release before it, each on a fresh clone pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. The two runs were made one after the other on the same machine, because this machine's speed drifts from hour to hour, and the release before this one took 438 s when it was first timed earlier the same day. Both ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time, user and system
+     - Unit tests
+     - Mixer spec and faults
+   * - Before the repairs, 2 cores
+     - 844 s
+     - 1383 s
+     - 438 passed and 1 listed miss in 175 s
+     - 437 s and 112 s
+   * - After the repairs, 2 cores
+     - 806 s
+     - 1352 s
+     - 476 passed and 2 listed misses in 260 s
+     - 350 s and 68 s
+
+The mixer's spec and fault items take 131 s less, mostly because the `conv` bench runs at 50 points in each LO period in place of 100 and settles for 12 LO periods in place of 47. The unit tests take 85 s more. The new step and settling tests in `tests/test_bench_steps.py` run ten benches, and the `soa` bench that the node-voltage tests run now holds a two-tone run and a 2 us ramp.
+
+The table below gives the CPU time of one run of each mixer bench on the schematic at tt, the median of three runs made one at a time on one core, on 22 December 2026. The last column counts the runs of each bench in the mixer's spec item, and the fault entries add 16 `startup` runs and 4 `conv` runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before the repairs
+     - After the repairs
+     - Runs in the spec item
+   * - `op`
+     - 0.4 s
+     - 0.4 s
+     - 4 corners and 80 mismatch samples
+   * - `startup`
+     - 2.9 s
+     - 3.4 s
+     - 16
+   * - `soa`
+     - 6.7 s
+     - 13.1 s
+     - 16
+   * - `conv`
+     - 23.4 s
+     - 11.8 s
+     - 22, the corners, their temperature limits and 10 mismatch samples
+   * - `conv_relaxed`
+     - 21.7 s
+     - 9.6 s
+     - 1
+
+The `conv` decks cost half as much at 50 points in each LO period, and the shorter settling takes another eighth. The `startup` bench now ramps the supply over the least ramp time of 2 us in place of 0.55 us, and steps at a tenth of the decoupling time constant in place of a twentieth, so it costs about as much as before. The `soa` bench costs twice as much, because it now holds the two-tone run and the same longer ramps. Each saving is held by a test that halves the step, and `conv` also by one that doubles its settling, as the mixer page describes. A `startup` step of a fifth of the time constant was tried and failed to converge at the mode step at tt, -40 C and 2.375 V, so the bench keeps a tenth.
+
 The release that adds the conversion-gain benches was timed on 22 December 2026 on a fresh clone, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. It ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`. It was not timed on eight cores.
 
 .. list-table::
@@ -57,4 +112,4 @@ ngspice 45 on this machine starts an OpenMP worker thread in every run, and `OMP
 Against the plan
 ----------------
 
-The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. The mixer's DC, start-up and gain items cost 205 s of wall time on two cores at schematic level, and its two fault entries 59 s. The plan estimates 29 CPU-seconds for a 120 ns transient of the extracted mixer, and the schematic takes about 12 s. The two-tone, leakage, noise and IIP2 items of the plan are not built yet, and none of them has been timed.
+The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. In the latest timed run, the mixer's DC, start-up, safe-operating-area and gain items cost 350 s of wall time on two cores at schematic level, and its two fault entries 68 s. The plan's recount of the extracted mixer takes the `conv` deck's cost on the schematic times 4.7. The deck now takes about 12 CPU-seconds at 50 points in each LO period, against about 23 s at 100 points in the same session, so the extracted transient may cost about 55 s on this machine. That is measured when the mixer is first extracted. The two-tone, leakage, noise and IIP2 benches of the plan are not built yet, and none of them has been timed.

@@ -18,8 +18,8 @@ from wesmi.stimulus import (IF_HZ, LO_DBM, LO_HZ, LO_SOURCE_OHMS, POINTS_PER_PER
 RF_DBM = -30.0
 
 # Settling and window, counted in LO periods. 233 periods are 100 ns, one
-# period of the 10 MHz grid, so every tone of the bench is coherent. The
-# settling is the least whose figures stay within 0.001 dB when it is doubled.
+# period of the 10 MHz grid, so every tone of the bench is coherent. A test
+# holds the figures within 0.001 dB with the settling doubled.
 SETTLE_PERIODS = 12
 WINDOW_PERIODS = 233
 

@@ -78,7 +78,9 @@ SUPPLY_RAMP = 2e-6
 # Least mode high level of the port table, which the start-up bench steps to
 MODE_HIGH = 1.0
 
-# Settling and step of the start-up bench, in LO common-mode decoupling time constants
+# Settling and step of the start-up bench, in LO common-mode decoupling time
+# constants. A step of a fifth of the time constant failed to converge at the
+# mode step at tt, -40 C and 2.375 V, so the step is a tenth.
 SETTLING_TIME_CONSTANTS = 40
 STEPS_PER_TIME_CONSTANT = 10
 TIMING = ("tau", "ramp", "tran_step", "t_settled_from", "t_mode", "t_mode_end", "t_stop_from",
@@ -199,7 +201,7 @@ def values(sizing: dict) -> dict:
 def startup_timing(sizing: dict, steps: int = STEPS_PER_TIME_CONSTANT) -> dict:
     """Return the start-up tokens: the ramp, then settling and mode step in time constants."""
     tau = decoupling_time_constant(sizing)
-    counts = {"tau": 0, "t_settled_from": SETTLING_TIME_CONSTANTS - 1,
+    counts = {"t_settled_from": SETTLING_TIME_CONSTANTS - 1,
               "t_mode": SETTLING_TIME_CONSTANTS, "t_mode_end": SETTLING_TIME_CONSTANTS + 1,
               "t_stop_from": 2 * SETTLING_TIME_CONSTANTS, "t_stop": 2 * SETTLING_TIME_CONSTANTS + 1}
     found = {token: f"{SUPPLY_RAMP + count * tau:.4g}" for token, count in counts.items()}
