@@ -1,7 +1,6 @@
 """Step and settling of the mixer's transient benches"""
 
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -36,12 +35,8 @@ FORWARD_POINTS = (("tt", -40, 2.375), ("fast", -40, 2.375), COLD_POINT)
 
 
 def header_at(kit, corner, temp, vdd):
-    """Return the corner's header with its temperature and supply moved to an `at` point."""
-    text = corners.header(corners.read_corners(LIMITS), corner, kit.models)
-    text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
-    if vdd is not None:
-        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
-    return text
+    """Return the corner's header at one point of a row's `at` key."""
+    return corners.header(corners.read_corners(LIMITS), corner, kit.models, temp=temp, vdd=vdd)
 
 
 def run_deck(folder, deck, header):

@@ -51,6 +51,18 @@ def test_the_slow_and_fast_corners_take_their_device_sections():
     assert ".temp -40" in fast
 
 
+def test_an_at_point_moves_the_temperature_and_the_supply_alone():
+    found = corners.read_corners(LIMITS)
+    moved = corners.header(found, "fast", MODELS, temp=85, vdd=2.375).splitlines()
+    assert moved[-2:] == [".temp 85", ".param vdd=2.375"]
+    assert moved[:-2] == corners.header(found, "fast", MODELS).splitlines()[:-2]
+    assert corners.header(found, "fast", MODELS, temp=85).splitlines()[-1] == ".param vdd=2.625"
+    assert found["fast"]["temp"] == -40
+    for temp, vdd in (("85", None), (None, True)):
+        with pytest.raises(corners.CornerError, match="no numeric"):
+            corners.header(found, "fast", MODELS, temp=temp, vdd=vdd)
+
+
 def test_a_missing_corner_name_fails():
     with pytest.raises(corners.CornerError, match="no corner named hot"):
         corners.header(corners.read_corners(LIMITS), "hot", MODELS)

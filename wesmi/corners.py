@@ -69,11 +69,17 @@ def libraries(corner: dict) -> list:
     return sections
 
 
-def header(corners: dict, name: str, models: Path, seed: int = 1) -> str:
-    """Return the ngspice header of corner NAME, as signoff writes it."""
+def header(corners: dict, name: str, models: Path, seed: int = 1, temp=None, vdd=None) -> str:
+    """Return the ngspice header of corner NAME, as signoff writes it.
+
+    TEMP and VDD, when given, move the corner to one point of a row's `at` key.
+    """
     if name not in corners:
         raise CornerError(f"no corner named {name}; the limits file has {', '.join(corners)}")
-    corner = corners[name]
+    corner = dict(corners[name])
+    for key, value in (("temp", temp), ("vdd", vdd)):
+        if value is not None:
+            corner[key] = value
     for key in ("vdd", "temp"):
         if not isinstance(corner.get(key), (int, float)) or isinstance(corner.get(key), bool):
             raise CornerError(f"corner {name} has no numeric {key}")
