@@ -6,7 +6,9 @@ MIXER_SIZING := sizing/default.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cells whose HBTs must sit in a guard ring and whose LO must be shielded
-CHECKED := hbt_quad_ring guard_ring guard_ring_wide hbt_mirror hbt_mirror_ratio2 lo_route lo_route_long
+CHECKED := hbt_quad_ring guard_ring guard_ring_wide hbt_mirror hbt_mirror_ratio2 lo_route lo_route_long \
+	guard_ring_odd hbt_quad_ring_least hbt_mirror_60 hbt_mirror_nx1 hbt_mirror_wide hbt_mirror_nx7 \
+	hbt_mirror_nx1_wide hbt_mirror_ratio3
 
 .PHONY: all layouts netlists node-voltages check-layout signoff test figures clean
 

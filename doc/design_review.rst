@@ -181,7 +181,7 @@ One reviewer worked the plan's section Mixer layout and its budgets against the 
      - The layout check cannot pass a correct mixer, and it passes a net that it cannot find. An rppd head on `lo_base_p` fails for lack of metal below on Metal1, and a coupling array between `lo_p` and `lo_base_p` fails because the Metal5 below its top plate is the LO plate itself. With `--lo lo_base_p lo_base_n` on a cell without those labels, the check printed pass and exited 0, so the ring-deleted fault on the mixer would catch nothing.
      - serious
      - The check leaves the outlines of cap_cmim and rppd devices out of the shield test, as it does the quad, and tests the wiring between devices. A named LO label that the layout lacks exits 2. The mixer labels `lo_base_p` and `lo_base_n` on metal.
-     - Not covered yet. The changes to the check and its test cases come with the issue of repairs to the layout library. The check run on the mixer with `make check-layout` and the fault entry `guard_ring_deleted_mixer` come with the mixer layout issue.
+     - Partly. The check now leaves cap_cmim and rppd outlines out of the shield test and exits 2 on a named LO label that the layout lacks. `tests/test_layout_check.py` builds a coupling array with `lo_p` on its top plate and `lo_base_p` on its Metal5 plate, wired on Metal3 to the head of a 4.5 by 0.5 um rppd. The shielded case passes, a 5 um hole in the plane or in one side line fails with 5.0 um unshielded, and the case checked with `--lo lo_p lo_n lo_base_p lo_base_n` is refused. The check run on the mixer with `make check-layout` and the fault entry `guard_ring_deleted_mixer` come with the mixer layout issue.
    * - 21
      - The budget took 29 CPU-seconds for an extracted transient, 4.7 times a 6.2 s prototype. The project's `conv` deck took 10 to 12 s on the schematic, so at the same factor an extracted transient takes about 56 s, and the recount comes to 190 to 215 CPU-minutes, 110 to 123 minutes on two cores. One two-tone run for each mismatch sample cannot stand in for the benches, because the locked figures name four benches, leakage is defined with no RF signal and IIP3 needs two levels.
      - serious

@@ -15,15 +15,15 @@ The devices are the kit's own npn13G2, rppd and cmim PCells from the SG13_dev li
    * - Common-centroid HBT quad
      - `hbt_quad.py`
      - Q5 to Q8
-     - `hbt_quad`, `hbt_quad_nx1`, `hbt_quad_ring`
+     - `hbt_quad`, `hbt_quad_nx1`, `hbt_quad_ring`, `hbt_quad_ring_least`
    * - Substrate guard ring
      - `guard_ring.py`
      - Around every HBT group
-     - `guard_ring`, `guard_ring_wide`, and every ringed cell
+     - `guard_ring`, `guard_ring_wide`, `guard_ring_odd`, and every ringed cell
    * - Emitter-degenerated HBT mirror
      - `hbt_mirror.py`
      - Q2 and Q3 with R2 and R3
-     - `hbt_mirror`, `hbt_mirror_ratio2`
+     - `hbt_mirror`, `hbt_mirror_ratio2`, and six cells of sizes from the sweep
    * - rppd array with end dummies
      - `rppd_array.py`
      - R1 to R4, the loads and the bias resistors
@@ -89,13 +89,31 @@ The guard ring is a closed Activ and pSD ring with contacts along its whole leng
 
 .. image:: images/hbt_quad_ring.png
 
-Inside a ring the group's substrate is `gnd`, so the ringed cell has no `sub` port. At the default spacing of 1 um from the PCell Activ, the ring lies 0.8 um outside the PCell's own pSD, as the plan asks of a guard ring. In runs of `signoff run signoff/primitives.toml --only drc` on 21 December 2026 with the sizing file edited, the kit's DRC deck also passed the ringed quad at spacings of 0.22, 0.4 and 0.55 um, but below 0.2 um the ring's Activ enters the PCell's pSD, and below 0.21 um it breaks the Activ space rule.
+Inside a ring the group's substrate is `gnd`, so the ringed cell has no `sub` port. At the default spacing of 1 um from the PCell Activ, the ring lies 0.8 um outside the PCell's own pSD, as the plan asks of a guard ring.
 
-`wesmi.layout_check` holds every ringed cell to this shape, and the page `doc/layout_check.rst` describes it. The ring refuses a width below 0.3 um, which has no room for a contact with its 0.07 um Activ enclosure, and `enclose` refuses a negative spacing.
+The least spacing is 0.54 um, and `enclose` refuses anything closer. The npn13G2 PCell's pSD reaches 0.2 um past its Activ, Magic draws the ring's pSD 0.03 um past the ring's Activ, and the two must keep the kit's pSD space of 0.31 um (pSD.b). The table gives the spacings that were built around a unit of Nx = 1 and a quad of Nx = 2 on 22 December 2026, each run through the kit's DRC deck (`run_drc.py --no_density`) and the layout check. Below 0.435 um Magic fills the gap between the two pSD shapes, so DRC passes, but the ring then lies in a device's own pSD and does not count as a guard ring.
+
+.. list-table:: Ring spacings tried, 0.5 um ring
+   :header-rows: 1
+
+   * - Spacing
+     - Kit DRC
+     - Layout check
+   * - 0.22, 0.25, 0.35 and 0.43 um
+     - pass
+     - fail, the ring lies in a device's own pSD
+   * - 0.435, 0.44, 0.5 and 0.535 um
+     - fail, pSD.b
+     - pass
+   * - 0.54 and 0.6 um
+     - pass
+     - pass
+
+`wesmi.layout_check` holds every ringed cell to this shape, and the page `doc/layout_check.rst` describes it. The ring takes any width on the 5 nm grid from 0.3 um up. It refuses a narrower width, which has no room for a contact with its 0.07 um Activ enclosure, and a width or spacing off the grid.
 
 .. image:: images/guard_ring.png
 
-The two `guard_ring` cells hold the ring around a single npn13G2, drawn by `wesmi/primitives/hbt_unit.py`, because `signoff` refuses to run LVS on a schematic that holds no device. `guard_ring` is a 0.5 um ring at 1 um from a unit of Nx = 1, and `guard_ring_wide` a 1 um ring at 2 um from a unit of Nx = 4. Their ports are `c`, `b`, `e` and `gnd`.
+The `guard_ring` cells hold the ring around a single npn13G2, drawn by `wesmi/primitives/hbt_unit.py`, because `signoff` refuses to run LVS on a schematic that holds no device. `guard_ring` is a 0.5 um ring at 1 um from a unit of Nx = 1, `guard_ring_wide` a 1 um ring at 2 um from a unit of Nx = 4, and `guard_ring_odd` a 0.445 um ring at 0.85 um from a unit of Nx = 6. A width that is an odd multiple of 5 nm once put the `gnd` label off the grid, and `guard_ring_odd` keeps that case built. `hbt_quad_ring_least` rings the quad at the least spacing. The `guard_ring` cells' ports are `c`, `b`, `e` and `gnd`.
 
 HBT mirror
 ----------
@@ -116,7 +134,7 @@ The wiring of every unit column is the same whatever device it belongs to.
 * Each collector rises on Metal2 to a Metal3 track above the row, Q2's to `in` and Q3's to `out`, through four Via1 cuts on its bar.
 * Each base drops on Metal2 to one Metal2 base track below the row. Metal5 straps at both ends of the active row join that track to the `in` track.
 * Each emitter plate goes down through 4 by 2 arrays of Via2 and Via3 to a Metal4 strap, which ends on a Metal3 bar over that unit's own rppd units.
-* Each rppd top rises on Metal2 to that bar, and each rppd bottom drops through Via1 to a ground bus of Metal2 and Metal3, each 1.44 um wide.
+* Each rppd top rises on Metal2 to that bar, and each rppd bottom drops through Via1 to a ground bus of Metal2 and Metal3, each 1.44 um wide. The Metal3 bus also covers the Via2 arrays of the end resistors. With a single rppd unit of 2 um or wider under each HBT unit, the end resistor sits under the dummy's strap and its four cuts are wider than the strap, and the mirror then failed the Metal3 end-cap enclosure of Via2 (M3.c1).
 * A Metal3 strap through each dummy column ties the dummy and the ground bus together, and serves as the ground strap that `enclose` ties to the ring.
 
 An earlier drawing joined the emitters of each device on one Metal3 track. Magic lumps all the wires that touch an npn13G2 into one node, so the extracted wiring from that node to the rppd units was about the same for Q2 and Q3 rather than scaled by the ratio. With `parasitics = "rc"` that drawing read -0.46 % at ratio 1 and -4.40 % at ratio 2 in `signoff sim signoff/primitives.toml mirror_dc --corner tt` on 22 December 2026. Separate emitter nodes make every extracted column alike, and the ratio-2 figure moved to +0.17 %.
@@ -166,7 +184,7 @@ Inside a guard ring, the ring encloses both rows. `draw` returns the HBT row's A
      - 2.0
      - Width of each rppd unit in um, 0.5 to 50
 
-The sizes are refused with a message when the ratio or the unit count is not a whole number of 1 or more, when the degeneration is not a positive number, and when no count of rppd units that fits under an HBT unit can make it. With the default pitch that range is 24.95 ohm to about 32 kohm at two units of Q2. Units of Nx = 1 leave room for only one 2 um rppd under each HBT unit, so they cannot make 30 ohm.
+The sizes are refused with a message that names the key when the ratio or the unit count is not a whole number of 1 or more, when the degeneration is not a positive number, and when no count of rppd units that fits under an HBT unit can make it. With the default pitch that range is 24.95 ohm to about 32 kohm at two units of Q2. Units of Nx = 1 leave room for only one 2 um rppd under each HBT unit, so they cannot make 30 ohm.
 
 Cells
 ~~~~~
@@ -860,6 +878,48 @@ The figures on this page come from `make layouts && signoff run signoff/primitiv
      - pass, 300 um of LO line shielded
      - 10330.0
      - 154.6
+   * - `guard_ring_odd`
+     - pass, 1 device and 4 ports
+     - pass
+     - 170.4
+     - 4.3
+   * - `hbt_quad_ring_least`
+     - pass, 12 devices and 7 ports
+     - pass
+     - 994.1
+     - 60.9
+   * - `hbt_mirror_60`
+     - pass, 12 devices and 3 ports
+     - pass
+     - 743.6
+     - 23.7
+   * - `hbt_mirror_nx1`
+     - pass, 12 devices and 3 ports
+     - pass
+     - 612.2
+     - 21.0
+   * - `hbt_mirror_wide`
+     - pass, 12 devices and 3 ports
+     - pass
+     - 926.6
+     - 33.7
+   * - `hbt_mirror_nx7`
+     - pass, 12 devices and 3 ports
+     - pass
+     - 4586.7
+     - 104.9
+   * - `hbt_mirror_nx1_wide`
+     - pass, 12 devices and 3 ports
+     - pass
+     - 876.1
+     - 34.5
+   * - `hbt_mirror_ratio3`
+     - pass, 28 devices and 3 ports
+     - pass
+     - 1136.6
+     - 57.1
+
+The last eight cells hold sizes that a random sweep of the primitives at review found broken: a ring width off the 10 nm grid, mirrors with a single wide rppd unit under each HBT unit, and mirrors of Nx = 1 with wide resistors. The sweep drew the last two at ring spacings of 0.505 and 0.445 um, where they failed pSD.b. The builder now refuses those spacings, so the cells hold the same mirrors at the least spacing of 0.54 um. They are extracted with capacitance only and measured by no bench.
 
 The benches of each primitive are described in its section. The quad's two benches follow.
 

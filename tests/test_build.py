@@ -1,8 +1,13 @@
 """Sizing files and the cell builder"""
 
+import subprocess
+import sys
+
 import pytest
 
-from wesmi.build import SizingError, build_cell, main, read_sizing
+from conftest import ROOT
+from wesmi.build import build_cell, main, read_sizing
+from wesmi.sizing import SizingError
 
 
 def write(tmp_path, text):
@@ -25,7 +30,7 @@ def test_missing_and_garbled_sizing_files_are_refused(tmp_path):
 def test_unknown_primitive_and_keys_are_refused(tmp_path, kit):
     with pytest.raises(SizingError, match="does not have"):
         build_cell("cell", {"primitive": "nothing"}, kit, tmp_path)
-    with pytest.raises(SizingError, match="width"):
+    with pytest.raises(SizingError, match=r"\[cell\] hbt_quad has no key width"):
         build_cell("cell", {"primitive": "hbt_quad", "width": 2}, kit, tmp_path)
     with pytest.raises(SizingError, match="table of spacing and ring"):
         build_cell("cell", {"primitive": "hbt_unit", "guard_ring": {"gap": 1}}, kit, tmp_path)
@@ -47,3 +52,38 @@ def test_main_builds_one_cell(tmp_path, capsys):
     netlist = (tmp_path / "build" / "netlist" / "unit.spice").read_text()
     assert "XQ1 c b e sub npn13G2 Nx=1" in netlist
     assert "unit wrote unit.gds" in capsys.readouterr().out
+
+
+# Refusals found by the random size sweep of the primitives, each under
+# python3 -m wesmi.build, where a second copy of the builder's module once
+# let a primitive's refusal escape as a traceback
+REFUSED = [
+    ('primitive = "rppd_array"\nseries = 1.5', "series = 1.5 is not a whole number"),
+    ('primitive = "hbt_mirror"\nratio = 1.5', "ratio = 1.5 is not a whole number"),
+    ('primitive = "hbt_mirror"\nresistor_width = -2.0', "resistor_width = -2.0 is not a length in um"),
+    ('primitive = "hbt_mirror"\nnx = 1', "degeneration = 30.0 cannot be made"),
+    ('primitive = "hbt_quad"\nnx = 10\nguard_ring = { spacing = 0.245, ring = 0.5 }',
+     "guard_ring.spacing = 0.245 is under 0.54 um"),
+    ('primitive = "hbt_quad"\nnx = 1\nguard_ring = { spacing = 0.375, ring = 0.5 }\n'
+     'lo_route = { length = 50.0, bends = 2 }', "guard_ring.spacing = 0.375 is under 0.54 um"),
+    ('primitive = "hbt_unit"\nnx = 6\nguard_ring = { spacing = 0.85, ring = 0.4453 }',
+     "guard_ring.ring = 0.4453 is off the 5 nm grid"),
+    ('primitive = "hbt_unit"\nnx = "2"', "nx = '2' is not a whole number"),
+    ('primitive = "cmim_array"\nunits = 4\ncolumns = 3', "units = 4 do not fill rows of columns = 3"),
+    ('primitive = "hbt_quad"\nwidth = 2', "hbt_quad has no key width"),
+    ('primitive = "rppd_array"\nguard_ring = { spacing = 1.0 }', "guard_ring is refused"),
+    ('primitive = "hbt_quad"\nguard_ring = { spacing = 1.0 }\nlo_route = { length = 5.0, bends = 2 }',
+     "lo_route.length = 5.0 is too short"),
+]
+
+
+@pytest.mark.parametrize("entry, words", REFUSED)
+def test_refusal_names_the_cell_and_the_key_and_exits_2(tmp_path, entry, words):
+    path = write(tmp_path, f"[swept]\n{entry}\n")
+    print(f"building {entry.splitlines()}")
+    result = subprocess.run([sys.executable, "-m", "wesmi.build", str(path), "--build",
+                             str(tmp_path / "build")], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 2, result.stderr
+    assert "Traceback" not in result.stderr
+    assert f"build: [swept] {words}" in result.stderr

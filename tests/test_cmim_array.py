@@ -8,8 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
-from wesmi.magic import MagicError
-from wesmi.pcell import PCellError
+from wesmi.sizing import SizingError
 from wesmi.primitives.cmim_array import (CMIM_AREA, CMIM_PERIMETER, METAL5_ENCLOSURE, PORTS,
                                          CmimArray, unit_capacitance)
 
@@ -117,17 +116,17 @@ def test_counts_that_fill_rows_are_accepted(units, columns):
 
 
 @pytest.mark.parametrize("units, columns, message", [
-    (0, 1, "1 or more"), (-2, 1, "1 or more"), (4, 0, "1 or more"),
+    (0, 1, "units = 0 is below 1"), (-2, 1, "units = -2 is below 1"), (4, 0, "columns = 0 is below 1"),
     (4, 3, "do not fill"), (4, 5, "do not fill"), (9, 2, "do not fill")])
 def test_counts_that_cannot_be_drawn_are_refused(units, columns, message):
-    with pytest.raises(MagicError, match=message):
+    with pytest.raises(SizingError, match=message):
         CmimArray(units=units, columns=columns)
 
 
 @pytest.mark.parametrize("key, value", [("units", "4"), ("units", 2.5), ("units", True),
                                         ("columns", None), ("columns", 2.0)])
 def test_garbled_counts_are_refused(key, value):
-    with pytest.raises(MagicError, match="not a whole number"):
+    with pytest.raises(SizingError, match=f"{key} = .* is not a whole number"):
         CmimArray(**{key: value})
 
 
@@ -142,7 +141,7 @@ def test_unit_sides_in_range_are_accepted(side):
     ("w", "ten", "not a length"), ("l", "10 um", "not a length"), ("w", -5, "not a length"),
     ("w", 10.002, "off the 5 nm grid")])
 def test_unit_sides_out_of_range_or_garbled_are_refused(key, value, message):
-    with pytest.raises(PCellError, match=message):
+    with pytest.raises(SizingError, match=f"{key} = .*{message}"):
         CmimArray(**{key: value})
 
 

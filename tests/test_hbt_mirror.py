@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from wesmi import pcell
-from wesmi.build import SizingError, build_cell
-from wesmi.pcell import PCellError
+from wesmi.build import build_cell
+from wesmi.sizing import SizingError
 from wesmi.primitives import hbt_mirror
 from wesmi.primitives.guard_ring import ringed_netlist
 from wesmi.primitives.hbt_mirror import PORTS, HbtMirror, resistor_unit, row_order
@@ -156,12 +156,12 @@ def test_narrow_pitch_that_fits_too_few_resistors_is_refused():
 
 @pytest.mark.parametrize("nx", [0, 11])
 def test_unit_size_outside_the_model_is_refused(nx):
-    with pytest.raises(PCellError, match="outside 1 to 10"):
+    with pytest.raises(SizingError, match=f"nx = {nx} is outside 1 to 10"):
         HbtMirror(nx=nx)
 
 
 def test_resistor_width_outside_the_range_is_refused():
-    with pytest.raises(PCellError):
+    with pytest.raises(SizingError, match="resistor_width = 0.45 is outside 0.5 to 50 um"):
         HbtMirror(resistor_width=0.45)
 
 

@@ -3,9 +3,9 @@
 import klayout.db as db
 import pytest
 
-from wesmi.pcell import PCellError
 from wesmi.primitives.guard_ring import ringed_netlist
 from wesmi.primitives.hbt_quad import DEVICES, PORTS, ROWS, HbtQuad
+from wesmi.sizing import SizingError
 
 
 def centroid(devices):
@@ -55,7 +55,7 @@ def test_ringed_netlist_ties_the_substrate_to_gnd():
 
 @pytest.mark.parametrize("nx", [0, 11])
 def test_unit_size_outside_the_model_is_refused(nx):
-    with pytest.raises(PCellError):
+    with pytest.raises(SizingError, match=f"nx = {nx} is outside 1 to 10"):
         HbtQuad(nx=nx)
 
 

@@ -21,9 +21,17 @@ def device(kit, cache):
     return pcell.export("npn13G2", {"Nx": 1}, kit, cache).gds
 
 
-def run(path):
+@pytest.fixture(scope="session")
+def coupling_devices(kit, cache):
+    """The coupling array's unit and the 44 ohm LO bias resistor of the mixer's sizing."""
+    cap = pcell.export("cmim", {"w": 10.0, "l": 10.0}, kit, cache).gds
+    resistor = pcell.export("rppd", {"w": 4.5, "l": 0.5, "b": 0}, kit, cache).gds
+    return cap, resistor
+
+
+def run(path, **options):
     print(f"checking {path.name}")
-    return layout_check.check(path)
+    return layout_check.check(path, **options)
 
 
 # Drawn cells
@@ -72,13 +80,20 @@ def test_complete_cases_pass(tmp_path, device, name):
 
 @pytest.mark.parametrize("name, words", [
     ("bare", "outside a guard ring"),
-    ("no_contacts", "no contact along"),
+    ("no_contacts", "from a contact along"),
     ("substrate_tie", "not tied to the ground label in metal"),
 ])
 def test_rings_that_do_not_count(tmp_path, device, name, words):
     result = run(cases.make(device, name, tmp_path / f"{name}.gds"))
     assert result.unringed == 1
     assert any(words in problem for problem in result.problems), result.problems
+
+
+def test_opened_ring_is_named_with_its_reason(tmp_path, device):
+    result = run(cases.make(device, "opened", tmp_path / "opened.gds"))
+    assert result.unringed == 1
+    assert any("is not closed around the devices" in problem for problem in result.problems), \
+        result.problems
 
 
 def test_bare_case_names_the_pcell_ring_when_it_has_one(tmp_path, device):
@@ -117,9 +132,53 @@ def test_shield_tied_only_to_itself_fails(tmp_path, device):
     assert any("beside it" in problem for problem in result.problems)
 
 
+# Coupling array and bias resistor
+
+COUPLING_LO = ("lo_p", "lo_base_p")
+
+
+def test_coupling_array_with_its_bias_resistor_passes(tmp_path, coupling_devices):
+    path = cases.coupling_case(*coupling_devices, tmp_path / "coupling.gds")
+    result = run(path, lo_names=COUPLING_LO, named=True)
+    assert result.passed, result.problems
+    assert result.outlines == 2
+
+    # The Metal3 line runs 19.2 um from the cap's Metal5 plate to the rppd's EXTBlock
+    assert result.lo_outside_um == pytest.approx(19.2, abs=0.01)
+
+
+@pytest.mark.parametrize("cut, words", [("below", "below it"), ("side", "beside it")])
+def test_coupling_wiring_with_a_shield_cut_fails(tmp_path, coupling_devices, cut, words):
+    path = cases.coupling_case(*coupling_devices, tmp_path / f"coupling_{cut}.gds", cut=cut)
+    result = run(path, lo_names=COUPLING_LO, named=True)
+    assert not result.passed
+    assert any(words in problem for problem in result.problems), result.problems
+    assert result.unshielded_um == pytest.approx(5.0, abs=0.01)
+
+
+def test_named_lo_label_that_the_layout_lacks_is_refused(tmp_path, coupling_devices, capsys):
+    path = cases.coupling_case(*coupling_devices, tmp_path / "coupling.gds")
+    names = ("lo_p", "lo_n", "lo_base_p", "lo_base_n")
+    with pytest.raises(layout_check.LayoutCheckError, match="no 'lo_n', 'lo_base_n' label"):
+        layout_check.check(path, lo_names=names, named=True)
+    assert layout_check.main([str(path), "--lo", *names]) == 2
+    assert layout_check.main([str(path), "--lo", *COUPLING_LO]) == 0
+    assert "no 'lo_n', 'lo_base_n' label" in capsys.readouterr().err
+
+
+def test_default_pair_half_present_is_refused(tmp_path, coupling_devices):
+    path = cases.coupling_case(*coupling_devices, tmp_path / "coupling.gds")
+    with pytest.raises(layout_check.LayoutCheckError, match="no 'lo_n' label"):
+        layout_check.check(path)
+    assert layout_check.main([str(path)]) == 2
+
+
 # Limits
 
-@pytest.mark.parametrize("gap, passes", [(1000, True), (1005, False)])
+# Contacts 0.16 um square on the centre line of a 0.5 um ring leave the ring's
+# edge 0.17 um from their row, so the edge midway along a gap G lies
+# sqrt((G / 2)^2 + 0.17^2) from the nearest contact, 0.5 um at G = 0.9404 um
+@pytest.mark.parametrize("gap, passes", [(935, True), (945, False)])
 def test_contact_gap_limit(tmp_path, device, gap, passes):
     result = run(cases.contact_gap_case(device, gap, tmp_path / f"gap{gap}.gds"))
     assert result.passed is passes, result.problems
@@ -134,6 +193,16 @@ def test_route_limits(tmp_path, device, options, passes):
     # Side shield within 1 um, lines of a pair within 2 um, pair ends up to 8 um wide
     name = "_".join(f"{key}{value}" for key, value in options.items())
     result = run(cases.route_case(device, name, tmp_path / f"{name}.gds", **options))
+    assert result.passed is passes, result.problems
+
+
+# A row of contacts INSET from the outer edge of a 1 um ring leaves the ring's
+# outer corner INSET * sqrt(2) from the corner contact, 0.5 um at 0.354 um.
+# The 0.49 um inset puts the corner 0.69 um from a contact on the diagonal,
+# which a square reach of 0.5 um took as contacted.
+@pytest.mark.parametrize("inset, passes", [(350, True), (355, False), (490, False)])
+def test_contact_reach_on_the_diagonal(tmp_path, device, inset, passes):
+    result = run(cases.contact_row_case(device, 1000, inset, tmp_path / f"row{inset}.gds"))
     assert result.passed is passes, result.problems
 
 
@@ -213,8 +282,8 @@ def test_guard_ring_deleted_patch_fails_the_check(tmp_path, kit):
 
 
 def test_make_checks_every_ringed_cell_of_the_sizing_file():
-    line = next(line for line in (ROOT / "Makefile").read_text().splitlines()
-                if line.startswith("CHECKED :="))
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    line = next(line for line in text.splitlines() if line.startswith("CHECKED :="))
     checked = set(line.split(":=")[1].split())
     ringed = {name for name, entry in read_sizing(ROOT / "sizing" / "primitives.toml").items()
               if "guard_ring" in entry}

@@ -7,11 +7,11 @@ import pytest
 
 from conftest import CASES
 from wesmi import layout_check
-from wesmi.build import SizingError, build_cell
-from wesmi.magic import MagicError
+from wesmi.build import build_cell
 from wesmi.primitives.hbt_quad import PORTS
 from wesmi.primitives.lo_route import (BUNDLE, LINE, LINE_GAP, PITCH, LoRoute, offset_path,
                                        path_length)
+from wesmi.sizing import SizingError
 
 ROUTES = ("lo_route", "lo_route_long")
 ORDER = ("m1", "v1", "m2", "v2", "m3", "v3", "m4", "v4", "m5")
@@ -109,13 +109,13 @@ def test_one_bend_leaves_the_inner_line_short_by_twice_the_pitch():
 @pytest.mark.parametrize("bends", [0, 2, 4])
 def test_shortest_route_is_one_bundle_width_a_run(bends):
     LoRoute(length=(bends + 1) * BUNDLE / 1000, bends=bends)
-    with pytest.raises(MagicError, match="needs at least"):
+    with pytest.raises(SizingError, match="needs at least"):
         LoRoute(length=((bends + 1) * BUNDLE - 5) / 1000, bends=bends)
 
 
 @pytest.mark.parametrize("bends", [1, 3, 5])
 def test_odd_bend_count_is_refused(bends):
-    with pytest.raises(MagicError, match="cannot be balanced"):
+    with pytest.raises(SizingError, match="cannot be balanced"):
         LoRoute(length=100, bends=bends)
 
 
@@ -125,7 +125,7 @@ def test_odd_bend_count_is_refused(bends):
     (50, -2, "negative"), (50, 2.0, "not a whole number"), (50, True, "not a whole number"),
     (50, "2", "not a whole number")])
 def test_garbled_and_negative_arguments_are_refused(length, bends, match):
-    with pytest.raises(MagicError, match=match):
+    with pytest.raises(SizingError, match=match):
         LoRoute(length=length, bends=bends)
 
 

@@ -5,10 +5,9 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from wesmi.build import SizingError
 from wesmi.magic import Cell, MagicError
-from wesmi.pcell import PCellError
 from wesmi.primitives.rppd_array import PORTS, RppdArray, levels, row_order
+from wesmi.sizing import SizingError
 
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
@@ -184,13 +183,13 @@ def test_rating_takes_the_weakest_limit(sizes, rated):
     ({"series": 2.5}, SizingError, "not a whole number"),
     ({"parallel": "2"}, SizingError, "not a whole number"),
     ({"dummies": True}, SizingError, "not a whole number"),
-    ({"w": 0.495}, PCellError, "outside"),
-    ({"l": 0.495}, PCellError, "outside"),
-    ({"w": 50.005}, PCellError, "outside"),
-    ({"l": 500.005}, PCellError, "outside"),
-    ({"w": "two"}, PCellError, "not a length"),
-    ({"l": "2x"}, PCellError, "not a length"),
-    ({"w": 1.002}, PCellError, "off the 5 nm grid"),
+    ({"w": 0.495}, SizingError, "outside"),
+    ({"l": 0.495}, SizingError, "outside"),
+    ({"w": 50.005}, SizingError, "outside"),
+    ({"l": 500.005}, SizingError, "outside"),
+    ({"w": "two"}, SizingError, "not a length"),
+    ({"l": "2x"}, SizingError, "not a length"),
+    ({"w": 1.002}, SizingError, "off the 5 nm grid"),
 ])
 def test_bad_sizes_are_refused(sizes, error, words):
     with pytest.raises(error, match=words):
@@ -203,7 +202,7 @@ def test_sizes_at_the_pcell_limits_are_accepted():
 
 
 def test_a_guard_ring_is_refused(kit, tmp_path):
-    with pytest.raises(MagicError, match="guard ring"):
+    with pytest.raises(SizingError, match="guard ring"):
         RppdArray().draw(Cell("ringed"), kit, tmp_path, standalone=False)
 
 

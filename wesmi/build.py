@@ -1,6 +1,7 @@
 """Cell builder"""
 
 import argparse
+import dataclasses
 import importlib
 import sys
 import tomllib
@@ -12,16 +13,13 @@ from wesmi.pcell import PCellError
 from wesmi.primitives.guard_ring import GuardRing, enclose, ringed_netlist
 from wesmi.primitives.lo_route import LoRoute
 from wesmi.primitives.wiring import snap
+from wesmi.sizing import SizingError
 
 # Primitive classes by the name that a sizing file gives, each in its own module. The LO
 # route is no group of its own: a sizing entry adds it to a ringed group with its lo_route key.
 GROUPS = {"hbt_quad": "HbtQuad", "hbt_unit": "HbtUnit", "hbt_mirror": "HbtMirror",
           "rppd_array": "RppdArray", "cmim_array": "CmimArray"}
 LO_PORTS = ("lo_p", "lo_n")
-
-
-class SizingError(ValueError):
-    """A sizing entry names an unknown primitive or key, or is malformed."""
 
 
 def read_sizing(path: Path) -> dict:
@@ -50,31 +48,56 @@ def read_route(name: str, route, ring, group):
     if route is None:
         return None
     if not isinstance(route, dict) or set(route) != {"length", "bends"}:
-        raise SizingError(f"[{name}] lo_route must be a table of length and bends, not {route}")
+        raise SizingError(f"lo_route must be a table of length and bends, not {route}", "lo_route")
     if ring is None:
-        raise SizingError(f"[{name}] lo_route starts at a guard ring, and the entry has no guard_ring")
+        raise SizingError("lo_route starts at a guard ring, and the entry has no guard_ring",
+                          "lo_route")
     if not set(LO_PORTS) <= set(group.ports):
-        raise SizingError(f"[{name}] lo_route needs a group with LO inputs, and "
-                          f"{type(group).__name__} has none")
-    try:
-        return LoRoute(**route)
-    except MagicError as error:
-        raise SizingError(f"[{name}] {error}") from error
+        raise SizingError(f"lo_route needs a group with LO inputs, and {type(group).__name__} has none",
+                          "lo_route")
+    return LoRoute(**route)
+
+
+def make_group(primitive: str, name: str, entry: dict):
+    """Return the primitive's group for ENTRY, refusing a key that the primitive has no field for."""
+    if primitive not in GROUPS:
+        raise SizingError(f"primitive = '{primitive}' names a primitive that wesmi does not have",
+                          "primitive")
+    group_class = primitive_class(primitive)
+    keys = {field.name for field in dataclasses.fields(group_class)} - {"name"}
+    unknown = sorted(set(entry) - keys)
+    if unknown:
+        raise SizingError(f"{primitive} has no key {', '.join(unknown)}; it takes "
+                          f"{', '.join(sorted(keys))}, guard_ring and lo_route", unknown[0])
+    return group_class(name=name, **entry)
 
 
 def build_cell(name: str, entry: dict, kit, build: Path):
-    """Draw cell NAME and write its GDS and its netlist under BUILD."""
+    """Draw cell NAME and write its GDS and its netlist under BUILD.
+
+    Every refusal names the cell, and a sizing refusal also its key.
+    """
+    try:
+        return draw_cell(name, entry, kit, build)
+    except SizingError as error:
+        raise SizingError(f"[{name}] {error}", error.key) from error
+    except (MagicError, PCellError) as error:
+        raise type(error)(f"[{name}] {error}") from error
+
+
+def draw_cell(name: str, entry: dict, kit, build: Path):
+    """Draw one cell from its sizing entry, refusing by key alone."""
     entry = dict(entry)
     primitive = entry.pop("primitive")
     ring = entry.pop("guard_ring", None)
     route = entry.pop("lo_route", None)
-    if primitive not in GROUPS:
-        raise SizingError(f"[{name}] names primitive '{primitive}', which wesmi does not have")
-    try:
-        group = primitive_class(primitive)(name=name, **entry)
-    except TypeError as error:
-        raise SizingError(f"[{name}]: {error}") from error
+    group = make_group(primitive, name, entry)
     route = read_route(name, route, ring, group)
+    if ring is not None:
+        if not isinstance(ring, dict) or set(ring) - {"spacing", "ring"} or "spacing" not in ring:
+            raise SizingError(f"guard_ring must be a table of spacing and ring, not {ring}",
+                              "guard_ring")
+        guard = GuardRing(ring.get("ring", 0.5))
 
     # Draw the group, and its ring where the sizing asks for one
     cell = Cell(name)
@@ -83,12 +106,6 @@ def build_cell(name: str, entry: dict, kit, build: Path):
     if ring is None:
         netlist = group.netlist()
     else:
-        if not isinstance(ring, dict) or set(ring) - {"spacing", "ring"} or "spacing" not in ring:
-            raise SizingError(f"[{name}] guard_ring must be a table of spacing and ring, not {ring}")
-        for key, value in ring.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SizingError(f"[{name}] guard_ring {key} = {value!r} is not a length in um")
-        guard = GuardRing(ring.get("ring", 0.5))
         outer = enclose(cell, drawn, guard, ring["spacing"])
         netlist = ringed_netlist(group)
 

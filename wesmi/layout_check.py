@@ -13,6 +13,9 @@ ACTIV = (1, 0)
 PSD = (14, 0)
 CONT = (6, 0)
 TRANS = (26, 0)
+MIM = (36, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
 METALS = (("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)),
           ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0)))
 VIAS = ((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0))
@@ -21,8 +24,19 @@ VIAS = ((19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0))
 LABEL_PURPOSES = (0, 2, 25)
 
 # A ring counts as contacted where every point of it lies within this reach of
-# a contact, so a gap of more than twice the reach between contacts fails
+# a contact, measured as a true distance. The reach is drawn as a polygon of
+# REACH_SIDES sides, which falls short of the circle by under 0.1 nm. Only a
+# contact that overlaps the ring's Activ contacts it.
 CONTACT_REACH = 500
+REACH_SIDES = 256
+
+# Outlines of cap_cmim and rppd devices, where the LO nets run without a
+# shield. A cap_cmim reaches 0.6 um past its MIM in the PCell's Metal5 plate,
+# and an rppd is the box around the EXTBlock on its PolyRes. Outlines closer
+# than ARRAY_GAP are joined, so that the straps between the units of an array
+# are taken as part of it.
+MIM_PLATE = 600
+ARRAY_GAP = 1000
 
 # The side shield must start within SIDE_GAP of the pair's outer edge. The
 # band searched for openings is one rim wider, so a shield at SIDE_GAP closes it.
@@ -46,6 +60,7 @@ class Result:
     devices: int = 0
     unringed: int = 0
     rings: int = 0
+    outlines: int = 0
     lo_outside_um: float = 0.0
     unshielded_um: float = 0.0
     problems: list = field(default_factory=list)
@@ -161,27 +176,51 @@ class Layout:
         return [self.net_shapes(names, layer) for layer in self.metals]
 
 
+def uncontacted(ring, contacts):
+    """Return the part of RING farther than CONTACT_REACH from every contact, as a true distance.
+
+    A square of half-side CONTACT_REACH / sqrt(2) lies inside the circle of
+    reach, so the points it covers are settled first, and the exact circles are
+    drawn only for the contacts near what is left. A ring with dense contacts
+    then takes no circles at all.
+    """
+    inner = math.floor(CONTACT_REACH / math.sqrt(2))
+    left = ring - contacts.sized(inner)
+    if left.is_empty():
+        return left
+    near = contacts.interacting(left.sized(CONTACT_REACH))
+    points = [db.Point(round(CONTACT_REACH * math.cos(2 * math.pi * step / REACH_SIDES)),
+                       round(CONTACT_REACH * math.sin(2 * math.pi * step / REACH_SIDES)))
+              for step in range(REACH_SIDES)]
+    return left - near.minkowski_sum(db.Polygon(points))
+
+
 def guard_rings(shapes: Layout, ground):
     """Return the filled outlines of the rings that count, and why each other ring does not."""
     activ, psd, cont = shapes.region(ACTIV), shapes.region(PSD), shapes.region(CONT)
     devices = shapes.region(TRANS)
     device_psd = psd.interacting(devices)
-    contact_cover = cont.sized(CONTACT_REACH)
     valid, refused = db.Region(), []
     for polygon in activ.each():
-        if polygon.holes() == 0:
-            continue
         ring = db.Region(polygon)
         box = polygon.bbox()
         if not (ring - psd).is_empty():
             continue
+
+        # Name an open ptap around devices, such as a ring whose Activ was cut
+        if polygon.holes() == 0:
+            if (ring & device_psd).is_empty() and not devices.inside(db.Region(box)).is_empty():
+                refused.append(f"the ptap Activ at {where(box)} is not closed around the devices "
+                               f"inside its outline, so it is no ring")
+            continue
         if not (ring & device_psd).is_empty():
             refused.append(f"the ring at {where(box)} lies in a device's own pSD, as a PCell's ring does")
             continue
-        uncontacted = ring - contact_cover
-        if not uncontacted.is_empty():
-            refused.append(f"the ring at {where(box)} has no contact along "
-                           f"{um(extent(uncontacted)):.1f} um of its length")
+        far = uncontacted(ring, cont.interacting(ring))
+        if not far.is_empty():
+            refused.append(f"the ring at {where(box)} lies more than {um(CONTACT_REACH):.1f} um from a "
+                           f"contact along {um(extent(far)):.1f} um of its length, first at "
+                           f"{where(far.bbox())}")
             continue
         bare = ring - shapes.region(METALS[0][1])
         if not bare.is_empty():
@@ -216,6 +255,14 @@ def check_rings(shapes: Layout, ground, result: Result):
     return (rings + groups).merged()
 
 
+def device_outlines(shapes: Layout):
+    """Return the outlines of cap_cmim and rppd devices, arrays joined."""
+    outlines = shapes.region(MIM).sized(MIM_PLATE)
+    for polygon in shapes.region(EXTBLOCK).interacting(shapes.region(POLYRES)).each():
+        outlines.insert(polygon.bbox())
+    return outlines.merged().sized(ARRAY_GAP // 2).sized(-(ARRAY_GAP // 2)).merged()
+
+
 def pair_ends(pair):
     """Return the zone around each short outline edge of PAIR, where the pair ends."""
     ends = db.Edges()
@@ -226,7 +273,10 @@ def pair_ends(pair):
 
 
 def check_shield(shapes: Layout, ground, lo_names, exempt, result: Result):
-    """Measure the LO metal outside the quad that runs without grounded metal beside and below."""
+    """Measure the LO metal outside EXEMPT that runs without grounded metal beside and below.
+
+    EXEMPT is the quad and the cap_cmim and rppd outlines.
+    """
     lo = shapes.net_metal(lo_names)
     for number, (name, _) in enumerate(METALS):
         lines = lo[number] - exempt
@@ -258,21 +308,33 @@ def check_shield(shapes: Layout, ground, lo_names, exempt, result: Result):
                                    f"{where(leaks.bbox())}")
 
 
-def check(path: Path, cell=None, ground="gnd", lo_names=("lo_p", "lo_n")) -> Result:
-    """Check one layout, or raise LayoutCheckError if it can't be checked."""
+def check(path: Path, cell=None, ground="gnd", lo_names=("lo_p", "lo_n"), named=False) -> Result:
+    """Check one layout, or raise LayoutCheckError if it can't be checked.
+
+    With NAMED, every label in LO_NAMES must be on the layout. Without it, a
+    layout may carry all of them or none, as a group without LO inputs does.
+    """
     shapes = Layout(path, cell)
     result = Result(shapes.name)
     if not shapes.labels({ground}):
         raise LayoutCheckError(f"{shapes.name} has no '{ground}' label on metal, so nothing can be "
                                f"traced to ground")
     ground_metal = shapes.net_metal({ground})
-    has_lo = bool(shapes.labels(set(lo_names)))
-    if shapes.region(TRANS).is_empty() and not has_lo:
+
+    # Refuse an LO label that is asked for and missing
+    found = {name for name, _, _ in shapes.labels(set(lo_names))}
+    missing = [name for name in lo_names if name not in found]
+    if missing and (named or found):
+        raise LayoutCheckError(f"{shapes.name} has no {', '.join(repr(name) for name in missing)} "
+                               f"label on metal, so that LO net can't be traced")
+    if shapes.region(TRANS).is_empty() and not found:
         raise LayoutCheckError(f"{shapes.name} has no npn13G2 and no LO label, so there is nothing to check")
 
     quads = check_rings(shapes, ground_metal, result)
-    if has_lo:
-        check_shield(shapes, ground_metal, lo_names, quads, result)
+    if found:
+        outlines = device_outlines(shapes)
+        result.outlines = outlines.count()
+        check_shield(shapes, ground_metal, lo_names, (quads + outlines).merged(), result)
     return result
 
 
@@ -281,7 +343,8 @@ def report(result: Result):
     print(f"{name}_unringed_hbt = {result.unringed}")
     print(f"{name}_unshielded_lo_um = {result.unshielded_um:.3f}")
     print(f"layout_check: {name}: {result.devices} npn13G2 devices, {result.rings} guard rings that "
-          f"count, {result.lo_outside_um:.1f} um of LO metal outside them")
+          f"count, {result.outlines} cap_cmim and rppd outlines, {result.lo_outside_um:.1f} um of "
+          f"LO metal outside them")
     for problem in result.problems:
         print(f"layout_check: {name}: {problem}")
     print(f"layout_check: {name}: {'pass' if result.passed else 'FAIL'}")
@@ -293,14 +356,16 @@ def main(argv=None) -> int:
     parser.add_argument("layouts", nargs="+", type=Path)
     parser.add_argument("--cell", help="the top cell, when a file has several")
     parser.add_argument("--ground", default="gnd")
-    parser.add_argument("--lo", nargs="+", default=["lo_p", "lo_n"], help="labels of the LO nets")
+    parser.add_argument("--lo", nargs="+", help="labels of the LO nets, each of which the layout must "
+                                                 "carry (default lo_p and lo_n, both or neither)")
     args = parser.parse_args(argv)
+    lo_names = tuple(args.lo or ("lo_p", "lo_n"))
 
     status = 0
     for path in args.layouts:
         print(f"layout_check: reading {path}", flush=True)
         try:
-            result = check(path, args.cell, args.ground, tuple(args.lo))
+            result = check(path, args.cell, args.ground, lo_names, named=args.lo is not None)
         except LayoutCheckError as error:
             print(f"layout_check: {error}", file=sys.stderr)
             status = 2

@@ -12,6 +12,7 @@ from pathlib import Path
 from wesmi import conv, stimulus
 from wesmi.pcell import cmim_farads, rppd_ohms
 from wesmi.primitives.hbt_quad import ROWS as QUAD_ROWS
+from wesmi.sizing import SizingError
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 CELL = "mixer"
@@ -85,10 +86,6 @@ SETTLING_TIME_CONSTANTS = 40
 STEPS_PER_TIME_CONSTANT = 10
 TIMING = ("tau", "ramp", "tran_step", "t_settled_from", "t_mode", "t_mode_end", "t_stop_from",
           "t_stop", "ramp_us", "settle_count", "mode_high")
-
-
-class SizingError(ValueError):
-    """The sizing file is missing a key, has an unknown one, or is inconsistent."""
 
 
 class NetlistError(RuntimeError):

@@ -17,7 +17,15 @@ GRID_NM = 5
 
 
 class PCellError(ValueError):
-    """A PCell parameter is unknown, garbled or out of range, or the export failed."""
+    """A PCell parameter is unknown, garbled or out of range, or the export failed.
+
+    REASON is the refusal without the device and parameter, for a caller that
+    names the value by its own key.
+    """
+
+    def __init__(self, message: str, reason: str | None = None):
+        super().__init__(message)
+        self.reason = reason or message
 
 
 @dataclass(frozen=True)
@@ -27,10 +35,11 @@ class Integer:
 
     def check(self, device, name, value):
         if not INTEGER.match(value):
-            raise PCellError(f"{device} {name}='{value}' is not a whole number")
+            reason = "is not a whole number"
+            raise PCellError(f"{device} {name}='{value}' {reason}", reason)
         if not self.low <= int(value) <= self.high:
-            raise PCellError(f"{device} {name}={value} is outside {self.low} to {self.high}, "
-                             f"the range of the kit's model")
+            reason = f"is outside {self.low} to {self.high}, the range of the kit's model"
+            raise PCellError(f"{device} {name}={value} {reason}", reason)
 
 
 @dataclass(frozen=True)
@@ -42,13 +51,15 @@ class Length:
     def check(self, device, name, value):
         match = LENGTH.match(value)
         if not match:
-            raise PCellError(f"{device} {name}='{value}' is not a length in um")
+            reason = "is not a length in um"
+            raise PCellError(f"{device} {name}='{value}' {reason}", reason)
         nm = float(match.group(1)) * 1000
         if abs(nm - round(nm / GRID_NM) * GRID_NM) > 1e-6:
-            raise PCellError(f"{device} {name}={value} is off the {GRID_NM} nm grid")
+            reason = f"is off the {GRID_NM} nm grid"
+            raise PCellError(f"{device} {name}={value} {reason}", reason)
         if not self.low <= nm / 1000 <= self.high:
-            raise PCellError(f"{device} {name}={value} is outside {self.low} to {self.high} um, "
-                             f"the range that wesmi draws")
+            reason = f"is outside {self.low} to {self.high} um, the range that wesmi draws"
+            raise PCellError(f"{device} {name}={value} {reason}", reason)
 
     @staticmethod
     def text(value):

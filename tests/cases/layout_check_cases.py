@@ -13,6 +13,11 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 LABEL = 25
 
 # Ring around the PCell's Activ, 1 um away and 0.5 um wide
@@ -31,7 +36,10 @@ CORNER_X = -30000
 PORT_Y = 20000
 CUT = (-20000, -15000)
 
-RING_CASES = ("ring", "bare", "no_contacts", "substrate_tie")
+# Cut of the opened ring's right side
+OPEN_CUT = (-250, 250)
+
+RING_CASES = ("ring", "bare", "no_contacts", "substrate_tie", "opened")
 ROUTE_CASES = ("route", "side_cut", "below_cut", "end_short", "floating_shield")
 
 
@@ -55,16 +63,23 @@ class Case:
         index = self.layout.layer(layer[0], LABEL)
         self.top.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
 
-    def ring(self, contacts=True, gap=None):
-        """Draw the ring. GAP leaves that many nm between two contacts on its bottom side."""
+    def ring(self, contacts=True, gap=None, opened=False):
+        """Draw the ring. GAP leaves that many nm between two contacts on its bottom side.
+
+        OPENED cuts the Activ of the right side, and its contacts, over 0.5 um.
+        """
         x0, y0, x1, y1 = OPENING
         outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
         sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
                  (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
         for side in sides:
-            self.box(ACTIV, *side)
             self.box(METAL1, *side)
             self.box(PSD, side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30)
+            if opened and side[0] == x1:
+                self.box(ACTIV, side[0], side[1], side[2], OPEN_CUT[0])
+                self.box(ACTIV, side[0], OPEN_CUT[1], side[2], side[3])
+            else:
+                self.box(ACTIV, *side)
         if not contacts:
             return outer
 
@@ -81,7 +96,35 @@ class Case:
             self.box(CONT, GAP_START + gap, bottom - half, GAP_START + gap + CONTACT, bottom + half)
         for y in range(outer[1] + 250, outer[3] - 250 + 1, CONTACT_PITCH):
             for x in (left, right):
+                if opened and x == right and OPEN_CUT[0] - half < y < OPEN_CUT[1] + half:
+                    continue
                 self.box(CONT, x - half, y - half, x + half, y + half)
+        return outer
+
+    def contact_row_ring(self, width, inset):
+        """Draw a ring of WIDTH whose only contacts form one row INSET from its outer edge."""
+        x0, y0, x1, y1 = OPENING
+        outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+        sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
+                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
+        for side in sides:
+            self.box(ACTIV, *side)
+            self.box(METAL1, *side)
+            self.box(PSD, side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30)
+
+        # Run the row round the ring, a contact in each corner square
+        low_x, high_x = outer[0] + inset, outer[2] - inset - CONTACT
+        low_y, high_y = outer[1] + inset, outer[3] - inset - CONTACT
+        steps_x = -(-(high_x - low_x) // CONTACT_PITCH)
+        steps_y = -(-(high_y - low_y) // CONTACT_PITCH)
+        for step in range(steps_x + 1):
+            x = low_x + (high_x - low_x) * step // steps_x
+            for y in (low_y, high_y):
+                self.box(CONT, x, y, x + CONTACT, y + CONTACT)
+        for step in range(1, steps_y):
+            y = low_y + (high_y - low_y) * step // steps_y
+            for x in (low_x, high_x):
+                self.box(CONT, x, y, x + CONTACT, y + CONTACT)
         return outer
 
     def tie(self, x, y):
@@ -170,6 +213,9 @@ def make(pcell_gds, name, out):
     elif name == "substrate_tie":
         case.ring()
         case.tie(7000, 0)
+    elif name == "opened":
+        case.ring(opened=True)
+        case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
     elif name in RING_CASES or name in ROUTE_CASES:
         case.ring()
         case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
@@ -197,4 +243,84 @@ def route_case(pcell_gds, name, out, **options):
     case.ring()
     case.label(METAL1, "gnd", OPENING[0] - RING // 2, 0)
     route(case, **options)
+    return case.write(out)
+
+
+def contact_row_case(pcell_gds, width, inset, out):
+    """Write a ring of WIDTH nm with one row of contacts INSET nm from its outer edge."""
+    case = Case(pcell_gds, "contact_row")
+    case.contact_row_ring(width, inset)
+    case.label(METAL1, "gnd", OPENING[0] - width // 2, 0)
+    return case.write(out)
+
+
+# Coupling array and bias resistor on lo_base_p. The cap's top plate is lo_p
+# and its Metal5 plate lo_base_p, which runs on Metal3 to the resistor's
+# head, over a grounded Metal2 plane and between grounded Metal3 side lines.
+WIRE_Y = 5000
+CAP_EXIT_X = 10000
+CAP_PLATE = 10600
+RESISTOR_X = 30000
+HEAD_X = RESISTOR_X + 2250
+HEAD_DROP = 40
+SIDE_GAP = 500
+PLANE_MARGIN = 1500
+WIRE_CUT = (18000, 23000)
+
+
+def stack(case, x, y, layers, vias, size=600):
+    """Draw a via stack at X, Y through VIAS, with a pad of SIZE on each of LAYERS."""
+    half = size // 2
+    for layer in layers:
+        case.box(layer, x - half, y - half, x + half, y + half)
+    for via in vias:
+        case.box(via, x - 95, y - 95, x + 95, y + 95)
+
+
+def coupling_case(cap_gds, resistor_gds, out, cut=None):
+    """Write the coupling array case. CUT is None, 'below' or 'side', a 5 um gap in that shield."""
+    case = Case(cap_gds, "coupling")
+    source = db.Layout()
+    source.read(str(resistor_gds))
+    device = source.top_cells()[0]
+    resistor = case.layout.create_cell(device.name)
+    resistor.copy_tree(device)
+    pads = db.Region(resistor.begin_shapes_rec(case.layout.layer(*METAL1))).merged()
+    head = min(pads.each(), key=lambda pad: pad.bbox().bottom).bbox()
+    # Set the head 40 nm below the line, so that the 0.72 um line lies wholly in the
+    # outline, which reaches only 0.33 um below the head's centre
+    head_y = WIRE_Y - HEAD_DROP
+    origin = db.Point(RESISTOR_X, head_y - head.center().y)
+    case.top.insert(db.CellInstArray(resistor.cell_index(), db.Trans(origin)))
+    outline = db.Region(resistor.begin_shapes_rec(case.layout.layer(111, 0))).bbox().moved(origin)
+
+    # Take lo_base_p down from the Metal5 plate and up from the resistor's head
+    stack(case, CAP_EXIT_X + 300, WIRE_Y, [METAL4, METAL3], [VIA4, VIA3])
+    stack(case, HEAD_X, head_y, [METAL3, METAL2], [VIA2, VIA1])
+    half = LINE // 2
+    case.box(METAL3, CAP_EXIT_X, WIRE_Y - half, HEAD_X + 300, WIRE_Y + half)
+    case.label(METAL3, "lo_base_p", (CAP_PLATE + outline.left) // 2, WIRE_Y)
+    case.label(TOPMETAL1, "lo_p", 5000, 5000)
+
+    # Lay the plane between the two outlines
+    plane = db.Region(db.Box(CAP_EXIT_X, WIRE_Y - half - PLANE_MARGIN, outline.left,
+                             WIRE_Y + half + PLANE_MARGIN))
+    if cut == "below":
+        plane -= db.Region(db.Box(WIRE_CUT[0], WIRE_Y - half, WIRE_CUT[1], WIRE_Y + half))
+    for polygon in plane.merged().each():
+        case.top.shapes(case.layout.layer(*METAL2)).insert(polygon)
+    case.label(METAL2, "gnd", (CAP_PLATE + outline.left) // 2, WIRE_Y + half + PLANE_MARGIN - 300)
+
+    # Run a side line each side, stitched to the plane
+    for sense in (-1, 1):
+        near = WIRE_Y + sense * (half + SIDE_GAP)
+        far = near + sense * LINE
+        pieces = [(CAP_PLATE, outline.left)]
+        if cut == "side" and sense > 0:
+            pieces = [(CAP_PLATE, WIRE_CUT[0]), (WIRE_CUT[1], outline.left)]
+        for start, end in pieces:
+            case.box(METAL3, start, near, end, far)
+            for x in range(start + 300, end - 300, 2000):
+                y = (near + far) // 2
+                case.box(VIA2, x - 95, y - 95, x + 95, y + 95)
     return case.write(out)

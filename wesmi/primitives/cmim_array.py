@@ -7,6 +7,7 @@ from wesmi import pcell
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell, Drawn, MagicError
 from wesmi.primitives.wiring import snap
+from wesmi.sizing import SizingError, kit_values, whole
 
 PORTS = ("top", "bottom")
 
@@ -43,21 +44,18 @@ class CmimArray:
     ports = PORTS
 
     def __post_init__(self):
-        values = pcell.check("cmim", {"w": self.w, "l": self.l})
+        values = kit_values("cmim", {"w": ("w", self.w), "l": ("l", self.l)})
         self.params = values
         self.w_nm, self.l_nm = (round(float(values[key].rstrip("u")) * 1000) for key in ("w", "l"))
         for key, side in (("w", self.w_nm), ("l", self.l_nm)):
             if side < MIN_SIDE * 1000:
-                raise pcell.PCellError(f"cmim {key}={values[key]} is under {MIN_SIDE} um, where the "
-                                       f"PCell's TopMetal1 plate is narrower than TM1.a")
-        for key in ("units", "columns"):
-            value = getattr(self, key)
-            if isinstance(value, bool) or not isinstance(value, int):
-                raise MagicError(f"{self.name}: {key} = {value!r} is not a whole number")
-            if value < 1:
-                raise MagicError(f"{self.name}: {key} = {value} must be 1 or more")
+                raise SizingError(f"{key} = {getattr(self, key)!r} is under {MIN_SIDE} um, where the "
+                                  f"PCell's TopMetal1 plate is narrower than TM1.a", key)
+        whole("units", self.units)
+        whole("columns", self.columns)
         if self.units % self.columns:
-            raise MagicError(f"{self.name}: {self.units} units do not fill rows of {self.columns}")
+            raise SizingError(f"units = {self.units} do not fill rows of columns = {self.columns}",
+                              "units")
 
     @property
     def rows(self) -> int:

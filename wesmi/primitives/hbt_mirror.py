@@ -5,12 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wesmi import pcell
-from wesmi.build import SizingError
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell, Drawn, MagicError
 from wesmi.primitives.hbt_quad import BAR_PAD, COLLECTOR_CUTS, CUT_MARGIN
 from wesmi.primitives.wiring import (CUT, CUT_PITCH, ENCLOSURE, PITCH, WIRE, cuts, horizontal, snap,
                                     span, vertical)
+from wesmi.sizing import SizingError, kit_values, whole
 
 PORTS = ("in", "out", "gnd", "sub")
 TOLERANCE = 0.02
@@ -66,16 +66,17 @@ def resistor_unit(ohms: float, units: int, width: float, limit: int):
         target = ohms * units * count
         exact = (target - 2 * pcell.RPPD_HEAD / width) * (width + pcell.RPPD_WIDTH_OFFSET) / pcell.RPPD_SHEET
         if exact > MAX_UNIT_LENGTH:
-            raise SizingError(f"a degeneration of {ohms} ohm needs an rppd unit of {exact:.1f} um, "
-                              f"longer than {MAX_UNIT_LENGTH} um")
+            raise SizingError(f"degeneration = {ohms} needs an rppd unit of {exact:.1f} um, "
+                              f"longer than {MAX_UNIT_LENGTH} um", "degeneration")
         if exact < MIN_UNIT_LENGTH:
             continue
         length = snap(exact * 1000) / 1000
         made = pcell.rppd_ohms(width, length) / (units * count)
         if abs(made / ohms - 1) <= TOLERANCE:
             return count, length
-    raise SizingError(f"a degeneration of {ohms} ohm cannot be made from {width} um rppd units, "
-                      f"{limit} or fewer under each npn13G2 unit, each at least {MIN_UNIT_LENGTH} um long")
+    raise SizingError(f"degeneration = {ohms} cannot be made from {width} um rppd units, "
+                      f"{limit} or fewer under each npn13G2 unit, each at least {MIN_UNIT_LENGTH} um long",
+                      "degeneration")
 
 
 @dataclass
@@ -90,15 +91,14 @@ class HbtMirror:
     ports = PORTS
 
     def __post_init__(self):
-        for key in ("ratio", "units"):
-            value = getattr(self, key)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise SizingError(f"hbt_mirror {key} = {value!r} is not a whole number of 1 or more")
+        whole("ratio", self.ratio)
+        whole("units", self.units)
         value = self.degeneration
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise SizingError(f"hbt_mirror degeneration = {value!r} is not a resistance in ohm above 0")
-        pcell.check("npn13G2", {"Nx": self.nx})
-        pcell.check("rppd", {"w": self.resistor_width, "b": 0})
+            raise SizingError(f"degeneration = {value!r} is not a resistance in ohm above 0",
+                              "degeneration")
+        kit_values("npn13G2", {"Nx": ("nx", self.nx)})
+        kit_values("rppd", {"w": ("resistor_width", self.resistor_width)})
 
         # Fit the resistor units of each HBT unit within its pitch
         pitch = self.hbt_pitch()
@@ -106,7 +106,7 @@ class HbtMirror:
         limit = pitch // (footprint + RESISTOR_GAP)
         self.per_unit, self.length = resistor_unit(self.degeneration, self.units,
                                                    self.resistor_width, limit)
-        pcell.check("rppd", {"w": self.resistor_width, "l": self.length, "b": 0})
+        kit_values("rppd", {"l": ("degeneration", self.length)})
         self.order = row_order(self.units, self.ratio)
 
     def hbt_pitch(self) -> int:
@@ -279,7 +279,10 @@ class HbtMirror:
             strap_box = Box(x - STRAP // 2, bus_top - BUS, x + STRAP // 2, out_y + WIRE // 2)
             cell.paint("m3", strap_box)
             straps.append(strap_box)
-        cell.paint("m3", Box(straps[0].x0, bus_top - BUS, straps[1].x1, bus_top))
+
+        # Run the Metal3 bus over the end resistors' Via2 arrays as well. A single
+        # unit of 2 um or wider under each HBT takes four cuts, wider than the strap.
+        cell.paint("m3", Box(min(straps[0].x0, left), bus_top - BUS, max(straps[1].x1, right), bus_top))
 
         # Run the collector and base tracks over the active columns
         start, end = boundary_x(1) - WIRE // 2, boundary_x(last) + WIRE // 2

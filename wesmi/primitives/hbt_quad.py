@@ -6,6 +6,7 @@ from pathlib import Path
 from wesmi import pcell
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell, Drawn
+from wesmi.sizing import kit_values
 from wesmi.primitives.wiring import PITCH, WIRE, cuts, horizontal, snap, span, vertical
 
 # Metal2 pad height on a PCell bar, which keeps it 0.21 um or more from the emitter plate
@@ -54,7 +55,7 @@ class HbtQuad:
     ports = PORTS
 
     def __post_init__(self):
-        pcell.check("npn13G2", {"Nx": self.nx})
+        kit_values("npn13G2", {"Nx": ("nx", self.nx)})
 
     def devices(self):
         """List each unit as (instance, collector, base, emitter)."""

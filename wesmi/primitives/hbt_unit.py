@@ -6,6 +6,7 @@ from pathlib import Path
 from wesmi import pcell
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell, Drawn
+from wesmi.sizing import kit_values
 
 PORTS = ("c", "b", "e", "sub")
 
@@ -18,7 +19,7 @@ class HbtUnit:
     ports = PORTS
 
     def __post_init__(self):
-        pcell.check("npn13G2", {"Nx": self.nx})
+        kit_values("npn13G2", {"Nx": ("nx", self.nx)})
 
     def netlist(self, ports=PORTS, nets=None) -> str:
         nets = nets or {}

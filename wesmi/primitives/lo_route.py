@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from wesmi.magic import Box, Cell, MagicError
 from wesmi.primitives.wiring import CUT_PITCH, cuts, snap, span
+from wesmi.sizing import SizingError
 
 LAYER = "m4"
 PLANE = "m3"
@@ -23,6 +24,8 @@ OVERHANG = 1000
 STITCH_PITCH = 4000
 STITCH_INSET = 500
 LABEL = 1000
+LENGTH_KEY = "lo_route.length"
+BENDS_KEY = "lo_route.bends"
 
 # Twelve Via3 cuts on each track carry 4.8 mA at the kit's 0.4 mA per via
 LANDING_CUTS = 6
@@ -106,25 +109,25 @@ class LoRoute:
 
     def __post_init__(self):
         if isinstance(self.length, bool) or not isinstance(self.length, (int, float)):
-            raise MagicError(f"LO route length {self.length!r} is not a length in um")
+            raise SizingError(f"lo_route.length = {self.length!r} is not a length in um", LENGTH_KEY)
         if isinstance(self.bends, bool) or not isinstance(self.bends, int):
-            raise MagicError(f"LO route bends {self.bends!r} is not a whole number")
+            raise SizingError(f"lo_route.bends = {self.bends!r} is not a whole number", BENDS_KEY)
         if self.bends < 0:
-            raise MagicError(f"LO route bends {self.bends} is negative")
+            raise SizingError(f"lo_route.bends = {self.bends} is negative", BENDS_KEY)
         if self.bends % 2:
-            raise MagicError(f"an LO route of {self.bends} bends cannot be balanced: the bends "
-                             f"alternate in sense, and lo_p and lo_n come out equally long only "
-                             f"for an even count")
+            raise SizingError(f"lo_route.bends = {self.bends} cannot be balanced: the bends "
+                              f"alternate in sense, and lo_p and lo_n come out equally long only "
+                              f"for an even count", BENDS_KEY)
         nm = self.length * 1000
         if abs(nm - snap(nm)) > 1e-6:
-            raise MagicError(f"LO route length {self.length} um is off the 5 nm grid")
+            raise SizingError(f"lo_route.length = {self.length} is off the 5 nm grid", LENGTH_KEY)
         if snap(nm) <= 0:
-            raise MagicError(f"LO route length {self.length} um is not positive")
+            raise SizingError(f"lo_route.length = {self.length} is not positive", LENGTH_KEY)
         shortest = (self.bends + 1) * BUNDLE
         if snap(nm) < shortest:
-            raise MagicError(f"an LO route of {self.bends} bends needs at least {shortest / 1000} um, "
-                             f"so that each straight run is as long as the shielded bundle is wide, "
-                             f"not {self.length} um")
+            raise SizingError(f"lo_route.length = {self.length} is too short: a route of {self.bends} "
+                              f"bends needs at least {shortest / 1000} um, so that each straight run "
+                              f"is as long as the shielded bundle is wide", LENGTH_KEY)
 
     def runs(self):
         """Return the straight runs of the centre line in nm, the last taking the remainder."""

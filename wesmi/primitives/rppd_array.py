@@ -5,10 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wesmi import pcell
-from wesmi.build import SizingError
 from wesmi.kit import Kit
 from wesmi.magic import Box, Cell, Drawn, MagicError
 from wesmi.primitives.wiring import WIRE, cuts, horizontal, snap, vertical
+from wesmi.sizing import SizingError, kit_values, whole
 
 PORTS = ("a", "b", "gnd")
 
@@ -35,15 +35,6 @@ PAD_INSET_UM = 0.04
 LEVEL_GAP = 400
 STRIP_GAP = 400
 GROUND_GAP = 600
-
-
-def count(name, value, low=1):
-    """Return VALUE if it is a whole number of at least LOW, or raise SizingError."""
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise SizingError(f"rppd_array {name}={value!r} is not a whole number")
-    if value < low:
-        raise SizingError(f"rppd_array {name}={value} is below {low}")
-    return value
 
 
 def row_order(series, parallel):
@@ -114,10 +105,10 @@ class RppdArray:
     ports = PORTS
 
     def __post_init__(self):
-        count("series", self.series)
-        count("parallel", self.parallel)
-        count("dummies", self.dummies)
-        self.values = pcell.check("rppd", {"w": self.w, "l": self.l, "b": 0})
+        whole("series", self.series)
+        whole("parallel", self.parallel)
+        whole("dummies", self.dummies)
+        self.values = kit_values("rppd", {"w": ("w", self.w), "l": ("l", self.l), "b": ("b", 0)})
         self.w_um = float(self.values["w"].rstrip("u"))
         self.l_um = float(self.values["l"].rstrip("u"))
 
@@ -176,7 +167,8 @@ class RppdArray:
     def draw(self, cell: Cell, kit: Kit, cache: Path, standalone: bool = True) -> Drawn:
         """Draw the row with the first dummy's poly at x = 0 and the bodies from y = 0."""
         if not standalone:
-            raise MagicError("rppd_array ties its dummies on its own gnd and takes no guard ring")
+            raise SizingError("guard_ring is refused: an rppd_array ties its dummies on its own gnd "
+                              "and takes no guard ring", "guard_ring")
         unit = pcell.export("rppd", self.values, kit, cache)
         bottom_pad, top_pad = (Box(*box) for box in unit.boxes("metal1_pin"))
         body = Box(*unit.boxes("polyres")[0])

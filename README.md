@@ -63,6 +63,8 @@ The mixer is the one cell of `signoff/mixer.toml`. Its schematic is `xschem/mixe
 python3 -m wesmi.build sizing/primitives.toml --only hbt_quad
 ```
 
+The builder refuses a size it can't draw and exits with code 2. The message names the cell, the key and the reason, for example `build: [hbt_quad_ring] guard_ring.spacing = 0.245 is under 0.54 um, ...`. The least ring spacing and the range of each key are on the primitives page.
+
 `sizing/default.toml` sizes the mixer by its parts, such as the input stage, the loads and the mirrors, and `python3 -m wesmi.mixer sizing/default.toml` netlists it. `doc/mixer.rst` lists its keys.
 
 ## Repository
