@@ -63,13 +63,13 @@ class Case:
         index = self.layout.layer(layer[0], LABEL)
         self.top.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
 
-    def ring(self, contacts=True, gap=None, opened=False):
-        """Draw the ring. GAP leaves that many nm between two contacts on its bottom side.
+    def ring_sides(self, width, opened=False):
+        """Draw the ring's Activ, Metal1 and pSD around OPENING, and return its outer edge.
 
-        OPENED cuts the Activ of the right side, and its contacts, over 0.5 um.
+        OPENED cuts the Activ of the right side over 0.5 um.
         """
         x0, y0, x1, y1 = OPENING
-        outer = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        outer = (x0 - width, y0 - width, x1 + width, y1 + width)
         sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
                  (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
         for side in sides:
@@ -80,6 +80,14 @@ class Case:
                 self.box(ACTIV, side[0], OPEN_CUT[1], side[2], side[3])
             else:
                 self.box(ACTIV, *side)
+        return outer
+
+    def ring(self, contacts=True, gap=None, opened=False):
+        """Draw the ring. GAP leaves that many nm between two contacts on its bottom side.
+
+        OPENED cuts the Activ of the right side, and its contacts, over 0.5 um.
+        """
+        outer = self.ring_sides(RING, opened)
         if not contacts:
             return outer
 
@@ -103,14 +111,7 @@ class Case:
 
     def contact_row_ring(self, width, inset):
         """Draw a ring of WIDTH whose only contacts form one row INSET from its outer edge."""
-        x0, y0, x1, y1 = OPENING
-        outer = (x0 - width, y0 - width, x1 + width, y1 + width)
-        sides = [(outer[0], outer[1], outer[2], y0), (outer[0], y1, outer[2], outer[3]),
-                 (outer[0], y0, x0, y1), (x1, y0, outer[2], y1)]
-        for side in sides:
-            self.box(ACTIV, *side)
-            self.box(METAL1, *side)
-            self.box(PSD, side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30)
+        outer = self.ring_sides(width)
 
         # Run the row round the ring, a contact in each corner square
         low_x, high_x = outer[0] + inset, outer[2] - inset - CONTACT
