@@ -27,7 +27,7 @@ The release that repairs the schematic from review was timed on 22 December 2026
      - 476 passed and 2 listed misses in 260 s
      - 350 s and 68 s
 
-The release that repairs the layout library was timed the same way on 22 December 2026, on a fresh clone of the commit that made the changes, pinned to two cores. It took 870 s of wall time and 1388 s of CPU time, with 531 passed and 2 listed misses in 350 s of unit tests, 326 s and 50 s for the mixer's spec and fault items, and SIGNOFF PASS on the 21 primitive cells. The unit tests take 90 s more than in the run before, for the eight new primitive cells that the tests build, the refusal tests and the layout check cases. On eight cores the primitives' sign-off took 65 s, against 28 s with the 13 cells before. The layout check of the 15 ringed cells took about 5 s.
+The release that repairs the layout library was timed the same way on 22 December 2026, on a fresh clone of the commit that made the changes, pinned to two cores. It took 870 s of wall time and 1388 s of CPU time, with 531 passed and 2 listed misses in 350 s of unit tests, 326 s and 50 s for the mixer's spec and fault items, and SIGNOFF PASS on the 21 primitive cells. The unit tests take 90 s more than in the run before, for the eight new primitive cells that the tests build, the refusal tests and the layout check cases. In `signoff run signoff/primitives.toml` on eight cores on 22 December 2026, the primitives' sign-off took 65 s, against 28 s for the 13 cells before in a run the same day. In `make check-layout` on the same build, the layout check of the 15 ringed cells took about 5 s.
 
 The mixer's spec and fault items take 131 s less, mostly because the `conv` bench runs at 50 points in each LO period in place of 100 and settles for 12 LO periods in place of 47. The unit tests take 85 s more. The new step and settling tests in `tests/test_bench_steps.py` run ten benches, and the `soa` bench that the node-voltage tests run now holds a two-tone run and a 2 us ramp.
 
