@@ -74,7 +74,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - Halving R1 to R4 barely moves IIP3, and if the replica keeps its resistors the current row moves instead.
      - moderate
      - The patch halves the replica's copies too, and the entry is expected to be a miss.
-     - Not covered yet. The fault entry `input_resistors_halved` comes with the two-tone bench issue, and its layout needs the resistor room of row 23.
+     - On the schematic. The fault entry `input_resistors_halved` of `signoff/mixer.toml` doubles the rppd units of R1 to R4 and of the replica's two resistors, and runs `iip3_demanding` at the four corners. IIP3 reads 9.92, 9.58, 10.06 and 9.15 dBm at tt, slow, fast and cold, against 9.11, 8.81, 9.29 and 9.04 dBm as designed, so the entry is a miss, listed in `signoff/pending` with both figures. `tests/test_mixer.py` checks that the halved sizing is still a scaled replica. The run on the extracted netlist, with the resistor room of row 23, comes with the mixer layout issue.
    * - 8
      - lv NMOS devices that feed the replica see up to 2.1 V, and a single cascode sees up to 1.8 V.
      - moderate
@@ -118,7 +118,7 @@ A later reading of the plan gave five more cases, numbered 10 to 14 in the plan'
      - No binding row saw mismatch, and a current ratio of 0.49 fails once the switched mirror leg is 5 % low.
      - serious
      - Current, ratio, gain, IIP3 and leakage rows on fixed-seed mismatch samples, every sample held, and a mirror ratio with margin.
-     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 3.99 mA against 5 mA for `idd_demanding_mismatch` and 0.442 against 0.5 for `idd_ratio_relaxed_mismatch`. The `conv` bench runs 10 samples at tt, whose worst gain is 1.24 dB. The IIP3 and leakage rows on mismatch come with the two-tone and leakage benches, which are not written yet.
+     - Partly. The mode ratio of the mirror legs is 0.4, and the `op` bench runs 20 mismatch samples at each of the four corners. The worst samples read 3.99 mA against 5 mA for `idd_demanding_mismatch` and 0.442 against 0.5 for `idd_ratio_relaxed_mismatch`. The `conv` bench runs 10 samples at tt, whose worst gain is 1.24 dB, the `iip3` bench 10 samples, whose worst is 8.85 dBm, and the `leak` bench 10 samples, whose worst is -99.2 dB against a nominal -159.3 dB. All are on the schematic, and the extracted mixer comes with the mixer layout issue.
    * - 14
      - The CI budget counted the running noise figure at T B of 210, while the bench may grow its record to 840 near a limit. The IIP2 part was wrong, because samples run at the typical corner only.
      - serious
@@ -152,7 +152,7 @@ One reviewer worked the plan, as fixed after the second set of cases, through sh
      - Every `at` point and every mismatch sample reruns a whole bench. With both modes in one deck, the start-up, safe-operating-area and mismatch rows ran both modes each time, about 197 CPU-minutes on the extracted mixer.
      - serious
      - One bench a mode, start-up in its own bench, the `op` bench at DC only, and the relaxed stretch rows at the typical corner. The conversion gain has two decks from one testbench, `conv` in the demanding mode and `conv_relaxed` in the relaxed mode, so the 8 temperature-limit runs and 10 mismatch samples of the demanding rows never run the relaxed mode.
-     - The bench list of `signoff/mixer.toml`, and the mode level of each deck in `tests/test_conv.py`. The `iip3` and `leak` pairs come with the two-tone and leakage benches. The CI budget page records the two-core CI time of each schematic release, and the extracted mixer's comes with the mixer layout issue.
+     - The bench list of `signoff/mixer.toml`, and the mode level of each deck in `tests/test_conv.py`. The `iip3` and `iip3_relaxed` decks come from one two-tone testbench and the `leak` and `leak_relaxed` decks from the conversion-gain testbench, so the 10 mismatch samples of each demanding row never run the relaxed mode. The CI budget page records the two-core CI time of each schematic release, and the extracted mixer's comes with the mixer layout issue.
    * - 18
      - A mode switch in the source leg of the extra mirror leg drops several millivolts at the slow corner and leaves the leg 1 to 5 % low. With the cascodes' base currents that pushes the relaxed current ratio over 0.5 at the slow corner.
      - moderate
@@ -251,7 +251,7 @@ One reviewer worked the schematic as built after the gain bench, with ngspice de
      - At the cold corner in the demanding mode, with the 0 dBm LO and two tones at 2.400 and 2.410 GHz, the on quad device's base reached `lo_cm` (2.22 V) plus 0.43 V while `if_p` swung down to 1.77 V. Its collector-base junction was forward biased by 0.63 V at -30 dBm a tone and by 0.82 V at -15 dBm, past the plan's 0.6 V, and the IM3 slope between -20 and -15 dBm a tone read 3.63 against the row's 2.7 to 3.3. IIP3 read at -15 dBm alone fell to +7.8 dBm, so the IIP3 row hid the fault. MP3, which feeds the LO common-mode replica, had only 0.135 to 0.165 V across it at cold, which pinned `lo_cm` near VCC less 0.155 V.
      - serious
      - The LO bias resistors RBP and RBN went from 2.2 kOhm to 44 ohm (rppd 4.5 by 0.5 um), which divides the LO to about 0.19 V peak at each quad base at the cold corner, against 0.43 V before. The LO common-mode replica resistor RM went from 5.0 to 4.25 kOhm (0.5 by 8 um), which lowers `lo_cm` by about 0.07 V and takes MP3 out of triode, with 0.22 V across it at cold against 0.125 V of saturation voltage, where it had 0.155 V before. The `soa` bench now applies the two tones at -15 dBm each with the 0 dBm LO, from a settled operating point up to 80 LO periods, past the envelope's crest at 60, and `wesmi.soa` reports `vbc_forward_max_v`, the quad's largest collector-base forward bias. The review's own suggestion, about 0.29 V at the bases and `lo_cm` 88 mV lower, still read 0.607 V at cold in a prototype run. A 60 ohm bias resistor with `lo_cm` about 0.11 V lower read 0.551 V at cold, but put 1.485 V across the quad at the fast corner, 85 C and 2.625 V under the tones. The common mode therefore came down by only 0.07 V, and the swing went lower than the review proposed. The Micromixer page lists the attempts.
-     - `tests/test_bench_steps.py` holds `vbc_forward_max_v` to 0.6 V at -40 C and 2.375 V at the tt, fast and cold corners, where it reads 0.486, 0.400 and 0.566 V. In the signoff run the `soa` bench prints it at all 16 points of each corner, at most 0.566 V at the slow and cold corners, -40 C and 2.375 V, though no locked row judges it. `tests/test_soa.py` holds the figure's measurement, and `tests/test_mixer.py` the tones' crest, stop and step. The row itself is judged by the IM3 slope of the `iip3` bench, which comes with the two-tone bench issue. In a prototype run of this sizing at 100 points an LO period, that slope between -20 and -15 dBm a tone read 3.20 at cold and 3.03 to 3.11 at the other corners. The noise figure recheck comes with the noise bench issue.
+     - `tests/test_bench_steps.py` holds `vbc_forward_max_v` to 0.6 V at -40 C and 2.375 V at the tt, fast and cold corners, where it reads 0.486, 0.400 and 0.566 V. In the signoff run the `soa` bench prints it at all 16 points of each corner, at most 0.566 V at the slow and cold corners, -40 C and 2.375 V, though no locked row judges it. `tests/test_soa.py` holds the figure's measurement, and `tests/test_mixer.py` the tones' crest, stop and step. The row itself is judged by the IM3 slope of the `iip3` bench between -20 and -15 dBm a tone, which reads 3.23 at cold and 3.06 to 3.16 at the other corners in the signoff run of 22 December 2026, against the row's 2.7 to 3.3. At 50 points an LO period the cold corner read 3.32, so the bench steps at 100 points, which its step test holds. The noise figure recheck comes with the noise bench issue.
    * - 25
      - The start-up bench ramped the supply over 545 ns. A 200 ns ramp puts 2.29 V across Q5 and a 100 ns ramp 2.62 V, for 170 to 180 ns, while the quad carries no current.
      - minor

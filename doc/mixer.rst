@@ -23,7 +23,7 @@ Bias
 
 The reference current flows into the `iref` pin, through the 17.9 kOhm resistor RREF and the diode QD, into the NMOS reference diode M0. The lv NMOS mirror M1 (4 fingers) and M2 (6 fingers) sink the scaled current from the PMOS diode MP0 through the cascode QC1. M3 (4 fingers) feeds the LO common-mode leg through its own cascode QC2. Both cascodes take their base from the `iref` pin, which the reference current raises on its own, so the loop starts whenever the supply and the reference current are present. The resistor raises the pin, and with it the NMOS drains, far enough that the cascodes stay under 1.5 V at the fast corner, 85 C and 2.625 V.
 
-MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and its resistors are single units of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, the 4.25 kOhm resistor RM over the diodes QM1 and QM2, which puts `lo_cm` 0.25 to 0.28 V above VB over the corners in the demanding mode. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them. At the cold corner MP3 has 0.22 V across it, against a saturation voltage of 0.125 V, so it stays a current source.
+MP1 turns the scaled current round at VCC into the VB replica QR1, RR1, QR2 and RR2, which is one quarter of the Q1, R1, Q2 and R2 stack. Its transistors are npn13G2 of Nx = 1 against four emitters in each of Q1 and Q2, and each of its resistors is one unit of the input stage's resistor, so the input stage runs at four times the replica current. MP3 feeds a fixed 100 uA into the LO common-mode replica, the 4.25 kOhm resistor RM over the diodes QM1 and QM2, which puts `lo_cm` 0.25 to 0.28 V above VB over the corners in the demanding mode. Both nodes are referred to ground, and cap_cmim arrays of 5.4 pF decouple them. At the cold corner MP3 has 0.22 V across it, against a saturation voltage of 0.125 V, so it stays a current source.
 
 Modes
 ~~~~~
@@ -112,8 +112,8 @@ Sizing file
      - `pmos`, `lo_cm_pmos` (`w`, `l`), `diode`, `output`, `lo_cm_diode`, `lo_cm_output`
      - The PMOS fingers and the fingers of MP0 to MP3
    * - `replica`
-     - `nx`
-     - QR1 and QR2
+     - `nx`, `parallel`
+     - QR1 and QR2, and the units of the input stage's resistor in each of RR1 and RR2
    * - `lo_cm_replica`
      - `nx`, `resistor` (`w`, `l`)
      - QM1, QM2 and RM
@@ -124,7 +124,7 @@ Sizing file
 Building the netlist
 --------------------
 
-`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and the bench decks `build/benches/op.sp`, `startup.sp`, `soa.sp`, `conv.sp` and `conv_relaxed.sp`. The two conversion-gain decks come from one testbench, `xschem/conv_tb.sch`, filled once for each mode. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
+`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and eleven bench decks under `build/benches/`. The conversion-gain, leakage and match decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
 
 Benches
 -------
@@ -149,15 +149,45 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
    * - `conv`, `conv_relaxed`
      - `xschem/conv_tb.sch` and `wesmi.conv`
      - The conversion gain in one mode each, `gain_demanding_db` or `gain_relaxed_db`, with the input resistance at 2.4 GHz (`rin_<mode>_ohm`) and the conversion phase (`phase_<mode>_deg`). See below.
+   * - `iip3`, `iip3_relaxed`
+     - `xschem/two_tone_tb.sch` and `wesmi.two_tone`
+     - Two tones at two levels, giving `iip3_<mode>_dbm` and `im3_slope_<mode>` for one mode each. See the two-tone benches below.
+   * - `iip2`
+     - `xschem/two_tone_tb.sch` and `wesmi.two_tone`
+     - The same tones at the upper level in the demanding mode, giving `iip2_dbm` from the product at 10 MHz.
+   * - `leak`, `leak_relaxed`
+     - `xschem/conv_tb.sch` and `wesmi.leak`
+     - The LO-to-RF leakage in one mode each, `lo_rf_<mode>_db`, with the RF source at zero.
+   * - `match`
+     - `xschem/conv_tb.sch` and `wesmi.match`
+     - The RF port's reflection at 2.4 GHz with the LO running, `s11_db`, with its phase `s11_deg` and the port impedance `zin_re_ohm` and `zin_im_ohm`.
 
 The conversion-gain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The RF source is a 2.4 GHz cosine at -30 dBm from 50 ohm, and the LO is a 2.33 GHz sine at 0 dBm from 100 ohm differential, 0.447 V peak on each side behind 50 ohm. The IF outputs carry 0.5 pF each. The run settles for 12 LO periods and saves the next 233, which are exactly 100 ns, one period of the 10 MHz grid on which every tone of the bench sits. The time step is one fiftieth of an LO period, the setting `wesmi.stimulus.POINTS_PER_PERIOD` that every transient bench of the mixer reads. `wesmi.conv` resamples the window onto that exact grid and reads each tone by a coherent DFT (`wesmi.measure.phasor`), which refuses a window that is not a whole number of grid periods.
+The RF source is a 2.4 GHz cosine at -30 dBm from 50 ohm, and the LO is a 2.33 GHz sine at 0 dBm from 100 ohm differential, 0.447 V peak on each side behind 50 ohm. The IF outputs carry 0.5 pF each. The run settles for 12 LO periods and saves the next 233, which are exactly 100 ns, one period of the 10 MHz grid on which every tone of the bench sits. The time step is one fiftieth of an LO period, the setting `wesmi.stimulus.POINTS_PER_PERIOD` that every transient bench of the mixer reads, though the `iip3` bench takes twice as many points. `wesmi.conv` resamples the window onto that exact grid and reads each tone by a coherent DFT (`wesmi.measure.phasor`), which refuses a window that is not a whole number of grid periods.
 
 The gain is the power that the differential IF voltage at 70 MHz puts into the two loads, over the power available from the RF source. The loads' resistance comes from a replica of one load in the testbench, two rppd stages from `vcc` to a copy of `if_p`, with `mm_ok=0` so that mismatch samples leave it alone. The bench prints it as `load_ohm`, 199.8 ohm at tt, 184.1 ohm at fast and 216.7 ohm at slow and cold. The post script also checks the sense of the IF pair. A conversion phase more than 90 degrees from the documented sense, as from a swapped IF pair or the image sideband's phase, stops the run with an error, because the I/Q tile's image rejection depends on it.
 
 The step and the settling are each set by a test in `tests/test_bench_steps.py`, which runs the bench at the fast corner and 85 C, where the gain is least. With the step halved to 100 points an LO period, the gain must stay within 0.01 dB and the phase within 0.5 degree, and it reads 0.8906 dB at -32.45 degrees against 0.8887 dB at -32.44 degrees. With the settling doubled to 24 periods, the gain must stay within 0.001 dB, and it reads 0.8884 dB. In prototype runs at the same point, 6 periods of settling read 0.8894 dB and 47 periods 0.8886 dB, and 25 points an LO period left the RF source 0.7 % low in the window, which the post script refuses. Fifty points is therefore the least step that the bench accepts. Six periods of settling would pass the settling test at two thirds of its limit, and 12 periods pass it at a quarter, which leaves room for the numerical noise of the extracted netlist.
+
+The two-tone benches
+~~~~~~~~~~~~~~~~~~~~
+
+The two tones sit at 2.400 and 2.410 GHz, each from its own source in series behind the 50 ohm RF source, with the LO and the IF loads of the conversion-gain bench. Both tones are cosines about 60 LO periods, so the envelope crests there, and the `soa` bench applies the same stimulus at the upper level up to 80 periods (`wesmi.stimulus.tone_tokens`). The `iip3` deck runs two transients in turn, at -20 and then -15 dBm a tone, each settling for 12 LO periods and saving the next 233, exactly 100 ns. The tones convert to 70 and 80 MHz, and the third-order products to 60 and 90 MHz, all on the 10 MHz grid.
+
+`wesmi.two_tone` reads the differential IF at each frequency by coherent DFT and fits each product against its neighbouring tone, 60 MHz against 70 MHz and 90 MHz against 80 MHz. The fit gives the tone a slope of one and the product a slope of three, so each product's IIP3 is the mean over the two levels of Pin + (Pfund - Pim3) / 2, where Pin is the power available from the source for one tone. The IM3 slope is the product's own rise over the 5 dB between the levels. The bench prints the lesser IIP3 of the two products and the slope farthest from three, and lists both products in its log.
+
+The `iip3` deck steps at one hundredth of an LO period, twice as finely as the other transient benches. The products lie about 58 dB below the tones at -20 dBm, and at 50 points an LO period the cold corner read a slope of 3.32 and 9.16 dBm, against 3.23 and 9.04 dBm at 100 points and 3.24 and 8.98 dBm at 200 points, in prototype runs on 22 December 2026. `tests/test_bench_steps.py` runs the bench at the cold corner with the step halved, where IIP3 must stay within 0.1 dB and the slope within 0.04, and reads 8.98 dBm and 3.237 against 9.04 dBm and 3.233. With the settling doubled it reads 9.08 dBm and 3.210. A slope of 0.04 is the same 0.1 dB of IIP3 spread over the 5 dB between the levels.
+
+The `iip2` deck runs the upper level alone, at 50 points an LO period. The product at 10 MHz reaches the IF only through mismatch in the quad, so it stands 45 to 80 dB below the tones, and its step test on sample 15 reads 30.23 dBm against 30.27 dBm. IIP2 is Pin + Pfund - Pim2 against the weaker of the two tones.
+
+The leakage and match benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The `leak` decks are the conversion-gain testbench with the RF source at zero. `wesmi.leak` reads the voltage across the 50 ohm source resistor at 2.33 GHz and gives the power it delivers over the power that the LO source makes available. The LO is taken as read in the window, after a check that the deck made 0 dBm, because linear interpolation reads both tones at 2.33 GHz equally low. A matched quad cancels the LO at its emitters, so the nominal corners read near -160 dB, which is the simulator's floor, and the mismatch samples are the real test.
+
+The `match` deck is the conversion-gain deck in the demanding mode. `wesmi.match` takes the port's voltage and the source resistor's current at 2.4 GHz, and gives S11 against 50 ohm. The leakage and match steps are held at 50 points an LO period by the same step test, at the worst leakage sample and at tt.
 
 The rows that hold the start-up and safe-operating-area figures carry an `at` key, so `signoff` runs those benches with each corner's models at all four pairs of supply and temperature limits. The row `gain_demanding_extremes` runs `conv` with each corner's models and supply at -40 C and 85 C.
 
@@ -205,6 +235,42 @@ These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on 
      - 0 dB or more
      - 0.02 dB
      - tt
+   * - `iip3_demanding`
+     - 2 dBm or more
+     - 8.81 dBm
+     - slow
+   * - `im3_slope_demanding`
+     - 2.7 to 3.3
+     - 3.23
+     - cold
+   * - `iip3_demanding_mismatch`
+     - 2 dBm or more on each of 10 samples at tt
+     - 8.85 dBm
+     - tt, sample 2
+   * - `lo_rf_leakage_demanding`
+     - -40 dB or less
+     - -155.9 dB
+     - fast
+   * - `lo_rf_leakage_demanding_mismatch`
+     - -40 dB or less on each of 10 samples at tt
+     - -99.2 dB
+     - tt, sample 9
+   * - `iip3_relaxed` (stretch)
+     - 2 dBm or more
+     - 5.69 dBm
+     - tt
+   * - `lo_rf_leakage_relaxed` (stretch)
+     - -40 dB or less
+     - -160.5 dB
+     - tt
+   * - `s11` (stretch)
+     - -10 dB or less
+     - -7.75 dB, unmet at three of the four corners
+     - fast
+   * - `iip2` (stretch)
+     - 51 dBm or more on each of 40 samples at tt
+     - 30.3 dBm, unmet on 32 of the 40 samples
+     - tt, sample 15
    * - `startup_demanding`
      - 0.95 to 1.05
      - 0.995
@@ -302,6 +368,81 @@ As a second simulation, `tests/test_conv_ac.py` holds the bench's gain against a
 The fault entry `lo_pair_crossed` bases both units of Q7 on `lo_base_p` and both units of Q8 on `lo_base_n`, so both quad pairs switch the same way. The gain at the four corners then reads -38.9 to -34.2 dB, so `gain_demanding` catches the entry.
 
 The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The operating point still finds the live state, while the start-up ramp leaves the input stage dead, and `startup_demanding` reads 0.037 to 0.040 at the 16 points, so the entry is caught. As a hand check of that figure, a dead input stage leaves only the reference current, the LO common-mode leg and its replica, about 140 uA, which is 0.038 of the 3.65 mA operating point at the cold corner.
+
+Linearity, leakage and match
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures at each corner are below, from the same run. IIP3 is the lesser of the two products and the slope the one farthest from three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3
+     - IM3 slope
+     - LO-to-RF leakage
+     - S11
+     - Port impedance at 2.4 GHz
+   * - tt
+     - 9.11 dBm
+     - 3.10
+     - -159.3 dB
+     - -9.37 dB
+     - 25.3 - j7.1 ohm
+   * - slow
+     - 8.81 dBm
+     - 3.06
+     - -168.2 dB
+     - -11.12 dB
+     - 29.0 - j6.6 ohm
+   * - fast
+     - 9.29 dBm
+     - 3.16
+     - -155.9 dB
+     - -7.75 dB
+     - 21.6 - j7.8 ohm
+   * - cold
+     - 9.04 dBm
+     - 3.23
+     - -159.5 dB
+     - -9.51 dB
+     - 25.5 - j6.5 ohm
+
+The slope is steepest at the cold corner, where the on quad device's collector-base junction is most forward biased under the tones, as row 24 of the design review found. The relaxed mode reads 5.69 dBm at tt with a slope of 2.58, which no row judges. The 10 mismatch samples at tt read 8.85 to 9.52 dBm with slopes of 3.06 to 3.13.
+
+The leakage at the nominal corners is the simulator's floor, since the matched quad cancels the LO at its emitters. The 10 mismatch samples at tt read -120.0 to -99.2 dB, so the worst sample leaves 59 dB of margin on the schematic. The coupling that the layout adds between the LO and RF routes comes with the mixer layout.
+
+S11 is better than the plan's estimate of about -7 dB except at the fast corner, where the input resistance is lowest. The stretch row is unmet at the tt, fast and cold corners, and it is left unmet, since the binding gain row needs the low input resistance, as the plan decided.
+
+IIP2 is set by mismatch. The class-AB input stage puts a large product at 10 MHz into both tails alike, and only the quad's mismatch lets it through to the differential IF. The 40 samples at tt read 30.3 to 68.2 dBm with a median near 44 dBm, and 32 of them fall under the stretch row's 51 dBm.
+
+As a second simulation, `tests/test_port_decks.py` holds the running port against an `.ac` analysis at a static LO, both with `lo_p` held high by a DC current and at zero differential LO. At tt the `.ac` gives 25.27 - j7.15 and 25.30 - j7.15 ohm, and the `match` bench 25.30 - j7.12 ohm, with S11 of -9.36, -9.37 and -9.37 dB. The test allows 0.5 ohm and 0.1 dB. The same file runs the `match` deck with a 25 ohm resistor in place of the mixer, which reads 25.000 ohm and a reflection of a third at 180 degrees, so the sense of the port's current is right, and the `leak` deck with a 10 kOhm resistor from `lo_p` to the RF port, which must read within 0.01 dB of a nodal solution by hand. `tests/test_two_tone_deck.py` runs the two-tone decks' stimulus and post on an ideal mixer whose transconductor is x - 4/3 x^3, with a square-law term straight to the IF. It reads 9.970 dBm against 9.973 dBm by hand, with the fundamental's compression counted, and a slope of 2.996, and its IIP2 reads 50.91 dBm against 50.92 dBm by hand.
+
+The fault entry `input_resistors_halved` doubles the rppd units of R1 to R4 and of the replica's two resistors in the sizing, so R1 to R4 halve and the branch currents stay. As row 7 of the design review expected, IIP3 does not fall. It rises by 0.1 to 1.0 dB, so `iip3_demanding` cannot catch the entry, and the miss stays in `signoff/pending`. The design is not moved toward the limit to catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 as designed
+     - IIP3 with R1 to R4 halved
+     - IM3 slope with R1 to R4 halved
+   * - tt
+     - 9.11 dBm
+     - 9.92 dBm
+     - 2.86
+   * - slow
+     - 8.81 dBm
+     - 9.58 dBm
+     - 2.88
+   * - fast
+     - 9.29 dBm
+     - 10.06 dBm
+     - 2.85
+   * - cold
+     - 9.04 dBm
+     - 9.15 dBm
+     - 3.09
 
 `doc/node_voltages.rst` gives every node and every device's terminal voltages at the four corners in both modes.
 

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
-from wesmi import conv, corners, mixer, soa, stimulus
+from wesmi import conv, corners, leak, match, mixer, soa, stimulus, two_tone
 from wesmi.measure import disagreements
 from wesmi.startup import read_log
 
@@ -21,6 +21,13 @@ STARTUP_TOLERANCES = {f"{reading}_{mode}": 0.001 for reading in ("ramp", "step")
                       for mode in ("demanding", "relaxed")}
 SOA_TOLERANCES = {"vce_max_v": 0.005, "mos_lv_max_v": 0.005, "vbc_forward_max_v": 0.005}
 
+# IIP3 and leakage may move by 0.1 dB, as the plan allows. A slope of 0.04
+# is the same 0.1 dB of IIP3 spread over the 5 dB between the levels.
+IIP3_TOLERANCES = {"iip3_dbm": 0.1, "im3_slope": 0.04}
+LEAK_TOLERANCES = {"leak_db": 0.1}
+MATCH_TOLERANCES = {"s11_db": 0.01}
+IIP2_TOLERANCES = {"iip2_dbm": 0.1}
+
 # Points of each run: corner, temperature and supply. The conv checks run where
 # the gain is least, the soa check where the collector-emitter voltage is
 # largest, and the start-up check where the mode level settles slowest.
@@ -32,6 +39,13 @@ COLD_POINT = ("cold", -40, 2.375)
 # common mode is highest and the IF outputs lowest. The slow corner shares the
 # cold corner's models there.
 FORWARD_POINTS = (("tt", -40, 2.375), ("fast", -40, 2.375), COLD_POINT)
+
+# The IM3 slope is steepest at the cold corner. Leakage and IIP2 are set by
+# mismatch, so their checks run on the worst sample of the signoff run of
+# 22 December 2026 (sample 9 for leakage, 15 for IIP2).
+IIP3_POINT = ("cold", None, None)
+LEAK_SEED = 9
+IIP2_SEED = 15
 
 
 def header_at(kit, corner, temp, vdd):
@@ -52,6 +66,18 @@ def conv_figures(folder, deck, header, points, settle):
     log = run_deck(folder, deck, header)
     waves = conv.read_waves(folder / conv.WAVES)
     return conv.measure(waves, conv.read_load(log), points=points, settle=settle)
+
+
+def two_tone_figures(folder, deck, header, bench, points, settle):
+    run_deck(folder, deck, header)
+    figures = two_tone.measure(folder, bench, points, settle)
+    return {key: value for key, value in figures.items() if key != "products"}
+
+
+def port_figures(folder, deck, header, module, points):
+    run_deck(folder, deck, header)
+    figures = module.measure(conv.read_waves(folder / conv.WAVES), points)
+    return {key: value for key, value in figures.items() if key in ("leak_db", "s11_db")}
 
 
 def startup_figures(folder, deck, header):
@@ -91,8 +117,33 @@ def runs(tmp_path_factory, kit):
         {**table, **mixer.startup_timing(sizing, 2 * steps), **mixer.soa_values(2 * points)},
         build)
 
+    # Two-tone decks with the step halved and the settling doubled, and the
+    # leak, match and iip2 decks with the step halved
+    tones = two_tone.POINTS["iip3"]
+    iip3_half = mixer.netlist_bench(
+        "iip3_half", "two_tone_tb", {**table, **two_tone.deck_values("demanding",
+                                                                      points=2 * tones)}, build)
+    iip3_settled = mixer.netlist_bench(
+        "iip3_settled", "two_tone_tb", {**table, **two_tone.deck_values("demanding",
+                                                                         settle=2 * settle)},
+        build)
+    leak_half = mixer.netlist_bench(
+        "leak_half", "conv_tb", {**table, **conv.deck_values("demanding", points=2 * points,
+                                                              bench="leak")}, build)
+    match_half = mixer.netlist_bench(
+        "match_half", "conv_tb", {**table, **conv.deck_values("demanding", points=2 * points,
+                                                               bench="match")}, build)
+    iip2_half = mixer.netlist_bench(
+        "iip2_half", "two_tone_tb", {**table, **two_tone.deck_values(
+            "demanding", bench="iip2", points=2 * points)}, build)
+
     gain, soa_point, cold = (header_at(kit, *point) for point in (GAIN_POINT, SOA_POINT,
                                                                    COLD_POINT))
+    iip3_point = header_at(kit, *IIP3_POINT)
+    tt = header_at(kit, "tt", None, None)
+    limits = corners.read_corners(LIMITS)
+    leak_sample, iip2_sample = (corners.header(limits, "tt", kit.models, seed=seed, mismatch=True)
+                                for seed in (LEAK_SEED, IIP2_SEED))
     forward = {point[0]: header_at(kit, *point) for point in FORWARD_POINTS}
     benches = build / "benches"
     folder = build / "runs"
@@ -105,6 +156,21 @@ def runs(tmp_path_factory, kit):
         "startup_half": (startup_figures, folder / "startup_half", startup_half, cold),
         "soa": (soa_figures, folder / "soa", build, benches / "soa.sp", soa_point),
         "soa_half": (soa_figures, folder / "soa_half", build, soa_half, soa_point),
+        "iip3": (two_tone_figures, folder / "iip3", benches / "iip3.sp", iip3_point, "iip3",
+                 tones, settle),
+        "iip3_half": (two_tone_figures, folder / "iip3_half", iip3_half, iip3_point, "iip3",
+                      2 * tones, settle),
+        "iip3_settled": (two_tone_figures, folder / "iip3_settled", iip3_settled, iip3_point,
+                         "iip3", tones, 2 * settle),
+        "leak": (port_figures, folder / "leak", benches / "leak.sp", leak_sample, leak, points),
+        "leak_half": (port_figures, folder / "leak_half", leak_half, leak_sample, leak,
+                      2 * points),
+        "match": (port_figures, folder / "match", benches / "match.sp", tt, match, points),
+        "match_half": (port_figures, folder / "match_half", match_half, tt, match, 2 * points),
+        "iip2": (two_tone_figures, folder / "iip2", benches / "iip2.sp", iip2_sample, "iip2",
+                 points, settle),
+        "iip2_half": (two_tone_figures, folder / "iip2_half", iip2_half, iip2_sample, "iip2",
+                      2 * points, settle),
     }
     for corner, header in forward.items():
         jobs[f"forward_{corner}"] = (soa_figures, folder / f"forward_{corner}", build,
@@ -133,6 +199,26 @@ def test_startup_ratios_hold_with_the_step_halved(runs):
 
 def test_soa_figures_hold_with_the_step_halved(runs):
     assert disagreements(runs["soa"], runs["soa_half"], SOA_TOLERANCES) == []
+
+
+def test_iip3_figures_hold_with_the_step_halved(runs):
+    assert disagreements(runs["iip3"], runs["iip3_half"], IIP3_TOLERANCES) == []
+
+
+def test_iip3_figures_hold_with_the_settling_doubled(runs):
+    assert disagreements(runs["iip3"], runs["iip3_settled"], IIP3_TOLERANCES) == []
+
+
+def test_leakage_holds_with_the_step_halved_on_a_mismatch_sample(runs):
+    assert disagreements(runs["leak"], runs["leak_half"], LEAK_TOLERANCES) == []
+
+
+def test_return_loss_holds_with_the_step_halved(runs):
+    assert disagreements(runs["match"], runs["match_half"], MATCH_TOLERANCES) == []
+
+
+def test_iip2_holds_with_the_step_halved_on_a_mismatch_sample(runs):
+    assert disagreements(runs["iip2"], runs["iip2_half"], IIP2_TOLERANCES) == []
 
 
 @pytest.mark.parametrize("corner", [point[0] for point in FORWARD_POINTS])

@@ -51,6 +51,21 @@ def test_the_slow_and_fast_corners_take_their_device_sections():
     assert ".temp -40" in fast
 
 
+def test_a_mismatch_sample_takes_the_mismatch_sections_as_signoff_writes_them():
+    # A sample run of signoff at tt, seed 15, starts with these lines
+    text = corners.header(corners.read_corners(LIMITS), "tt", MODELS, seed=15, mismatch=True)
+    assert text.splitlines()[:8] == [
+        ".lib /models/cornerMOSlv.lib mos_tt_mismatch",
+        ".lib /models/cornerMOShv.lib mos_tt_mismatch",
+        ".lib /models/cornerRES.lib res_typ_mismatch",
+        ".lib /models/cornerCAP.lib cap_typ_mismatch",
+        ".lib /models/cornerHBT.lib hbt_typ_mismatch",
+        ".lib /models/cornerDIO.lib dio_tt",
+        ".include /models/sg13g2_bondpad.lib",
+        ".option seed=15",
+    ]
+
+
 def test_an_at_point_moves_the_temperature_and_the_supply_alone():
     found = corners.read_corners(LIMITS)
     moved = corners.header(found, "fast", MODELS, temp=85, vdd=2.375).splitlines()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from wesmi import mixer
+from wesmi import mixer, stimulus, two_tone
 from wesmi.mixer import NetlistError, SizingError
 from wesmi.pcell import cmim_farads, rppd_ohms
 from wesmi.primitives.hbt_quad import HbtQuad
@@ -77,6 +77,17 @@ def test_replica_must_scale_with_the_input_stage(tmp_path):
         mixer.read_sizing(edited(tmp_path, "[replica]\nnx = 1", "[replica]\nnx = 2"))
     with pytest.raises(SizingError, match="no scaled copy"):
         mixer.read_sizing(edited(tmp_path, "l = 0.655, parallel = 2", "l = 0.655, parallel = 1"))
+    with pytest.raises(SizingError, match="no scaled copy"):
+        mixer.read_sizing(edited(tmp_path, "nx = 1\nparallel = 1", "nx = 1\nparallel = 2"))
+
+
+def test_input_resistors_halved_with_the_replica_is_a_scaled_copy(tmp_path):
+    # Twice the units in R1 to R4 and in each replica resistor halve both
+    text = SIZING.read_text().replace("l = 0.655, parallel = 2", "l = 0.655, parallel = 4")
+    path = tmp_path / "halved.toml"
+    path.write_text(text.replace("nx = 1\nparallel = 1", "nx = 1\nparallel = 2"))
+    table = mixer.values(mixer.read_sizing(path))
+    assert (table["r_core_m"], table["replica_r_m"]) == ("4", "2")
 
 
 def test_fingers_set_mirror_widths():
@@ -117,7 +128,7 @@ def test_startup_timing_takes_the_least_ramp_then_counts_time_constants():
 def test_soa_tones_crest_where_the_bench_says():
     tokens = mixer.soa_values()
     period = 1 / 2.33e9
-    crest = mixer.TONE_CREST_PERIODS * period
+    crest = stimulus.TONE_CREST_PERIODS * period
     for frequency, phase in ((2.400e9, "tone1_phase"), (2.410e9, "tone2_phase")):
         # A sine with this phase is a cosine about the crest, so it peaks there
         argument = 2 * math.pi * frequency * crest + math.radians(float(tokens[phase]))
@@ -126,6 +137,15 @@ def test_soa_tones_crest_where_the_bench_says():
     assert float(tokens["tone_step"]) == pytest.approx(period / 50, rel=1e-9)
     assert float(tokens["tone_amplitude"]) == pytest.approx(math.sqrt(8 * 50 * 10 ** -4.5),
                                                             rel=1e-9)
+
+
+def test_soa_takes_the_iip3_stimulus_at_its_upper_level():
+    tokens = mixer.soa_values()
+    iip3 = two_tone.deck_values("demanding")
+    upper = iip3["tone_runs"].split("alterparam tone = ")[-1].split()[0]
+    assert tokens["tone_amplitude"] == upper
+    for key in ("tone1_hz", "tone2_hz", "tone1_phase", "tone2_phase"):
+        assert tokens[key] == iip3[key]
 
 
 def test_quad_units_other_than_the_primitives_are_refused(tmp_path):

@@ -24,6 +24,12 @@ SETTLE_PERIODS = 12
 WINDOW_PERIODS = 233
 
 MODES = {"demanding": 1.2, "relaxed": 0.0}
+
+# Benches of the conv testbench: name -> (what the deck measures, its post,
+# whether the RF source runs). The leak bench holds the RF source at zero.
+BENCHES = {"conv": ("Conversion gain", "wesmi.conv", True),
+           "leak": ("LO-to-RF leakage", "wesmi.leak", False),
+           "match": ("RF input match", "wesmi.match", True)}
 WAVES = "conv_waves.txt"
 COLUMNS = ("time", "v(if_p)", "v(if_n)", "v(rf_source)", "v(rf)", "v(lo_source_p)",
            "v(lo_source_n)")
@@ -35,19 +41,30 @@ LOAD = re.compile(r"^\s*load_ohm\s*=\s*(\S+)\s*$", re.M)
 SOURCE_TOLERANCE = 0.005
 
 
-def deck_values(mode: str, points: int = POINTS_PER_PERIOD, settle: int = SETTLE_PERIODS) -> dict:
-    """Return the tokens that the conv testbench takes for MODE.
+def deck_values(mode: str, points: int = POINTS_PER_PERIOD, settle: int = SETTLE_PERIODS,
+                bench: str = "conv") -> dict:
+    """Return the tokens that the conv testbench takes for MODE and BENCH.
 
     POINTS and SETTLE differ from the bench's own only in the step and settling tests.
     """
     if mode not in MODES:
         raise ValueError(f"no mode {mode}; the modes are {', '.join(MODES)}")
+    if bench not in BENCHES:
+        raise ValueError(f"no bench {bench} on the conv testbench; the benches are "
+                         f"{', '.join(BENCHES)}")
+    measures, post, rf_on = BENCHES[bench]
+    if rf_on:
+        purpose = (f"{measures} in the {mode} mode. RF at {RF_HZ / 1e9:g} GHz and {RF_DBM:g} dBm "
+                   f"from a {SOURCE_OHMS:g} ohm source,")
+    else:
+        purpose = f"{measures} in the {mode} mode, the {SOURCE_OHMS:g} ohm RF source at zero."
+    amplitude = open_circuit_amplitude(RF_DBM, SOURCE_OHMS) if rf_on else 0.0
     period = lo_period()
     return {"mode": mode, "mode_level": f"{MODES[mode]:g}", **lo_tokens(),
-            "rf_ghz": f"{RF_HZ / 1e9:g}", "rf_dbm": f"{RF_DBM:g}",
+            "purpose": purpose, "post": post,
             "settle_periods": str(settle), "window_periods": str(WINDOW_PERIODS),
             "rf_hz": f"{RF_HZ:.10g}",
-            "rf_amplitude": f"{open_circuit_amplitude(RF_DBM, SOURCE_OHMS):.10g}",
+            "rf_amplitude": f"{amplitude:.10g}",
             "rf_ohms": f"{SOURCE_OHMS:g}",
             "conv_step": f"{time_step(points):.10g}",
             "conv_start": f"{(settle - 1) * period:.10g}",

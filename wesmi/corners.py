@@ -69,10 +69,13 @@ def libraries(corner: dict) -> list:
     return sections
 
 
-def header(corners: dict, name: str, models: Path, seed: int = 1, temp=None, vdd=None) -> str:
+def header(corners: dict, name: str, models: Path, seed: int = 1, temp=None, vdd=None,
+           mismatch: bool = False) -> str:
     """Return the ngspice header of corner NAME, as signoff writes it.
 
     TEMP and VDD, when given, move the corner to one point of a row's `at` key.
+    MISMATCH takes each device's mismatch section, as a sample run does, with
+    SEED as the sample's number.
     """
     if name not in corners:
         raise CornerError(f"no corner named {name}; the limits file has {', '.join(corners)}")
@@ -84,7 +87,12 @@ def header(corners: dict, name: str, models: Path, seed: int = 1, temp=None, vdd
         if not isinstance(corner.get(key), (int, float)) or isinstance(corner.get(key), bool):
             raise CornerError(f"corner {name} has no numeric {key}")
 
-    lines = [f".lib {Path(models) / library} {section}" for library, section in libraries(corner)]
+    # Take the mismatch sections of every library but the diodes', which have none
+    sections = libraries(corner)
+    if mismatch:
+        sections = [(library, section if library == "cornerDIO.lib" else f"{section}_mismatch")
+                    for library, section in sections]
+    lines = [f".lib {Path(models) / library} {section}" for library, section in sections]
     lines += [f".include {Path(models) / 'sg13g2_bondpad.lib'}",
               f".option seed={seed}",
               f".temp {corner['temp']}",

@@ -170,6 +170,84 @@ def input_impedance(source_phasor: complex, port_phasor: complex, source_ohms: f
     return port_phasor / current
 
 
+def power_db(value: complex) -> float:
+    """Return 20 log10 of a phasor's magnitude, the power of a tone in dB of any reference."""
+    magnitude = abs(value)
+    if not math.isfinite(magnitude):
+        raise MeasureError(f"a tone reads {value!r}, which is no number")
+    if magnitude == 0:
+        raise MeasureError("a tone reads exactly zero, so it has no level in dB")
+    return 20 * math.log10(magnitude)
+
+
+def iip3_fit(points) -> tuple:
+    """Return IIP3 and the IM3 slope from (input dBm, fundamental dB, IM3 dB) at two or more levels.
+
+    The fundamental is fitted with a slope of one and the product with a slope
+    of three, both by least squares, so IIP3 is the mean over the levels of
+    Pin + (Pfund - Pim3) / 2. The slope is the product's own least-squares slope.
+    """
+    points = [tuple(point) for point in points]
+    if len(points) < 2:
+        raise MeasureError(f"an IIP3 fit needs two levels or more, not {len(points)}")
+    for point in points:
+        if len(point) != 3 or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                                      for value in point):
+            raise MeasureError(f"an IIP3 level reads {point!r}, not three finite numbers")
+    levels = np.array([point[0] for point in points])
+    products = np.array([point[2] for point in points])
+    if np.ptp(levels) < 1.0:
+        raise MeasureError("the IIP3 levels lie less than 1 dB apart, so they give no slope")
+    intercepts = [level + (fundamental - product) / 2 for level, fundamental, product in points]
+    centred = levels - levels.mean()
+    slope = float(np.sum(centred * (products - products.mean())) / np.sum(centred ** 2))
+    return float(np.mean(intercepts)), slope
+
+
+def iip2_dbm(level_dbm: float, fundamental_db: float, product_db: float) -> float:
+    """Return IIP2 from one level: Pin + Pfund - Pim2, both outputs in the same dB."""
+    for value in (level_dbm, fundamental_db, product_db):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise MeasureError(f"an IIP2 input reads {value!r}, which is no finite number")
+    return level_dbm + fundamental_db - product_db
+
+
+def return_loss_db(impedance: complex, reference_ohms: float) -> float:
+    """Return S11 in dB of a port of IMPEDANCE against REFERENCE_OHMS."""
+    if not reference_ohms > 0:
+        raise MeasureError("the reference resistance must be positive")
+    if not (math.isfinite(impedance.real) and math.isfinite(impedance.imag)):
+        raise MeasureError(f"the port impedance reads {impedance!r}, which is no number")
+    reflection = (impedance - reference_ohms) / (impedance + reference_ohms)
+    if reflection == 0:
+        raise MeasureError("the port is matched exactly, so S11 has no level in dB")
+    return 20 * math.log10(abs(reflection))
+
+
+def reflection(impedance: complex, reference_ohms: float) -> complex:
+    """Return the complex S11 of a port of IMPEDANCE against REFERENCE_OHMS."""
+    return (impedance - reference_ohms) / (impedance + reference_ohms)
+
+
+def leakage_db(resistor_phasor: complex, resistor_ohms: float, source_phasor: complex,
+               source_ohms: float) -> float:
+    """Return the power into a resistor over the power that a source makes available, in dB.
+
+    RESISTOR_PHASOR is the tone's peak voltage across the resistor, and
+    SOURCE_PHASOR the open-circuit peak voltage of a source of SOURCE_OHMS.
+    """
+    if not (resistor_ohms > 0 and source_ohms > 0):
+        raise MeasureError("the resistances must be positive")
+    if source_phasor == 0:
+        raise MeasureError("the source has no tone at its frequency")
+    delivered = abs(resistor_phasor) ** 2 / (2 * resistor_ohms)
+    available = abs(source_phasor) ** 2 / (8 * source_ohms)
+    if delivered == 0:
+        raise MeasureError("no power at all reaches the resistor, so the leakage has no "
+                           "level in dB")
+    return 10 * math.log10(delivered / available)
+
+
 def disagreements(first: dict, second: dict, tolerances: dict) -> list:
     """Return the figures on which two runs differ by more than their tolerance.
 

@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from wesmi import conv, stimulus
+from wesmi import conv, stimulus, two_tone
 from wesmi.pcell import cmim_farads, rppd_ohms
 from wesmi.primitives.hbt_quad import ROWS as QUAD_ROWS
 from wesmi.sizing import SizingError
@@ -18,30 +18,26 @@ SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 CELL = "mixer"
 PORTS = ("rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "mode", "vcc", "gnd")
 
-# Two-tone run of the soa bench. The envelope crests after 60 LO periods, and
-# the run ends 20 periods later, so that it holds one whole IF period about the crest.
-TONE_CREST_PERIODS = 60
-TONE_STOP_PERIODS = 80
-
-
 def soa_values(points: int = stimulus.POINTS_PER_PERIOD) -> dict:
-    """Return the two-tone tokens of the soa testbench."""
-    first, second = stimulus.tone_phases(TONE_CREST_PERIODS)
-    amplitude = stimulus.open_circuit_amplitude(stimulus.UPPER_TONE_DBM, stimulus.SOURCE_OHMS)
-    return {**stimulus.lo_tokens(), "rf_ohms": f"{stimulus.SOURCE_OHMS:g}",
-            "tone_dbm": f"{stimulus.UPPER_TONE_DBM:g}", "tone_amplitude": f"{amplitude:.10g}",
-            "tone1_hz": f"{stimulus.TONES_HZ[0]:.10g}", "tone2_hz": f"{stimulus.TONES_HZ[1]:.10g}",
-            "tone1_phase": f"{first:.6f}", "tone2_phase": f"{second:.6f}",
-            "tone_crest_periods": str(TONE_CREST_PERIODS),
-            "tone_stop_periods": str(TONE_STOP_PERIODS),
+    """Return the two-tone tokens of the soa testbench, the iip3 stimulus at its upper level."""
+    return {**stimulus.lo_tokens(), **stimulus.tone_tokens(stimulus.UPPER_TONE_DBM),
+            "rf_ohms": f"{stimulus.SOURCE_OHMS:g}",
+            "tone_crest_periods": str(stimulus.TONE_CREST_PERIODS),
+            "tone_stop_periods": str(stimulus.TONE_STOP_PERIODS),
             "tone_step": f"{stimulus.time_step(points):.10g}",
-            "tone_stop": f"{TONE_STOP_PERIODS * stimulus.lo_period():.10g}"}
+            "tone_stop": f"{stimulus.TONE_STOP_PERIODS * stimulus.lo_period():.10g}"}
 
 
 # Bench decks: deck name -> (testbench schematic, the bench's own tokens)
 TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_tb", soa_values()),
                "conv": ("conv_tb", conv.deck_values("demanding")),
-               "conv_relaxed": ("conv_tb", conv.deck_values("relaxed"))}
+               "conv_relaxed": ("conv_tb", conv.deck_values("relaxed")),
+               "iip3": ("two_tone_tb", two_tone.deck_values("demanding")),
+               "iip3_relaxed": ("two_tone_tb", two_tone.deck_values("relaxed")),
+               "iip2": ("two_tone_tb", two_tone.deck_values("demanding", bench="iip2")),
+               "leak": ("conv_tb", conv.deck_values("demanding", bench="leak")),
+               "leak_relaxed": ("conv_tb", conv.deck_values("relaxed", bench="leak")),
+               "match": ("conv_tb", conv.deck_values("demanding", bench="match"))}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 
 # Keys of the sizing file: table -> key -> kind. A kind is "length" (a positive
@@ -58,7 +54,7 @@ SCHEMA = {
                   "extra": "count", "lo_cm": "count"},
     "turnaround": {"pmos": UNIT, "diode": "count", "output": "count", "lo_cm_pmos": UNIT,
                    "lo_cm_diode": "count", "lo_cm_output": "count"},
-    "replica": {"nx": "count"},
+    "replica": {"nx": "count", "parallel": "count"},
     "lo_cm_replica": {"nx": "count", "resistor": UNIT},
     "mode_switch": UNIT,
 }
@@ -129,9 +125,9 @@ def read_sizing(path) -> dict:
                           "schematic draws the same")
 
     # Hold the VB replica to a scaled copy of the input stage
-    stage = sizing["input_stage"]
-    area_ratio = CORE_UNITS * stage["nx"] / sizing["replica"]["nx"]
-    resistance_ratio = CORE_UNITS * stage["resistor"]["parallel"]
+    stage, replica = sizing["input_stage"], sizing["replica"]
+    area_ratio = CORE_UNITS * stage["nx"] / replica["nx"]
+    resistance_ratio = CORE_UNITS * stage["resistor"]["parallel"] / replica["parallel"]
     if area_ratio != resistance_ratio:
         raise SizingError(f"{path}: the VB replica has 1/{area_ratio:g} of the input stage's "
                           f"emitter area but 1/{resistance_ratio:g} of its conductance, "
@@ -169,6 +165,7 @@ def values(sizing: dict) -> dict:
         "nmos_l": ref["nmos"]["l"],
         "pmos_l": turn["pmos"]["l"], "pmos_cm_l": turn["lo_cm_pmos"]["l"],
         "replica_nx": sizing["replica"]["nx"],
+        "replica_r_m": sizing["replica"]["parallel"],
         "cm_nx": sizing["lo_cm_replica"]["nx"],
         "r_cm_w": sizing["lo_cm_replica"]["resistor"]["w"],
         "r_cm_l": sizing["lo_cm_replica"]["resistor"]["l"],

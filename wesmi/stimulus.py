@@ -10,13 +10,22 @@ LO_DBM = 0.0
 LO_SOURCE_OHMS = 100.0
 SOURCE_OHMS = 50.0
 
-# Points in each LO period of every transient bench of the mixer. 50 costs
-# half of 100, and each bench's halving test holds its figures at 50.
+# Points in each LO period of the mixer's transient benches. 50 costs half of
+# 100, and each bench's halving test holds its figures at 50. The iip3 bench
+# takes twice as many, as wesmi.two_tone explains.
 POINTS_PER_PERIOD = 50
 
-# Two tones of the iip3 bench, and the upper level that the soa bench applies
+# Two tones of the iip3 bench and their levels a tone, 5 dB apart. The soa
+# bench applies the upper level.
 TONES_HZ = (2.400e9, 2.410e9)
-UPPER_TONE_DBM = -15.0
+TONE_LEVELS_DBM = (-20.0, -15.0)
+UPPER_TONE_DBM = TONE_LEVELS_DBM[-1]
+
+# Crest of the two-tone envelope, in LO periods. Both tones of the iip3 bench
+# peak together here, and the soa bench runs the same stimulus 20 periods
+# past it, so that it holds the IF swing on both sides of the crest.
+TONE_CREST_PERIODS = 60
+TONE_STOP_PERIODS = 80
 
 
 def open_circuit_amplitude(dbm: float, ohms: float) -> float:
@@ -50,3 +59,12 @@ def tone_phases(peak_periods: int) -> tuple:
     """
     crest = peak_periods * lo_period()
     return tuple((90.0 - 360.0 * frequency * crest) % 360.0 for frequency in TONES_HZ)
+
+
+def tone_tokens(dbm: float) -> dict:
+    """Return the two-tone tokens of a testbench at DBM a tone, crests at TONE_CREST_PERIODS."""
+    first, second = tone_phases(TONE_CREST_PERIODS)
+    return {"tone_dbm": f"{dbm:g}",
+            "tone_amplitude": f"{open_circuit_amplitude(dbm, SOURCE_OHMS):.10g}",
+            "tone1_hz": f"{TONES_HZ[0]:.10g}", "tone2_hz": f"{TONES_HZ[1]:.10g}",
+            "tone1_phase": f"{first:.6f}", "tone2_phase": f"{second:.6f}"}

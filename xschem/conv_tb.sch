@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Conversion gain in the {{mode}} mode. RF at {{rf_ghz}} GHz and {{rf_dbm}} dBm from a {{rf_ohms}} ohm source, LO at {{lo_ghz}} GHz and {{lo_dbm}} dBm from {{lo_ohms}} ohm on each side, IF outputs loaded by the 0.5 pF baseband input. The run settles for {{settle_periods}} LO periods and writes a window of {{window_periods}}, which wesmi.conv reads by coherent DFT. A replica of one load, free of mismatch, gives the loads' resistance at the corner.} -720 -300 0 0 0.35 0.35 {}
+T {{{purpose}} LO at {{lo_ghz}} GHz and {{lo_dbm}} dBm from {{lo_ohms}} ohm on each side, IF outputs loaded by the 0.5 pF baseband input. The run settles for {{settle_periods}} LO periods and writes a window of {{window_periods}}, which {{post}} reads by coherent DFT. A replica of one load, free of mismatch, gives the loads' resistance at the corner.} -720 -300 0 0 0.35 0.35 {}
 C {vsource.sym} -700 0 0 0 {name=Vcc value="\{vdd\}" savecurrent=false}
 C {isource.sym} -600 0 0 0 {name=Iref value=20u}
 C {vsource.sym} -500 0 0 0 {name=Vmode value={{mode_level}} savecurrent=false}

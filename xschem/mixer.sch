@@ -239,7 +239,7 @@ C {lab_pin.sym} 20 1170 0 1 {name=l153 lab=vb}
 C {lab_pin.sym} -20 1200 0 0 {name=l154 lab=vb}
 C {lab_pin.sym} 20 1230 0 1 {name=l155 lab=replica_e1}
 C {lab_pin.sym} 20 1200 0 1 {name=l156 lab=gnd}
-C {sg13g2_pr/rppd.sym} 100 1200 0 0 {name=RR1 model=rppd w={{r_core_w}}u l={{r_core_l}}u m=1 b=0 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 1200 0 0 {name=RR1 model=rppd w={{r_core_w}}u l={{r_core_l}}u m={{replica_r_m}} b=0 body=gnd spiceprefix=X}
 C {lab_pin.sym} 100 1170 0 1 {name=l157 lab=replica_e1}
 C {lab_pin.sym} 100 1230 0 1 {name=l158 lab=replica_mid}
 C {sg13g2_pr/npn13G2.sym} 200 1200 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx={{replica_nx}}}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 220 1170 0 1 {name=l159 lab=replica_mid}
 C {lab_pin.sym} 180 1200 0 0 {name=l160 lab=replica_mid}
 C {lab_pin.sym} 220 1230 0 1 {name=l161 lab=replica_e2}
 C {lab_pin.sym} 220 1200 0 1 {name=l162 lab=gnd}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RR2 model=rppd w={{r_core_w}}u l={{r_core_l}}u m=1 b=0 body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RR2 model=rppd w={{r_core_w}}u l={{r_core_l}}u m={{replica_r_m}} b=0 body=gnd spiceprefix=X}
 C {lab_pin.sym} 300 1170 0 1 {name=l163 lab=replica_e2}
 C {lab_pin.sym} 300 1230 0 1 {name=l164 lab=gnd}
 C {sg13g2_pr/rppd.sym} 500 1200 0 0 {name=RM model=rppd w={{r_cm_w}}u l={{r_cm_l}}u m=1 b=0 body=gnd spiceprefix=X}

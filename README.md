@@ -2,7 +2,7 @@
 
 wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block is the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist, and hands both to `signoff`, which judges the cells after RC extraction.
 
-This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area and conversion-gain benches. The safe-operating-area bench includes the two-tone stimulus and the quad's collector-base forward bias, and each transient bench's step is held by a test that halves it. The mixer is not laid out yet, so its rows are held on the schematic only. Its two-tone, leakage and noise benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, conversion-gain, two-tone, IIP2, leakage and match benches. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and each transient bench's step is held by a test that halves it. The mixer is not laid out yet, so its rows are held on the schematic only. Its noise benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
 
 ## What you need
 
