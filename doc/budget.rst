@@ -6,6 +6,40 @@ CI budget
 Timed runs
 ----------
 
+The release that adds the two-tone, IIP2, leakage and match benches was timed on 22 December 2026 on a fresh clone of the commit that made them, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. It took 881 s of wall time and 1490 s of CPU time, with 586 passed and 2 listed misses in 224 s of unit tests, 470 s and 113 s for the mixer's spec and fault items, SIGNOFF OPEN on the mixer and SIGNOFF PASS on the 21 primitive cells. The mixer's spec item now holds 74 more bench runs, yet the whole run took about as long as the 870 s of the release before, because this machine ran about twice as fast in this session, as the `conv` timing below shows.
+
+The table below gives the CPU time of one run of each new bench on the schematic at tt, the median of three runs made one at a time on one pinned core, on 22 December 2026. The `conv` deck was timed in the same session for comparison. It took 5.2 s there against 11.8 s in the table of the schematic repairs below, so this machine ran about twice as fast in that session, and you should compare benches within one table only. The last column counts the runs of each bench in the mixer's spec item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Runs in the spec item
+   * - `iip3`, two levels at 100 points in each LO period
+     - 17.9 s
+     - 14, the four corners and 10 mismatch samples, and 4 more in the fault entry `input_resistors_halved`
+   * - `iip3_relaxed`
+     - 19.5 s
+     - 1
+   * - `iip2`, one level at 50 points
+     - 5.6 s
+     - 40 mismatch samples
+   * - `leak`
+     - 5.9 s
+     - 14
+   * - `leak_relaxed`
+     - 5.5 s
+     - 1
+   * - `match`
+     - 5.2 s
+     - 4
+   * - `conv`, for comparison
+     - 5.2 s
+     - 22
+
+The new benches add about 600 CPU-seconds to the spec item and 72 to the fault entries. The `iip2` bench is the largest share after `iip3`, because its stretch row runs 40 samples.
+
 The release that repairs the schematic from review was timed on 22 December 2026 against the release before it, each on a fresh clone pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. The two runs were made one after the other on the same machine, because this machine's speed drifts from hour to hour, and the release before this one took 438 s when it was first timed earlier the same day. Both ended with SIGNOFF PASS on the 13 primitive cells and SIGNOFF OPEN on the mixer, whose open rows are all in `signoff/pending`.
 
 .. list-table::
@@ -114,4 +148,4 @@ ngspice 45 on this machine starts an OpenMP worker thread in every run, and `OMP
 Against the plan
 ----------------
 
-The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. In the latest timed run, the mixer's DC, start-up, safe-operating-area and gain items cost 350 s of wall time on two cores at schematic level, and its two fault entries 68 s. The plan's recount of the extracted mixer takes the `conv` deck's cost on the schematic times 4.7. The deck now takes about 12 CPU-seconds at 50 points in each LO period, against about 23 s at 100 points in the same session, so the extracted transient may cost about 55 s on this machine. That is measured when the mixer is first extracted. The two-tone, leakage, noise and IIP2 benches of the plan are not built yet, and none of them has been timed.
+The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. In the latest timed run, the mixer's DC, start-up, safe-operating-area and gain items cost 350 s of wall time on two cores at schematic level, and its two fault entries 68 s. The plan's recount of the extracted mixer takes the `conv` deck's cost on the schematic times 4.7. The deck now takes about 12 CPU-seconds at 50 points in each LO period, against about 23 s at 100 points in the same session, so the extracted transient may cost about 55 s on this machine. That is measured when the mixer is first extracted. The two-tone, IIP2, leakage and match benches now run on the schematic, and the noise benches are not built yet. The plan's lever of 50 points in each LO period does not hold for the `iip3` bench. At 50 points its IIP3 at the cold corner moved by 0.12 dB and its IM3 slope by 0.09 when the step was halved, past the plan's 0.1 dB, and the slope read 3.32 against the row's 3.3. The bench therefore steps at 100 points, and its two levels cost about 3.4 times a `conv` run on the schematic, which the recount of the extracted mixer must carry.

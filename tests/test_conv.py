@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from wesmi import conv
+from wesmi import conv, mixer
 from wesmi.measure import MeasureError, conversion_gain_db, phasor, resample
 
 PERIOD = 1 / conv.LO_HZ
@@ -155,6 +155,24 @@ def test_deck_tokens_give_the_planned_sources_and_window():
     assert float(tokens["conv_step"]) * conv.POINTS_PER_PERIOD == pytest.approx(PERIOD, rel=1e-8)
     with pytest.raises(ValueError):
         conv.deck_values("idle")
+
+
+def test_each_bench_of_the_testbench_takes_its_own_mode_and_source():
+    # The leak decks hold the RF source at zero, and every deck runs one mode
+    for bench in conv.BENCHES:
+        for mode, level in (("demanding", "1.2"), ("relaxed", "0")):
+            tokens = conv.deck_values(mode, bench=bench)
+            assert tokens["mode_level"] == level
+            assert float(tokens["rf_amplitude"]) == (0.0 if bench == "leak" else
+                                                     pytest.approx(0.02, rel=1e-9))
+            assert f"wesmi.{bench}" == tokens["post"]
+    with pytest.raises(ValueError, match="no bench"):
+        conv.deck_values("demanding", bench="noise")
+    for name, (schematic, tokens) in mixer.TESTBENCHES.items():
+        if name.endswith("_relaxed"):
+            assert tokens["mode_level"] == "0", name
+        elif schematic in ("conv_tb", "two_tone_tb"):
+            assert tokens["mode_level"] == "1.2", name
 
 
 def test_main_prints_the_figures_of_a_written_run(tmp_path, capsys):

@@ -30,6 +30,7 @@ MODES = {"demanding": 1.2, "relaxed": 0.0}
 BENCHES = {"conv": ("Conversion gain", "wesmi.conv", True),
            "leak": ("LO-to-RF leakage", "wesmi.leak", False),
            "match": ("RF input match", "wesmi.match", True)}
+
 WAVES = "conv_waves.txt"
 COLUMNS = ("time", "v(if_p)", "v(if_n)", "v(rf_source)", "v(rf)", "v(lo_source_p)",
            "v(lo_source_n)")

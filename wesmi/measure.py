@@ -218,10 +218,10 @@ def return_loss_db(impedance: complex, reference_ohms: float) -> float:
         raise MeasureError("the reference resistance must be positive")
     if not (math.isfinite(impedance.real) and math.isfinite(impedance.imag)):
         raise MeasureError(f"the port impedance reads {impedance!r}, which is no number")
-    reflection = (impedance - reference_ohms) / (impedance + reference_ohms)
-    if reflection == 0:
+    found = reflection(impedance, reference_ohms)
+    if found == 0:
         raise MeasureError("the port is matched exactly, so S11 has no level in dB")
-    return 20 * math.log10(abs(reflection))
+    return 20 * math.log10(abs(found))
 
 
 def reflection(impedance: complex, reference_ohms: float) -> complex:

@@ -18,6 +18,7 @@ SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 CELL = "mixer"
 PORTS = ("rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "mode", "vcc", "gnd")
 
+
 def soa_values(points: int = stimulus.POINTS_PER_PERIOD) -> dict:
     """Return the two-tone tokens of the soa testbench, the iip3 stimulus at its upper level."""
     return {**stimulus.lo_tokens(), **stimulus.tone_tokens(stimulus.UPPER_TONE_DBM),
