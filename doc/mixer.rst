@@ -180,7 +180,7 @@ The two tones sit at 2.400 and 2.410 GHz, each from its own source in series beh
 
 The `iip3` deck steps at one hundredth of an LO period, twice as finely as the other transient benches. The products lie about 58 dB below the tones at -20 dBm, and at 50 points an LO period the cold corner read a slope of 3.32 and 9.16 dBm, against 3.23 and 9.04 dBm at 100 points and 3.24 and 8.98 dBm at 200 points, in prototype runs on 22 December 2026. `tests/test_bench_steps.py` runs the bench at the cold corner with the step halved, where IIP3 must stay within 0.1 dB and the slope within 0.04, and reads 8.98 dBm and 3.237 against 9.04 dBm and 3.233. With the settling doubled it reads 9.08 dBm and 3.210. A slope of 0.04 is the same 0.1 dB of IIP3 spread over the 5 dB between the levels.
 
-The `iip2` deck runs the upper level alone, at 50 points an LO period. The product at 10 MHz reaches the IF only through mismatch in the quad, so it stands 45 to 83 dB below the tones, and its step test on sample 15 reads 30.23 dBm against 30.27 dBm. IIP2 is Pin + Pfund - Pim2 against the weaker of the two tones.
+The `iip2` deck runs the upper level alone, at 50 points an LO period. The product at 10 MHz reaches the differential IF mostly through mismatch, so it stands 45 to 83 dB below the tones, and its step test on sample 15 reads 30.23 dBm against 30.27 dBm. IIP2 is Pin + Pfund - Pim2 against the weaker of the two tones.
 
 The leakage and match benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -412,13 +412,13 @@ The slope is steepest at the cold corner, where the on quad device's collector-b
 
 The leakage at the nominal corners is the simulator's floor, since the matched quad cancels the LO at its emitters. The 10 mismatch samples at tt read -120.0 to -99.2 dB, so the worst sample leaves 59 dB of margin on the schematic. The coupling that the layout adds between the LO and RF routes comes with the mixer layout.
 
-S11 is better than the plan's estimate of about -7 dB except at the fast corner, where the input resistance is lowest. The stretch row is unmet at the tt, fast and cold corners, and it is left unmet, since the binding gain row needs the low input resistance, as the plan decided.
+S11 reads -7.75 to -11.12 dB over the corners, a little better than the plan's estimate of about -7 dB, and is worst at the fast corner, where the input resistance is lowest. The stretch row is unmet at the tt, fast and cold corners, and it is left unmet, since the binding gain row needs the low input resistance, as the plan decided.
 
-IIP2 is set by mismatch. The class-AB input stage puts a large product at 10 MHz into both tails alike, and only the quad's mismatch lets it through to the differential IF. The 40 samples at tt read 30.3 to 68.2 dBm with a median near 44 dBm, and 32 of them fall under the stretch row's 51 dBm. In prototype runs of samples 15 and 2 at both levels on 22 December 2026, the product rose by 1.99 and 2.09 dB per dB between -20 and -15 dBm, and IIP2 read at -20 dBm lay within 0.5 dB of the bench's figure, so the product is of second order and not a settling artefact.
+IIP2 is set by mismatch. Without mismatch the `iip2` deck reads 67.5 dBm at tt, in a prototype run on 22 December 2026, since the differential IF cancels a product that reaches both sides alike. The 40 samples at tt read 30.3 to 68.2 dBm with a median near 44 dBm, and 32 of them fall under the stretch row's 51 dBm. In prototype runs of samples 15 and 2 at both levels on 22 December 2026, the product rose by 1.99 and 2.09 dB per dB between -20 and -15 dBm, and IIP2 read at -20 dBm lay within 0.5 dB of the bench's figure, so the product is of second order and not a settling artefact.
 
-As a second simulation, `tests/test_port_decks.py` holds the running port against an `.ac` analysis at a static LO, both with `lo_p` held high by a DC current and at zero differential LO. At tt the `.ac` gives 25.27 - j7.15 and 25.30 - j7.15 ohm, and the `match` bench 25.30 - j7.12 ohm, with S11 of -9.36, -9.37 and -9.37 dB. The test allows 0.5 ohm and 0.1 dB. The same file runs the `match` deck with a 25 ohm resistor in place of the mixer, which reads 25.000 ohm and a reflection of a third at 180 degrees, so the sense of the port's current is right, and the `leak` deck with a 10 kOhm resistor from `lo_p` to the RF port, which must read within 0.01 dB of a nodal solution by hand. `tests/test_two_tone_deck.py` runs the two-tone decks' stimulus and post on an ideal mixer whose transconductor is x - 4/3 x^3, with a square-law term straight to the IF. It reads 9.970 dBm against 9.973 dBm by hand, with the fundamental's compression counted, and a slope of 2.996, and its IIP2 reads 50.91 dBm against 50.92 dBm by hand.
+As a second simulation, `tests/test_port_decks.py` holds the running port against an `.ac` analysis at a static LO, both with `lo_p` held high by a DC current and at zero differential LO. At tt the `.ac` gives 25.27 - j7.15 and 25.30 - j7.15 ohm, and the `match` bench 25.30 - j7.12 ohm, with S11 of -9.36, -9.37 and -9.37 dB. The test allows 0.5 ohm and 0.1 dB. The same file runs the `match` deck with a 25 ohm resistor in place of the mixer, which reads 25.000 ohm and a reflection of a third at 180 degrees, so the sense of the port's current is right, and the `leak` deck with a 10 kOhm resistor from `lo_p` to the RF port, which reads -49.107 dB, as a nodal solution by hand does, and must stay within 0.01 dB of it. `tests/test_two_tone_deck.py` runs the two-tone decks' stimulus and post on an ideal mixer whose transconductor is x - 4/3 x^3, with a square-law term straight to the IF. It reads 9.970 dBm against 9.973 dBm by hand, with the fundamental's compression counted, and a slope of 2.996, and its IIP2 reads 50.91 dBm against 50.92 dBm by hand.
 
-The fault entry `input_resistors_halved` doubles the rppd units of R1 to R4 and of the replica's two resistors in the sizing, so R1 to R4 halve and the branch currents stay. As row 7 of the design review expected, IIP3 does not fall. It rises by 0.1 to 1.0 dB, so `iip3_demanding` cannot catch the entry, and the miss stays in `signoff/pending`. The design is not moved toward the limit to catch it.
+The fault entry `input_resistors_halved` doubles the rppd units of R1 to R4 and of the replica's two resistors in the sizing, so R1 to R4 halve and the branch currents stay. As row 7 of the design review expected, IIP3 does not fall. It rises by 0.1 to 0.8 dB, so `iip3_demanding` cannot catch the entry, and the miss stays in `signoff/pending`. The design is not moved toward the limit to catch it.
 
 .. list-table::
    :header-rows: 1

@@ -112,23 +112,27 @@ def read_load(text: str) -> float:
     return ohms
 
 
-def measure(waves: dict, load_ohms: float, points: int = POINTS_PER_PERIOD,
-            settle: int = SETTLE_PERIODS) -> dict:
-    """Return the gain in dB, the input resistance and the conversion phase of a run."""
+def window(waves: dict, points: int = POINTS_PER_PERIOD, settle: int = SETTLE_PERIODS) -> tuple:
+    """Resample every column of a run onto the window's exact grid, and return its times."""
     count = WINDOW_PERIODS * points
     start = settle * lo_period()
     step = time_step(points)
-
-    # Resample every column onto the window's exact grid
-    window = {}
+    found = {}
     for name in COLUMNS[1:]:
-        times, window[name] = resample(waves["time"], waves[name], start, step, count)
+        times, found[name] = resample(waves["time"], waves[name], start, step, count)
+    return times, found
+
+
+def measure(waves: dict, load_ohms: float, points: int = POINTS_PER_PERIOD,
+            settle: int = SETTLE_PERIODS) -> dict:
+    """Return the gain in dB, the input resistance and the conversion phase of a run."""
+    times, columns = window(waves, points, settle)
 
     # Read each tone
-    if_phasor = phasor(times, window["v(if_p)"] - window["v(if_n)"], IF_HZ)
-    source = phasor(times, window["v(rf_source)"], RF_HZ)
-    port = phasor(times, window["v(rf)"], RF_HZ)
-    lo = phasor(times, window["v(lo_source_p)"] - window["v(lo_source_n)"], LO_HZ)
+    if_phasor = phasor(times, columns["v(if_p)"] - columns["v(if_n)"], IF_HZ)
+    source = phasor(times, columns["v(rf_source)"], RF_HZ)
+    port = phasor(times, columns["v(rf)"], RF_HZ)
+    lo = phasor(times, columns["v(lo_source_p)"] - columns["v(lo_source_n)"], LO_HZ)
 
     # Use the bench's own RF level, since linear interpolation reads the 2.4 GHz
     # tone slightly low. The window must still show that the deck made it.

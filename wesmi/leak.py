@@ -8,20 +8,15 @@ from pathlib import Path
 import numpy as np
 
 from wesmi import conv
-from wesmi.measure import MeasureError, leakage_db, phasor, resample
+from wesmi.measure import MeasureError, leakage_db, phasor
 from wesmi.stimulus import (LO_DBM, LO_HZ, LO_SOURCE_OHMS, POINTS_PER_PERIOD, SOURCE_OHMS,
-                            lo_period, open_circuit_amplitude, time_step)
+                            open_circuit_amplitude)
 
 
 def measure(waves: dict, points: int = POINTS_PER_PERIOD,
             settle: int = conv.SETTLE_PERIODS) -> dict:
     """Return the power at the LO into the RF source's resistor over the available LO power."""
-    count = conv.WINDOW_PERIODS * points
-    start = settle * lo_period()
-    step = time_step(points)
-    window = {}
-    for name in conv.COLUMNS[1:]:
-        times, window[name] = resample(waves["time"], waves[name], start, step, count)
+    times, window = conv.window(waves, points, settle)
 
     # Take the LO as read, since linear interpolation reads both tones at the
     # LO equally low, and check that the deck made the bench's level

@@ -9,20 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from wesmi import conv
-from wesmi.measure import (MeasureError, input_impedance, phasor, reflection, resample,
-                           return_loss_db)
-from wesmi.stimulus import POINTS_PER_PERIOD, RF_HZ, SOURCE_OHMS, lo_period, time_step
+from wesmi.measure import MeasureError, input_impedance, phasor, reflection, return_loss_db
+from wesmi.stimulus import POINTS_PER_PERIOD, RF_HZ, SOURCE_OHMS
 
 
 def measure(waves: dict, points: int = POINTS_PER_PERIOD,
             settle: int = conv.SETTLE_PERIODS) -> dict:
     """Return S11 in dB and the port impedance at the RF, with the LO running."""
-    count = conv.WINDOW_PERIODS * points
-    start = settle * lo_period()
-    step = time_step(points)
-    window = {}
-    for name in ("v(rf_source)", "v(rf)"):
-        times, window[name] = resample(waves["time"], waves[name], start, step, count)
+    times, window = conv.window(waves, points, settle)
 
     # The port's current is the source resistor's voltage over its resistance
     source = phasor(times, window["v(rf_source)"], RF_HZ)

@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 from wesmi import conv
-from wesmi.measure import MeasureError, iip2_dbm, iip3_fit, phasor, power_db, resample
+from wesmi.measure import MeasureError, iip2_dbm, iip3_fit, phasor, power_db
 from wesmi.stimulus import (LO_HZ, POINTS_PER_PERIOD, SOURCE_OHMS, TONE_CREST_PERIODS,
-                            TONE_LEVELS_DBM, TONES_HZ, UPPER_TONE_DBM, lo_period,
-                            open_circuit_amplitude, time_step, tone_tokens)
+                            TONE_LEVELS_DBM, TONES_HZ, UPPER_TONE_DBM, open_circuit_amplitude,
+                            tone_tokens)
 
 # IF of each tone, and of the products that the benches read. The LO sits
 # below both tones, so each product keeps its RF order at the IF.
@@ -60,12 +60,7 @@ def deck_values(mode: str, bench: str = "iip3", points: int = None,
 
 def read_level(waves: dict, dbm: float, points: int, settle: int = conv.SETTLE_PERIODS) -> dict:
     """Return the IF phasor at every product of one level's window, by frequency in Hz."""
-    count = conv.WINDOW_PERIODS * points
-    start = settle * lo_period()
-    step = time_step(points)
-    window = {}
-    for name in conv.COLUMNS[1:]:
-        times, window[name] = resample(waves["time"], waves[name], start, step, count)
+    times, window = conv.window(waves, points, settle)
 
     # Check that the deck made both tones at this level
     amplitude = open_circuit_amplitude(dbm, SOURCE_OHMS)
