@@ -61,10 +61,18 @@ def tone_phases(peak_periods: int) -> tuple:
     return tuple((90.0 - 360.0 * frequency * crest) % 360.0 for frequency in TONES_HZ)
 
 
-def tone_tokens(dbm: float) -> dict:
-    """Return the two-tone tokens of a testbench at DBM a tone, crests at TONE_CREST_PERIODS."""
+def tone_sources() -> dict:
+    """Return the two tones' frequencies and phases, crests at TONE_CREST_PERIODS."""
     first, second = tone_phases(TONE_CREST_PERIODS)
-    return {"tone_dbm": f"{dbm:g}",
-            "tone_amplitude": f"{open_circuit_amplitude(dbm, SOURCE_OHMS):.10g}",
-            "tone1_hz": f"{TONES_HZ[0]:.10g}", "tone2_hz": f"{TONES_HZ[1]:.10g}",
+    return {"tone1_hz": f"{TONES_HZ[0]:.10g}", "tone2_hz": f"{TONES_HZ[1]:.10g}",
             "tone1_phase": f"{first:.6f}", "tone2_phase": f"{second:.6f}"}
+
+
+def tone_amplitude(dbm: float) -> str:
+    """Return the open-circuit peak voltage of one tone at DBM, as a deck writes it."""
+    return f"{open_circuit_amplitude(dbm, SOURCE_OHMS):.10g}"
+
+
+def tone_tokens(dbm: float) -> dict:
+    """Return the two-tone tokens of a testbench at DBM a tone."""
+    return {**tone_sources(), "tone_dbm": f"{dbm:g}", "tone_amplitude": tone_amplitude(dbm)}

@@ -9,7 +9,7 @@ from wesmi import conv
 from wesmi.measure import MeasureError, iip2_dbm, iip3_fit, phasor, power_db
 from wesmi.stimulus import (LO_HZ, POINTS_PER_PERIOD, SOURCE_OHMS, TONE_CREST_PERIODS,
                             TONE_LEVELS_DBM, TONES_HZ, UPPER_TONE_DBM, open_circuit_amplitude,
-                            tone_tokens)
+                            tone_amplitude, tone_sources)
 
 # IF of each tone, and of the products that the benches read. The LO sits
 # below both tones, so each product keeps its RF order at the IF.
@@ -42,16 +42,13 @@ def deck_values(mode: str, bench: str = "iip3", points: int = None,
     timing = conv.deck_values(mode, points, settle)
     runs = []
     for number, dbm in enumerate(LEVELS[bench], start=1):
-        amplitude = tone_tokens(dbm)["tone_amplitude"]
         runs += [f"* Level {number}, {dbm:g} dBm a tone",
-                 f"alterparam tone = {amplitude}",
+                 f"alterparam tone = {tone_amplitude(dbm)}",
                  "reset",
                  f"tran {timing['conv_step']} {timing['conv_stop']} {timing['conv_start']} "
                  f"{timing['conv_step']}",
                  f"wrdata {WAVES.format(number)} {PROBES}"]
-    tokens = tone_tokens(LEVELS[bench][0])
-    del tokens["tone_amplitude"], tokens["tone_dbm"]
-    return {**timing, **tokens,
+    return {**timing, **tone_sources(),
             "tone_levels": " and ".join(f"{dbm:g}" for dbm in LEVELS[bench]),
             "tone1_ghz": f"{TONES_HZ[0] / 1e9:g}", "tone2_ghz": f"{TONES_HZ[1] / 1e9:g}",
             "tone_crest_periods": str(TONE_CREST_PERIODS),
