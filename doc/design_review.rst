@@ -79,7 +79,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - lv NMOS devices that feed the replica see up to 2.1 V, and a single cascode sees up to 1.8 V.
      - moderate
      - Every lv NMOS drain that leads above about 1.2 V is cascoded by an npn13G2 with its base at VB, and the mode switch sits in the source leg.
-     - The `soa` bench of `signoff/mixer.toml` at 16 points of each corner in both modes, and the Node voltages page. The largest voltage across any lv MOS device is 1.201 V, the 1.2 V `mode` level across the mode inverter MINVN. Row 10 later moved the cascode base from VB to the `iref` pin, and row 18 moved the mode switch to the gate.
+     - The `soa` bench of `signoff/mixer.toml` at the four supply and temperature limits of each corner, 16 points in all, in both modes, and the Node voltages page. The largest voltage across any lv MOS device is 1.201 V, the 1.2 V `mode` level across the mode inverter MINVN. Row 10 later moved the cascode base from VB to the `iref` pin, and row 18 moved the mode switch to the gate.
    * - 9
      - After extraction the short form would cost about 90 CPU-minutes, beyond 60 minutes on two cores.
      - serious
@@ -103,7 +103,7 @@ A later reading of the plan gave five more cases, numbered 10 to 14 in the plan'
      - The bias loop had a zero-current state. With the cascode of the scaled NMOS mirror based at VB, a ramp of the supply and the reference current from 0 V leaves VB and its decoupling uncharged, and every bench started from a solved operating point.
      - serious
      - The cascode bases come from a node that `iref` raises on its own, never from VB, and a bench ramps the supply and the reference current from a zero state in both modes.
-     - The `startup` bench of `signoff/mixer.toml`. The row `startup_relaxed` reads 1.000 at all 16 points of each corner. The row `startup_demanding` reads 0.995 at the slow and cold corners at -40 C, where the 1.0 V `mode` level of row 26 settles slowest, and 1.000 at the other points. The fault entry `cascode_at_vb` puts the cascode base back at VB, and `startup_demanding` then reads 0.037 to 0.040, so the bench sees a dead bias. Both are on the schematic only.
+     - The `startup` bench of `signoff/mixer.toml`. The row `startup_relaxed` reads 1.000 at all 16 points, the four supply and temperature limits of each corner. The row `startup_demanding` reads 0.995 at the slow and cold corners at -40 C, where the 1.0 V `mode` level of row 26 settles slowest, and 1.000 at the other points. The fault entry `cascode_at_vb` puts the cascode base back at VB, and `startup_demanding` then reads 0.037 to 0.040, so the bench sees a dead bias. Both are on the schematic only.
    * - 11
      - The static noise check holds the LO at its peak, where each conducting quad device is a cascode, so a quad noise source that is missing or half size goes unseen.
      - serious
@@ -142,7 +142,7 @@ One reviewer worked the plan, as fixed after the second set of cases, through sh
      - With the cascode bases moved off VB to the `iref` pin, above one diode-connected npn13G2 and the NMOS reference diode, the pin is only 1.12 V with fast models at 85 C. The NMOS drain falls to 0.4 V, and the cascode sees 1.6 V in the relaxed mode, over the 1.5 V limit.
      - serious
      - An rppd between the `iref` pin and the diode raises the cascode bias. With the plan's 13 kOhm, this schematic's cascode read 1.474 V at DC in an earlier run at the fast corner, 85 C and 2.625 V in the relaxed mode, and the mode step adds about 0.06 V for a moment. RREF is therefore 17.9 kOhm (0.5 by 34.5 um of rppd). It raises the pin to 1.70 V at the cold corner and leaves the reference source 0.67 V of headroom at 2.375 V.
-     - The rows `vce_max` and `mos_lv_max` on the `soa` bench at 16 points of each corner, and the node-voltage table of the Node voltages page. The worst cascode voltage at an operating point is 1.386 V on QC1, in the relaxed mode at the fast corner, 85 C and 2.625 V. The worst collector-emitter voltage of the block is 1.448 V on QC1 at the same point, during the step from the relaxed into the demanding mode.
+     - The rows `vce_max` and `mos_lv_max` on the `soa` bench at the four supply and temperature limits of each corner, 16 points in all, and the node-voltage table of the Node voltages page. The worst cascode voltage at an operating point is 1.386 V on QC1, in the relaxed mode at the fast corner, 85 C and 2.625 V. The worst collector-emitter voltage of the block is 1.448 V on QC1 at the same point, during the step from the relaxed into the demanding mode.
    * - 16
      - The npn13G2 is a VBIC model whose collector and base shot sources sit at the internal emitter node, inside its emitter resistance. Sources at the external terminals count the collector shot noise about 1.8 times too strongly in a balanced quad, and ngspice 45 places the thermal noise of `rbp` across the emitter resistance. Two injectors, one right and one wrong, gave the same total within 0.5 dB, so the totals alone cannot accept a sizing.
      - serious
@@ -251,7 +251,7 @@ One reviewer worked the schematic as built after the gain bench, with ngspice de
      - At the cold corner in the demanding mode, with the 0 dBm LO and two tones at 2.400 and 2.410 GHz, the on quad device's base reached `lo_cm` (2.22 V) plus 0.43 V while `if_p` swung down to 1.77 V. Its collector-base junction was forward biased by 0.63 V at -30 dBm a tone and by 0.82 V at -15 dBm, past the plan's 0.6 V, and the IM3 slope between -20 and -15 dBm a tone read 3.63 against the row's 2.7 to 3.3. IIP3 read at -15 dBm alone fell to +7.8 dBm, so the IIP3 row hid the fault. MP3, which feeds the LO common-mode replica, had only 0.135 to 0.165 V across it at cold, which pinned `lo_cm` near VCC less 0.155 V.
      - serious
      - The LO bias resistors RBP and RBN went from 2.2 kOhm to 44 ohm (rppd 4.5 by 0.5 um), which divides the LO to about 0.19 V peak at each quad base at the cold corner, against 0.43 V before. The LO common-mode replica resistor RM went from 5.0 to 4.25 kOhm (0.5 by 8 um), which lowers `lo_cm` by about 0.07 V and takes MP3 out of triode, with 0.22 V across it at cold against 0.125 V of saturation voltage, where it had 0.155 V before. The `soa` bench now applies the two tones at -15 dBm each with the 0 dBm LO, from a settled operating point up to 80 LO periods, past the envelope's crest at 60, and `wesmi.soa` reports `vbc_forward_max_v`, the quad's largest collector-base forward bias. The review's own suggestion, about 0.29 V at the bases and `lo_cm` 88 mV lower, still read 0.607 V at cold in a prototype run. A 60 ohm bias resistor with `lo_cm` about 0.11 V lower read 0.551 V at cold, but put 1.485 V across the quad at the fast corner, 85 C and 2.625 V under the tones. The common mode therefore came down by only 0.07 V, and the swing went lower than the review proposed. The Micromixer page lists the attempts.
-     - `tests/test_bench_steps.py` holds `vbc_forward_max_v` to 0.6 V at -40 C and 2.375 V at the tt, fast and cold corners, where it reads 0.486, 0.400 and 0.566 V. In the signoff run the `soa` bench prints it at all 16 points of each corner, at most 0.566 V at the slow and cold corners, -40 C and 2.375 V, though no locked row judges it. `tests/test_soa.py` holds the figure's measurement, and `tests/test_mixer.py` the tones' crest, stop and step. The row itself is judged by the IM3 slope of the `iip3` bench between -20 and -15 dBm a tone, which reads 3.23 at cold and 3.06 to 3.16 at the other corners in the signoff run of 22 December 2026, against the row's 2.7 to 3.3. At 50 points an LO period the cold corner read 3.32, so the bench steps at 100 points, which its step test holds. The noise figure recheck comes with the noise bench issue.
+     - The locked row `quad_forward_bias_max`, which row 27 added, holds `vbc_forward_max_v` to 0.6 V at all 16 points, the four supply and temperature limits of each corner. It reads at most 0.566 V, at the slow and cold corners, -40 C and 2.375 V. `tests/test_soa.py` holds the figure's measurement, and `tests/test_mixer.py` the tones' crest, stop and step. The row itself is judged by the IM3 slope of the `iip3` bench between -20 and -15 dBm a tone, which reads 3.23 at cold and 3.06 to 3.16 at the other corners in the signoff run of 22 December 2026, against the row's 2.7 to 3.3. At 50 points an LO period the cold corner read 3.32, so the bench steps at 100 points, which its step test holds. The noise figure recheck comes with the noise bench issue.
    * - 25
      - The start-up bench ramped the supply over 545 ns. A 200 ns ramp puts 2.29 V across Q5 and a 100 ns ramp 2.62 V, for 170 to 180 ns, while the quad carries no current.
      - minor

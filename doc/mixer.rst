@@ -290,7 +290,7 @@ These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on 
 
 Against the same run before the repairs for the cold corner, the current rows moved by 0.06 mA and 0.002 or less, since the bias was not touched. `startup_demanding` fell from 1.000 to 0.995, because the bench now steps `mode` to its least high level of 1.0 V, where MPASS passes the gate line slowly at the slow and cold corners. `vce_max` fell from 1.460 V during the ramp to 1.448 V at the mode step, because the 2 us ramp no longer lifts the quad above its operating points. The gain rows fell by 0.1 to 0.2 dB with the smaller LO swing, as the section on conversion gain below shows.
 
-The `soa` bench also prints the quad's collector-base forward bias, which no locked row judges. The project holds it to 0.6 V, the forward bias that the kit's model carries without a loss of current gain, in `tests/test_bench_steps.py` at -40 C and 2.375 V of the tt, fast and cold corners. The signoff run prints it at all 16 points of each corner.
+The `soa` bench also prints the quad's collector-base forward bias, which the locked row `quad_forward_bias_max` holds to 0.6 V, the forward bias that the kit's model carries without a loss of current gain. `signoff` judges it at the four supply and temperature limits of every corner, 16 points in all. The table below gives each point from the signoff run of 22 December 2026 that brought the row in. The worst point is 0.566 V at -40 C and 2.375 V with the slow models, which the cold corner shares.
 
 .. list-table::
    :header-rows: 1

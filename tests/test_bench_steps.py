@@ -35,11 +35,6 @@ GAIN_POINT = ("fast", 85, None)
 SOA_POINT = ("fast", 85, 2.625)
 COLD_POINT = ("cold", -40, 2.375)
 
-# The quad's forward bias is largest cold and at the low supply, where the LO
-# common mode is highest and the IF outputs lowest. The slow corner shares the
-# cold corner's models there.
-FORWARD_POINTS = (("tt", -40, 2.375), ("fast", -40, 2.375), COLD_POINT)
-
 # The IM3 slope is steepest at the cold corner. Leakage and IIP2 are set by
 # mismatch, so their checks run on the worst sample of the signoff run of
 # 22 December 2026 (sample 9 for leakage, 15 for IIP2).
@@ -144,7 +139,6 @@ def runs(tmp_path_factory, kit):
     limits = corners.read_corners(LIMITS)
     leak_sample, iip2_sample = (corners.header(limits, "tt", kit.models, seed=seed, mismatch=True)
                                 for seed in (LEAK_SEED, IIP2_SEED))
-    forward = {point[0]: header_at(kit, *point) for point in FORWARD_POINTS}
     benches = build / "benches"
     folder = build / "runs"
     jobs = {
@@ -172,9 +166,6 @@ def runs(tmp_path_factory, kit):
         "iip2_half": (two_tone_figures, folder / "iip2_half", iip2_half, iip2_sample, "iip2",
                       2 * points, settle),
     }
-    for corner, header in forward.items():
-        jobs[f"forward_{corner}"] = (soa_figures, folder / f"forward_{corner}", build,
-                                      benches / "soa.sp", header)
 
     # Run one ngspice a core, each in its own folder
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
@@ -220,9 +211,3 @@ def test_return_loss_holds_with_the_step_halved(runs):
 def test_iip2_holds_with_the_step_halved_on_a_mismatch_sample(runs):
     assert disagreements(runs["iip2"], runs["iip2_half"], IIP2_TOLERANCES) == []
 
-
-@pytest.mark.parametrize("corner", [point[0] for point in FORWARD_POINTS])
-def test_quad_forward_bias_stays_within_the_limit_cold_at_the_low_supply(runs, corner):
-    figure = runs[f"forward_{corner}"]["vbc_forward_max_v"]
-    print(f"quad forward bias at {corner}, -40 C and 2.375 V: {figure:.4f} V")
-    assert soa.forward_bias_within(figure)
