@@ -182,9 +182,11 @@ Inside a guard ring, the ring encloses both rows. `draw` returns the HBT row's A
      - Emitter count of every npn13G2 unit, 1 to 10
    * - `resistor_width`
      - 2.0
-     - Width of each rppd unit in um, 0.5 to 50
+     - Width of each rppd unit in um, from 0.5 to 1.85 Nx + 2.95, which is 4.8 at Nx = 1, 6.65 at Nx = 2, 10.35 at Nx = 4 and 21.45 at Nx = 10
 
 The sizes are refused with a message that names the key when the ratio or the unit count is not a whole number of 1 or more, when the degeneration is not a positive number, and when no count of rppd units that fits under an HBT unit can make it. With the default pitch that range is 24.95 ohm to about 32 kohm at two units of Q2. Units of Nx = 1 leave room for only one 2 um rppd under each HBT unit, so they cannot make 30 ohm.
+
+A resistor wider than one unit's pitch allows is refused under `resistor_width`, and the message gives the widest width for that Nx. One rppd unit under each HBT unit needs its width, its outline of 0.2 um on each side and the 0.6 um gap to its neighbour, so the widest is the pitch less 1.0 um. The pitch is 5.8 um at Nx = 1 and grows by 1.85 um for each further emitter. A mirror at the widest width for Nx = 1, 2 and 4, one unit of Q2 at ratio 1 with 1151.38 ohm in a 0.695 um ring at 1.01 um, passed DRC, LVS and extraction in a scratch configuration (`signoff run --only drc,lvs,pex`, 22 December 2026).
 
 Cells
 ~~~~~

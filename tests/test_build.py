@@ -74,6 +74,9 @@ REFUSED = [
     ('primitive = "rppd_array"\nguard_ring = { spacing = 1.0 }', "guard_ring is refused"),
     ('primitive = "hbt_quad"\nguard_ring = { spacing = 1.0 }\nlo_route = { length = 5.0, bends = 2 }',
      "lo_route.length = 5.0 is too short"),
+    ('primitive = "hbt_mirror"\nratio = 1\nunits = 1\nnx = 1\ndegeneration = 1151.38\n'
+     'resistor_width = 4.925\nguard_ring = { spacing = 1.01, ring = 0.695 }',
+     "resistor_width = 4.925 is wider than 4.8 um"),
 ]
 
 
@@ -87,3 +90,30 @@ def test_refusal_names_the_cell_and_the_key_and_exits_2(tmp_path, entry, words):
     assert result.returncode == 2, result.stderr
     assert "Traceback" not in result.stderr
     assert f"build: [swept] {words}" in result.stderr
+
+
+# Widest rppd unit that fits one under each npn13G2 unit: the pitch less two
+# outlines of 0.2 um and the 0.6 um gap between neighbours
+WIDEST = [(1, 4.8), (2, 6.65), (4, 10.35)]
+
+
+def swept_mirror(nx, width):
+    return {"primitive": "hbt_mirror", "ratio": 1, "units": 1, "nx": nx, "degeneration": 1151.38,
+            "resistor_width": width, "guard_ring": {"spacing": 1.01, "ring": 0.695}}
+
+
+@pytest.mark.parametrize("nx, widest", WIDEST)
+def test_widest_resistor_builds_and_one_grid_step_wider_is_refused(tmp_path, kit, nx, widest):
+    print(f"building a mirror of Nx = {nx} with {widest} um resistors")
+    _, spice = build_cell("widest", swept_mirror(nx, widest), kit, tmp_path)
+    assert f"rppd w={widest:g}u" in spice.read_text()
+
+    wider = round(widest + 0.005, 3)
+    print(f"refusing {wider} um")
+    with pytest.raises(SizingError) as error:
+        build_cell("wider", swept_mirror(nx, wider), kit, tmp_path)
+    assert error.value.key == "resistor_width"
+    assert str(error.value).startswith(f"[wider] resistor_width = {wider} is wider than {widest:g} um, "
+                                       f"the widest rppd unit that fits")
+    assert f"npn13G2 units of Nx = {nx}" in str(error.value)
+

@@ -102,6 +102,11 @@ class HbtMirror:
 
         # Fit the resistor units of each HBT unit within its pitch
         pitch = self.hbt_pitch()
+        widest = self.widest_resistor()
+        if snap(self.resistor_width * 1000) > widest:
+            raise SizingError(f"resistor_width = {self.resistor_width} is wider than {widest / 1000:g} um, "
+                              f"the widest rppd unit that fits the {pitch / 1000:g} um pitch of "
+                              f"npn13G2 units of Nx = {self.nx}", "resistor_width")
         footprint = snap(self.resistor_width * 1000) + 2 * RESISTOR_OUTLINE
         limit = pitch // (footprint + RESISTOR_GAP)
         self.per_unit, self.length = resistor_unit(self.degeneration, self.units,
@@ -112,6 +117,10 @@ class HbtMirror:
     def hbt_pitch(self) -> int:
         """Pitch of npn13G2 units that share their PCell rings, in nm."""
         return NPN_ACTIV + NPN_ACTIV_STEP * (self.nx - 1) - pcell.NPN_RING
+
+    def widest_resistor(self) -> int:
+        """Width of the widest rppd unit that fits one under each npn13G2 unit, in nm."""
+        return self.hbt_pitch() - 2 * RESISTOR_OUTLINE - RESISTOR_GAP
 
     @property
     def unit_ohms(self) -> float:
