@@ -117,3 +117,27 @@ def test_widest_resistor_builds_and_one_grid_step_wider_is_refused(tmp_path, kit
                                        f"the widest rppd unit that fits")
     assert f"npn13G2 units of Nx = {nx}" in str(error.value)
 
+
+def run_build(path, build):
+    print(f"building {path.name}")
+    return subprocess.run([sys.executable, "-m", "wesmi.build", str(path), "--build", str(build)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def test_sizing_file_that_is_not_utf8_is_refused_by_position(tmp_path):
+    # Write a Latin-1 e acute into a comment on the second line
+    path = tmp_path / "latin1.toml"
+    path.write_bytes(b'[unit]\n# caf\xe9 unit\nprimitive = "hbt_unit"\nnx = 1\n')
+    result = run_build(path, tmp_path / "build")
+    assert result.returncode == 2, result.stderr
+    assert "Traceback" not in result.stderr
+    assert (f"build: cannot read sizing file {path}: byte 0xe9 at offset 12 (line 2, column 6) "
+            "is not UTF-8") in result.stderr
+
+
+def test_sizing_file_with_the_same_letter_in_utf8_builds(tmp_path):
+    path = tmp_path / "utf8.toml"
+    path.write_bytes(b'[unit]\n# caf\xc3\xa9 unit\nprimitive = "hbt_unit"\nnx = 1\n')
+    result = run_build(path, tmp_path / "build")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / "netlist" / "unit.spice").is_file()

@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -48,6 +49,33 @@ def test_missing_and_garbled_sizing_files_are_refused(tmp_path):
     garbled.write_text("[quad\nnx = 2\n")
     with pytest.raises(SizingError, match="cannot read"):
         mixer.read_sizing(garbled)
+
+
+def run_mixer(path, build):
+    print(f"netlisting {path.name}")
+    return subprocess.run([sys.executable, "-m", "wesmi.mixer", str(path), "--build", str(build)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
+def test_sizing_file_that_is_not_utf8_is_refused_as_the_other_refusals_are(tmp_path):
+    # Add a comment with a Latin-1 e acute at the top of a copy of the default sizing
+    path = tmp_path / "latin1.toml"
+    path.write_bytes(b"# caf\xe9 trial\n" + SIZING.read_bytes())
+    result = run_mixer(path, tmp_path / "build")
+    assert "Traceback" not in result.stderr
+    assert (f"mixer: cannot read sizing file {path}: byte 0xe9 at offset 5 (line 1, column 6) "
+            "is not UTF-8") in result.stderr
+
+    # Check the exit code is the one of a missing file's refusal
+    absent = run_mixer(tmp_path / "absent.toml", tmp_path / "build")
+    assert "mixer: cannot read sizing file" in absent.stderr
+    assert result.returncode == absent.returncode == 1
+
+
+def test_sizing_file_with_the_same_letter_in_utf8_is_read(tmp_path):
+    path = tmp_path / "utf8.toml"
+    path.write_bytes("# café trial\n".encode() + SIZING.read_bytes())
+    assert mixer.read_sizing(path) == mixer.read_sizing(SIZING)
 
 
 def test_unknown_and_missing_keys_are_refused(tmp_path):

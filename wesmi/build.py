@@ -4,7 +4,6 @@ import argparse
 import dataclasses
 import importlib
 import sys
-import tomllib
 from pathlib import Path
 
 from wesmi import kit as kits
@@ -13,7 +12,7 @@ from wesmi.pcell import PCellError
 from wesmi.primitives.guard_ring import GuardRing, enclose, ringed_netlist
 from wesmi.primitives.lo_route import LoRoute
 from wesmi.primitives.wiring import snap
-from wesmi.sizing import SizingError
+from wesmi.sizing import SizingError, read_toml
 
 # Primitive classes by the name that a sizing file gives, each in its own module. The LO
 # route is no group of its own: a sizing entry adds it to a ringed group with its lo_route key.
@@ -23,10 +22,7 @@ LO_PORTS = ("lo_p", "lo_n")
 
 
 def read_sizing(path: Path) -> dict:
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read sizing file {path}: {error}") from error
+    data = read_toml(path)
     if not data:
         raise SizingError(f"sizing file {path} names no cell")
     for name, entry in data.items():

@@ -6,13 +6,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from wesmi import conv, stimulus, two_tone
 from wesmi.pcell import cmim_farads, rppd_ohms
 from wesmi.primitives.hbt_quad import ROWS as QUAD_ROWS
-from wesmi.sizing import SizingError
+from wesmi.sizing import SizingError, read_toml
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 CELL = "mixer"
@@ -112,10 +111,7 @@ def check_table(table: dict, schema: dict, where: str):
 
 
 def read_sizing(path) -> dict:
-    try:
-        sizing = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read sizing file {path}: {error}") from error
+    sizing = read_toml(path)
     check_table(sizing, SCHEMA, str(path))
 
     # Hold the quad to the units that the schematic and the quad primitive draw

@@ -1,5 +1,8 @@
 """Sizing refusals"""
 
+import tomllib
+from pathlib import Path
+
 from wesmi import pcell
 
 
@@ -12,6 +15,29 @@ class SizingError(ValueError):
     def __init__(self, message: str, key: str | None = None):
         super().__init__(message)
         self.key = key
+
+
+def read_toml(path) -> dict:
+    """Return the tables of sizing file PATH, refusing one that can't be read, decoded or parsed."""
+    try:
+        raw = Path(path).read_bytes()
+    except OSError as error:
+        raise SizingError(f"cannot read sizing file {path}: {error}") from error
+
+    # Name the first byte that is not UTF-8 by its offset, line and column
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line_start = raw.rfind(b"\n", 0, error.start) + 1
+        line = raw.count(b"\n", 0, error.start) + 1
+        column = len(raw[line_start:error.start].decode("utf-8")) + 1
+        raise SizingError(f"cannot read sizing file {path}: byte 0x{raw[error.start]:02x} at offset "
+                          f"{error.start} (line {line}, column {column}) is not UTF-8") from error
+
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"cannot read sizing file {path}: {error}") from error
 
 
 def kit_values(device: str, keyed: dict) -> dict:
