@@ -262,6 +262,25 @@ def test_one_sizing_file_drives_the_netlist(tmp_path):
     assert "w=10u l=4u ng=5" in device(netlist, "XM2")
 
 
+def test_changed_key_of_a_copied_sizing_reaches_the_netlist_and_the_conv_deck(tmp_path, built):
+    # Check the default load first, so that the new width can't be there already
+    default = (built / "netlist" / "mixer.spice").read_text()
+    assert "rppd w=2u l=1.275u" in device(default, "XRLPA")
+
+    print("netlisting a copy of the default sizing with load.w = 2.4")
+    sizing = edited(tmp_path, "[load]\nw = 2.0\n", "[load]\nw = 2.4\n")
+    mixer.build(sizing, tmp_path / "build")
+    netlist = (tmp_path / "build" / "netlist" / "mixer.spice").read_text()
+    for name in ("XRLPA", "XRLPB", "XRLNA", "XRLNB"):
+        assert "rppd w=2.4u l=1.275u" in device(netlist, name)
+    assert "rppd w=2.5u l=0.655u" in device(netlist, "XR1A")
+
+    # Check the conv deck's replica load, which sets its load_ohm, took it too
+    deck = (tmp_path / "build" / "benches" / "conv.sp").read_text()
+    for name in ("XRREPA", "XRREPB"):
+        assert "rppd w=2.4u l=1.275u" in device(deck, name)
+
+
 @pytest.mark.parametrize("text, message", [
     ("* nothing\n", "no .subckt mixer"),
     (".subckt mixer rf lo_n lo_p if_p if_n iref mode vcc gnd\n.ends\n", "ports are"),
