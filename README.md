@@ -67,6 +67,34 @@ The builder refuses a size it can't draw and exits with code 2. The message name
 
 `sizing/default.toml` sizes the mixer by its parts, such as the input stage, the loads and the mirrors, and `python3 -m wesmi.mixer sizing/default.toml` netlists it. `doc/mixer.rst` lists its keys.
 
+## Trying a mixer sizing
+
+You can rerun the mixer on a sizing of your own and leave the signed-off one alone. Copy the default sizing, change the keys that you want to try, and netlist the copy.
+
+```
+cp sizing/default.toml sizing/trial.toml
+make netlists MIXER_SIZING=sizing/trial.toml
+```
+
+`make netlists` writes the mixer's netlist to `build/netlist/mixer.spice` and its bench decks to `build/benches/`, which are the paths that `signoff/mixer.toml` names, so `signoff` simulates your copy from then on. If the mixer refuses the copy, make stops with an error and the previous sizing's netlist stays in `build/`, so check that make ended cleanly before you simulate. Run one bench at one corner first, and then the whole configuration.
+
+```
+signoff sim signoff/mixer.toml conv --schematic --corner tt
+signoff run signoff/mixer.toml
+```
+
+`signoff sim` prints the bench's figures and the rows that they feed. The `conv` bench at tt runs at 27, -40 and 85 C and on 10 mismatch samples. For example, a copy with `load.w = 2.4` read a load of 166.6 ohm and a gain of 0.535 dB at tt, against 199.8 ohm and 1.320 dB for the default, which is the -0.79 dB that the ratio of the loads predicts (`signoff sim signoff/mixer.toml conv --schematic --corner tt`, 22 December 2026).
+
+The whole run holds every row of the specification. Its fault entries build their own copy of the project with `make netlists`, so they plant each fault in `sizing/default.toml` and not in your copy. When you are done, run `make netlists` again to put the default sizing back in `build/`.
+
+The times below were taken on 22 December 2026 on an unchanged copy of `sizing/default.toml`, on an 8-core machine that was running other work at the same time. Each command was pinned to two cores with `taskset -c 6,7`, so expect them to differ on your machine.
+
+| Step | Wall time | CPU time | Result |
+|---|---|---|---|
+| `make netlists MIXER_SIZING=sizing/trial.toml` | 1.6 s | 1.3 s | The netlist and 11 bench decks |
+| `signoff sim signoff/mixer.toml conv --schematic --corner tt` | 46 s | 86 s | 13 runs of the `conv` bench |
+| `signoff run signoff/mixer.toml` | 725 s | 1117 s | SIGNOFF OPEN, with 575 s in the spec item and 150 s in the fault entries |
+
 ## Repository
 
 | Path | Contents |
