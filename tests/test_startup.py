@@ -10,8 +10,10 @@ from wesmi.startup import StartupError
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def log(ramp_demanding=1.0, step_demanding=1.0, ramp_relaxed=1.0, step_relaxed=1.0):
-    return (f"ramp_relaxed = {ramp_relaxed}\nstep_demanding = {step_demanding}\n"
+def log(ramp_demanding=1.0, step_demanding=1.0, ramp_relaxed=1.0, step_relaxed=1.0,
+        idd_demanding=3.66, idd_relaxed=1.58):
+    return (f"idd_op_demanding_ma = {idd_demanding}\nidd_op_relaxed_ma = {idd_relaxed}\n"
+            f"ramp_relaxed = {ramp_relaxed}\nstep_demanding = {step_demanding}\n"
             f"ramp_demanding = {ramp_demanding}\nstep_relaxed = {step_relaxed}\n")
 
 
@@ -25,12 +27,27 @@ def run(tmp_path, text, capsys):
 
 
 def test_logged_deck_gives_both_ratios(tmp_path, capsys):
+    # The log is the deck's own at tt, 27 C and 2.5 V. Both demanding readings
+    # are 0.999995 and both relaxed readings 1, over 3.65789 and 1.57849 mA.
     code, figures, _ = run(tmp_path, (CASES / "startup_run.log").read_text(), capsys)
     assert code == 0
+    assert figures == {"ratio_demanding": pytest.approx(0.999995),
+                       "ratio_relaxed": pytest.approx(1.0)}
+    assert startup.read_currents((CASES / "startup_run.log").read_text()) == {
+        "demanding": pytest.approx(3.65789), "relaxed": pytest.approx(1.57849)}
+
+
+def test_a_log_of_the_deck_without_its_currents_fails(tmp_path, capsys):
+    # An earlier deck's log holds the ratios but not the operating-point currents
+    text = (CASES / "startup_run_without_currents.log").read_text()
+    readings = startup.read_log(text)
     # The step into demanding reads 0.99999 against 1 after the ramp, and the
     # relaxed ramp 1.00001 against 0.999988 after the step.
-    assert figures == {"ratio_demanding": pytest.approx(0.99999),
-                       "ratio_relaxed": pytest.approx(0.999988)}
+    assert startup.worst(readings, "demanding")[0] == pytest.approx(0.99999)
+    assert startup.worst(readings, "relaxed")[0] == pytest.approx(0.999988)
+    code, figures, err = run(tmp_path, text, capsys)
+    assert code == 1 and not figures
+    assert "no idd_op_demanding_ma, idd_op_relaxed_ma" in err
 
 
 @pytest.mark.parametrize("readings, mode, expected", [
@@ -73,7 +90,48 @@ def test_missing_and_garbled_readings_fail(tmp_path, capsys, text, message):
     assert message in err
 
 
+@pytest.mark.parametrize("mode", ["demanding", "relaxed"])
+@pytest.mark.parametrize("current, passes", [(0.501, True), (0.499, False)])
+def test_an_operating_point_just_past_the_floor_fails(tmp_path, capsys, mode, current, passes):
+    print(f"{mode} operating point at {current} mA against {startup.IDD_FLOOR_MA} mA")
+    code, figures, err = run(tmp_path, log(**{f"idd_{mode}": current}), capsys)
+    if passes:
+        assert code == 0
+        assert figures == {"ratio_demanding": 1.0, "ratio_relaxed": 1.0}
+    else:
+        assert code == 1 and not figures
+        assert f"the {mode} operating point draws {current:g} mA" in err and "dead" in err
+
+
+def test_the_dead_operating_point_of_the_review_fails(tmp_path, capsys):
+    # An opened LO coupling array left the deck's operating point with almost
+    # no current, and its ratio read -1.97e17
+    text = log(ramp_demanding=-1.97e17, idd_demanding=1.86e-17)
+    code, figures, err = run(tmp_path, text, capsys)
+    assert code == 1 and not figures
+    assert "demanding operating point draws 1.86e-17 mA" in err
+
+
+@pytest.mark.parametrize("text, message", [
+    (log().replace("idd_op_relaxed_ma = 1.58\n", ""), "no idd_op_relaxed_ma"),
+    (log().replace("idd_op_demanding_ma = 3.66\n", ""), "no idd_op_demanding_ma"),
+    (log().replace("idd_op_demanding_ma = 3.66", "idd_op_demanding_ma = 3.66mA"), "no number"),
+    (log(idd_relaxed="nan"), "idd_op_relaxed_ma is not a number"),
+    (log(idd_demanding="inf"), "not finite"),
+    (log(idd_relaxed="-inf"), "not finite"),
+    (log(idd_demanding=-3.66), "draws -3.66 mA"),
+    (log() + "idd_op_relaxed_ma = 0.01\n", "more than once"),
+    (log(ramp_relaxed="inf"), "not finite"),
+])
+def test_missing_garbled_or_dead_currents_fail(tmp_path, capsys, text, message):
+    code, figures, err = run(tmp_path, text, capsys)
+    assert code == 1 and not figures
+    assert message in err
+
+
 def test_missing_log_fails(tmp_path, capsys):
     assert startup.main(["--log", str(tmp_path / "absent.log")]) == 1
     with pytest.raises(StartupError):
         startup.read_log("ramp_demanding = 1\n")
+    with pytest.raises(StartupError):
+        startup.read_currents("idd_op_demanding_ma = 3.66\n")

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Start-up from a zero state. The supply, the reference current and the mode level ramp together over the least supply ramp time of {{ramp_us}} us, the block settles for {{settle_count}} decoupling time constants, and then the mode steps to the other level. The mode's high level is the least one of the port table, {{mode_high}} V, and each reading is taken over the operating-point current at the 1.2 V logic level. wesmi.startup reports each mode's reading farthest from one.} -720 -260 0 0 0.35 0.35 {}
+T {Start-up from a zero state. The supply, the reference current and the mode level ramp together over the least supply ramp time of {{ramp_us}} us, the block settles for {{settle_count}} decoupling time constants, and then the mode steps to the other level. The mode's high level is the least one of the port table, {{mode_high}} V, and each reading is taken over the operating-point current at the 1.2 V logic level. The deck prints both operating-point currents, and wesmi.startup refuses one under its floor as a dead operating point and reports each mode's reading farthest from one.} -720 -260 0 0 0.35 0.35 {}
 C {vsource.sym} -700 0 0 0 {name=Vcc value="dc \{vdd\} pwl(0 0 {{ramp}} \{vdd\})" savecurrent=false}
 C {isource.sym} -600 0 0 0 {name=Iref value="dc 20u pwl(0 0 {{ramp}} 20u)"}
 C {vsource.sym} -500 0 0 0 {name=Vmode value="dc \{mode_op\} pwl(0 0 {{ramp}} \{mode_start\} {{t_mode}} \{mode_start\} {{t_mode_end}} \{{{mode_high}} - mode_start\})" savecurrent=false}
@@ -46,10 +46,14 @@ C {code_shown.sym} -720 200 0 0 {name=control only_toplevel=false value="
 * Operating points of both modes at the logic levels
 op
 let idd_op_demanding = i(vcc)
+let idd_op_demanding_ma = -1000 * i(vcc)
+echo \\"idd_op_demanding_ma = $&idd_op_demanding_ma\\"
 alterparam mode_op = 0
 reset
 op
 let idd_op_relaxed = i(vcc)
+let idd_op_relaxed_ma = -1000 * i(vcc)
+echo \\"idd_op_relaxed_ma = $&idd_op_relaxed_ma\\"
 
 * Relaxed ramp from a zero state, then a step to the demanding mode
 tran {{tran_step}} {{t_stop}} uic
