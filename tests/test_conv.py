@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from wesmi import conv, mixer
-from wesmi.measure import MeasureError, conversion_gain_db, phasor, resample
+from wesmi.measure import MeasureError, conversion_gain_db, phasor, resample, return_loss_db
 
 PERIOD = 1 / conv.LO_HZ
 HAND_MATCHED = 10 * math.log10(32 / math.pi ** 2 * (50 / 100) ** 2)
@@ -40,7 +40,7 @@ def ideal_mixer(rin=50.0, load=200.0, sense=1.0, sideband="low", points=100, per
             "v(lo_source_p)": lo_amplitude * lo, "v(lo_source_n)": -lo_amplitude * lo}
 
 
-def write_run(folder, waves, log="load_ohm = 200\n"):
+def write_run(folder, waves, log="load_ohm = 200\nreplica_current_ma = 1.5\n"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(log)
     rows = np.column_stack([waves[name] for name in conv.COLUMNS])
@@ -191,6 +191,12 @@ def test_main_prints_the_figures_of_a_written_run(tmp_path, capsys):
     ("load_ohm = abc\n", "no number"),
     ("load_ohm = 0\n", "no resistance"),
     ("load_ohm = -200\n", "no resistance"),
+    ("load_ohm = 200\n", "replica_current_ma 0 times"),
+    ("load_ohm = 200\nreplica_current_ma = 1.5\nreplica_current_ma = 1.5\n", "2 times"),
+    ("load_ohm = 200\nreplica_current_ma = 1.5mA\n", "no number"),
+    ("load_ohm = 200\nreplica_current_ma = nan\n", "no finite current"),
+    ("load_ohm = 200\nreplica_current_ma = inf\n", "no finite current"),
+    ("load_ohm = 200\nreplica_current_ma = -1.5\n", "dead"),
 ])
 def test_a_missing_or_garbled_load_fails(tmp_path, capsys, log, message):
     write_run(tmp_path, ideal_mixer(), log=log)
@@ -222,3 +228,116 @@ def test_a_waveform_that_ends_inside_the_window_fails(tmp_path, capsys):
     write_run(tmp_path, ideal_mixer(periods=conv.SETTLE_PERIODS + 100))
     assert conv.main(["--mode", "demanding", "--folder", str(tmp_path)]) == 1
     assert "covers" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("current, passes", [(0.201, True), (0.199, False)])
+def test_a_replica_current_just_past_the_floor_fails(tmp_path, capsys, current, passes):
+    print(f"replica at {current} mA against {conv.REPLICA_FLOOR_MA} mA")
+    write_run(tmp_path, ideal_mixer(), log=f"load_ohm = 200\nreplica_current_ma = {current}\n")
+    code = conv.main(["--mode", "relaxed", "--folder", str(tmp_path)])
+    out = capsys.readouterr()
+    if passes:
+        assert code == 0 and "gain_relaxed_db = " in out.out
+    else:
+        assert code == 1 and " = " not in out.out
+        assert f"carries {current:g} mA" in out.err and "dead" in out.err
+
+
+def test_a_dead_operating_point_fails_whatever_load_it_gives(tmp_path, capsys):
+    # A replica without current gives its drop over nearly nothing, here a
+    # plausible 200 ohm from 2 pV over 1e-11 mA
+    write_run(tmp_path, ideal_mixer(), log="load_ohm = 200\nreplica_current_ma = 1e-11\n")
+    assert conv.main(["--mode", "demanding", "--folder", str(tmp_path)]) == 1
+    assert "dead" in capsys.readouterr().err
+
+
+# S11 from the conversion-gain window
+
+AMPLITUDE = conv.open_circuit_amplitude(conv.RF_DBM, conv.SOURCE_OHMS)
+
+
+def loaded(impedance, points=conv.POINTS_PER_PERIOD):
+    """Waves of a conv run whose RF port is IMPEDANCE at 2.4 GHz, with no conversion at the IF."""
+    periods = conv.SETTLE_PERIODS + conv.WINDOW_PERIODS + 1
+    times = (np.arange(periods * points) + 0.5) * PERIOD / points
+    source = AMPLITUDE * np.exp(2j * np.pi * conv.RF_HZ * times)
+    port = source * impedance / (conv.SOURCE_OHMS + impedance)
+    lo = np.sin(2 * np.pi * conv.LO_HZ * times)
+    return {"time": times, "v(if_p)": 2.0 + 0.01 * lo, "v(if_n)": 2.0 - 0.01 * lo,
+            "v(rf_source)": source.real, "v(rf)": port.real,
+            "v(lo_source_p)": 0.2 * lo, "v(lo_source_n)": -0.2 * lo}
+
+
+@pytest.mark.parametrize("ohms, phase", [(25.0, 180.0), (100.0, 0.0)])
+def test_a_resistor_reads_its_reflection_and_its_sense(ohms, phase):
+    # 25 and 100 ohm both reflect a third, of opposite sign
+    figures = conv.port(loaded(ohms))
+    print(f"{ohms:g} ohm: {figures['s11_db']:.4f} dB at {figures['s11_deg']:.2f} degrees")
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(1 / 3), abs=0.001)
+    assert abs(figures["s11_deg"]) == pytest.approx(phase, abs=0.1)
+    assert figures["rin_ohm"] == pytest.approx(ohms, rel=1e-3)
+    assert figures["xin_ohm"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_capacitive_port_reads_a_negative_reactance():
+    impedance = 25.0 - 7.0j
+    figures = conv.port(loaded(impedance))
+    assert figures["xin_ohm"] == pytest.approx(-7.0, abs=0.02)
+    reflection = (impedance - 50) / (impedance + 50)
+    assert figures["s11_deg"] == pytest.approx(math.degrees(np.angle(reflection)), abs=0.1)
+
+
+@pytest.mark.parametrize("decibels", [-10.01, -9.99])
+def test_return_loss_reads_just_inside_and_just_past_the_limit(decibels):
+    # A resistor below 50 ohm whose reflection is DECIBELS
+    gamma = 10 ** (decibels / 20)
+    ohms = 50 * (1 - gamma) / (1 + gamma)
+    figure = conv.port(loaded(ohms))["s11_db"]
+    assert figure == pytest.approx(decibels, abs=0.002)
+    assert (figure <= -10) == (decibels <= -10)
+
+
+def test_gain_run_reads_the_port_of_its_own_window():
+    # The ideal mixer's port is a resistor, 22 ohm here, which reflects 0.389
+    figures = conv.measure(ideal_mixer(rin=22.0), 200.0)
+    hand = 20 * math.log10(28 / 72)
+    print(f"22 ohm input: {figures['s11_db']:.4f} dB against {hand:.4f} dB by hand")
+    assert figures["s11_db"] == pytest.approx(hand, abs=0.002)
+    assert abs(figures["s11_deg"]) == pytest.approx(180.0, abs=0.1)
+    assert figures["rin_ohm"] == pytest.approx(22.0, rel=1e-3)
+
+
+def test_main_prints_s11_under_the_rows_name_in_the_demanding_mode_alone(tmp_path, capsys):
+    write_run(tmp_path, ideal_mixer(rin=25.0))
+    hand = 20 * math.log10(1 / 3)
+    for mode, name in (("demanding", "s11_db"), ("relaxed", "s11_relaxed_db")):
+        assert conv.main(["--mode", mode, "--folder", str(tmp_path)]) == 0
+        out = capsys.readouterr().out
+        figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+        print(mode, figures)
+        assert float(figures[name]) == pytest.approx(hand, abs=0.001)
+        assert float(figures[f"xin_{mode}_ohm"]) == pytest.approx(0.0, abs=0.05)
+        other = "s11_relaxed_db" if mode == "demanding" else "s11_db"
+        assert other not in figures
+
+
+def test_a_matched_or_garbled_port_fails():
+    with pytest.raises(MeasureError, match="matched exactly"):
+        return_loss_db(50.0 + 0j, 50.0)
+    with pytest.raises(MeasureError, match="no number"):
+        return_loss_db(complex(float("nan"), 0), 50.0)
+
+
+def test_a_run_without_the_rf_tone_fails():
+    waves = loaded(25.0)
+    waves["v(rf_source)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="RF source reads 0 V"):
+        conv.port(waves)
+
+
+def test_an_open_port_fails():
+    # The port follows the source, so no current flows into it
+    waves = loaded(25.0)
+    waves["v(rf)"] = waves["v(rf_source)"]
+    with pytest.raises(MeasureError, match="no current flows"):
+        conv.port(waves)

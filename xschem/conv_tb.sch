@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {{{purpose}} LO at {{lo_ghz}} GHz and {{lo_dbm}} dBm from {{lo_ohms}} ohm on each side, IF outputs loaded by the 0.5 pF baseband input. The run settles for {{settle_periods}} LO periods and writes a window of {{window_periods}}, which {{post}} reads by coherent DFT. A replica of one load, free of mismatch, gives the loads' resistance at the corner.} -720 -300 0 0 0.35 0.35 {}
+T {{{purpose}} LO at {{lo_ghz}} GHz and {{lo_dbm}} dBm from {{lo_ohms}} ohm on each side, IF outputs loaded by the 0.5 pF baseband input. The run settles for {{settle_periods}} LO periods and writes a window of {{window_periods}}, which {{post}} reads by coherent DFT. A replica of one load, free of mismatch, gives the loads' resistance at the corner, and its current shows whether the operating point is live.} -720 -300 0 0 0.35 0.35 {}
 C {vsource.sym} -700 0 0 0 {name=Vcc value="\{vdd\}" savecurrent=false}
 C {isource.sym} -600 0 0 0 {name=Iref value=20u}
 C {vsource.sym} -500 0 0 0 {name=Vmode value={{mode_level}} savecurrent=false}
@@ -61,7 +61,9 @@ Ereplica replica_if 0 if_p 0 1
 * Load resistance at the operating point
 op
 let load_ohm = (v(vcc) - v(if_p)) / i(vreplica)
+let replica_current_ma = 1000 * i(vreplica)
 echo \\"load_ohm = $&load_ohm\\"
+echo \\"replica_current_ma = $&replica_current_ma\\"
 
 * Settle, then save the window
 tran {{conv_step}} {{conv_stop}} {{conv_start}} {{conv_step}}
