@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
-from wesmi import conv, corners, leak, match, mixer, soa, stimulus, two_tone
+from wesmi import conv, corners, leak, mixer, soa, stimulus, two_tone
 from wesmi.measure import disagreements
 from wesmi.startup import read_log
 
@@ -15,7 +15,7 @@ SIZING = ROOT / "sizing" / "default.toml"
 QUAD_COLLECTORS = ("if_p", "if_n")
 
 # Largest differences that a halved step or a doubled settling may make
-STEP_TOLERANCES = {"gain_db": 0.01, "phase_deg": 0.5}
+STEP_TOLERANCES = {"gain_db": 0.01, "phase_deg": 0.5, "s11_db": 0.01}
 SETTLE_TOLERANCES = {"gain_db": 0.001}
 STARTUP_TOLERANCES = {f"{reading}_{mode}": 0.001 for reading in ("ramp", "step")
                       for mode in ("demanding", "relaxed")}
@@ -25,7 +25,6 @@ SOA_TOLERANCES = {"vce_max_v": 0.005, "mos_lv_max_v": 0.005, "vbc_forward_max_v"
 # is the same 0.1 dB of IIP3 spread over the 5 dB between the levels.
 IIP3_TOLERANCES = {"iip3_dbm": 0.1, "im3_slope": 0.04}
 LEAK_TOLERANCES = {"leak_db": 0.1}
-MATCH_TOLERANCES = {"s11_db": 0.01}
 IIP2_TOLERANCES = {"iip2_dbm": 0.1}
 
 # Points of each run: corner, temperature and supply. The conv checks run where
@@ -77,7 +76,7 @@ def two_tone_figures(folder, deck, header, bench, points, settle):
 def port_figures(folder, deck, header, module, points):
     run_deck(folder, deck, header)
     figures = module.measure(conv.read_waves(folder / conv.WAVES), points)
-    return {key: value for key, value in figures.items() if key in ("leak_db", "s11_db")}
+    return {key: value for key, value in figures.items() if key == "leak_db"}
 
 
 def startup_figures(folder, deck, header):
@@ -118,7 +117,7 @@ def runs(tmp_path_factory, kit):
         build)
 
     # Two-tone decks with the step halved and the settling doubled, and the
-    # leak, match and iip2 decks with the step halved
+    # leak and iip2 decks with the step halved
     tones = two_tone.POINTS["iip3"]
     iip3_half = mixer.netlist_bench(
         "iip3_half", "two_tone_tb", {**table, **two_tone.deck_values("demanding",
@@ -130,9 +129,6 @@ def runs(tmp_path_factory, kit):
     leak_half = mixer.netlist_bench(
         "leak_half", "conv_tb", {**table, **conv.deck_values("demanding", points=2 * points,
                                                               bench="leak")}, build)
-    match_half = mixer.netlist_bench(
-        "match_half", "conv_tb", {**table, **conv.deck_values("demanding", points=2 * points,
-                                                               bench="match")}, build)
     iip2_half = mixer.netlist_bench(
         "iip2_half", "two_tone_tb", {**table, **two_tone.deck_values(
             "demanding", bench="iip2", points=2 * points)}, build)
@@ -140,7 +136,6 @@ def runs(tmp_path_factory, kit):
     gain, soa_point, cold = (header_at(kit, *point) for point in (GAIN_POINT, SOA_POINT,
                                                                    COLD_POINT))
     iip3_point = header_at(kit, *IIP3_POINT)
-    tt = header_at(kit, "tt", None, None)
     limits = corners.read_corners(LIMITS)
     leak_sample, iip2_sample = (corners.header(limits, "tt", kit.models, seed=seed, mismatch=True)
                                 for seed in (LEAK_SEED, IIP2_SEED))
@@ -165,8 +160,6 @@ def runs(tmp_path_factory, kit):
         "leak": (port_figures, folder / "leak", benches / "leak.sp", leak_sample, leak, points),
         "leak_half": (port_figures, folder / "leak_half", leak_half, leak_sample, leak,
                       2 * points),
-        "match": (port_figures, folder / "match", benches / "match.sp", tt, match, points),
-        "match_half": (port_figures, folder / "match_half", match_half, tt, match, 2 * points),
         "iip2": (two_tone_figures, folder / "iip2", benches / "iip2.sp", iip2_sample, "iip2",
                  points, settle),
         "iip2_half": (two_tone_figures, folder / "iip2_half", iip2_half, iip2_sample, "iip2",
@@ -211,10 +204,6 @@ def test_iip3_figures_hold_with_the_settling_doubled(runs):
 
 def test_leakage_holds_with_the_step_halved_on_a_mismatch_sample(runs):
     assert disagreements(runs["leak"], runs["leak_half"], LEAK_TOLERANCES) == []
-
-
-def test_return_loss_holds_with_the_step_halved(runs):
-    assert disagreements(runs["match"], runs["match_half"], MATCH_TOLERANCES) == []
 
 
 def test_iip2_holds_with_the_step_halved_on_a_mismatch_sample(runs):

@@ -28,8 +28,7 @@ MODES = {"demanding": 1.2, "relaxed": 0.0}
 # Benches of the conv testbench: name -> (what the deck measures, its post,
 # whether the RF source runs). The leak bench holds the RF source at zero.
 BENCHES = {"conv": ("Conversion gain and RF input match", "wesmi.conv", True),
-           "leak": ("LO-to-RF leakage", "wesmi.leak", False),
-           "match": ("RF input match", "wesmi.match", True)}
+           "leak": ("LO-to-RF leakage", "wesmi.leak", False)}
 
 WAVES = "conv_waves.txt"
 COLUMNS = ("time", "v(if_p)", "v(if_n)", "v(rf_source)", "v(rf)", "v(lo_source_p)",

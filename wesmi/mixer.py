@@ -37,8 +37,7 @@ TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_
                "iip3_relaxed": ("two_tone_tb", two_tone.deck_values("relaxed")),
                "iip2": ("two_tone_tb", two_tone.deck_values("demanding", bench="iip2")),
                "leak": ("conv_tb", conv.deck_values("demanding", bench="leak")),
-               "leak_relaxed": ("conv_tb", conv.deck_values("relaxed", bench="leak")),
-               "match": ("conv_tb", conv.deck_values("demanding", bench="match"))}
+               "leak_relaxed": ("conv_tb", conv.deck_values("relaxed", bench="leak"))}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 
 # Keys of the sizing file: table -> key -> kind. A kind is "length" (a positive
