@@ -124,7 +124,7 @@ Sizing file
 Building the netlist
 --------------------
 
-`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and eleven bench decks under `build/benches/`. The conversion-gain, leakage and match decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
+`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and ten bench decks under `build/benches/`. The conversion-gain and leakage decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
 
 Benches
 -------
@@ -142,13 +142,13 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
      - The operating point with `mode` high and then low, giving `idd_demanding_ma`, `idd_relaxed_ma` and `idd_ratio`. The reference current is included, because its source hangs from VCC.
    * - `startup`
      - `xschem/startup_tb.sch`
-     - From a zero state (`uic`), the supply, the reference current and the `mode` level ramp together over the least supply ramp time of 2 us, the block settles for 40 time constants of the LO common-mode decoupling, and then `mode` steps to the other level and the block settles for 40 more. The time constant is RM times CCM, 23.1 ns for the default sizing, and the step is a tenth of it. The mode's high level is the least one of the port table, 1.0 V. The deck runs this once starting in each mode, and `wesmi.startup` reports each mode's reading farthest from one, after its ramp or after the step into it, over that mode's operating-point current at the 1.2 V logic level.
+     - From a zero state (`uic`), the supply, the reference current and the `mode` level ramp together over the least supply ramp time of 2 us, the block settles for 40 time constants of the LO common-mode decoupling, and then `mode` steps to the other level and the block settles for 40 more. The time constant is RM times CCM, 23.1 ns for the default sizing, and the step is a tenth of it. The mode's high level is the least one of the port table, 1.0 V. The deck runs this once starting in each mode, and `wesmi.startup` reports each mode's reading farthest from one, after its ramp or after the step into it, over that mode's operating-point current at the 1.2 V logic level. The deck also prints both operating-point currents, `idd_op_demanding_ma` and `idd_op_relaxed_ma`, and the post refuses the run if either is missing, not finite or under 0.5 mA. See the section on dead operating points below.
    * - `soa`
      - `xschem/soa_tb.sch` and `wesmi.soa`
      - The largest npn13G2 collector-emitter voltage and the largest voltage between any two terminals of any lv MOS device, over the operating points of both modes, the whole start-up transient of both modes at a 1.2 V `mode` level, and a two-tone run. The two-tone run starts from the settled demanding mode and applies the `iip3` bench's tones at their upper level, 2.400 and 2.410 GHz at -15 dBm each, with the 0 dBm LO, for 80 LO periods. The tones' envelope crests at 60 periods, so the run holds one whole IF period about the crest. With `--forward-bias if_p,if_n` the command also prints `vbc_forward_max_v`, the largest collector-base forward bias of the npn13G2 devices whose collectors are the IF outputs, which is the quad.
    * - `conv`, `conv_relaxed`
      - `xschem/conv_tb.sch` and `wesmi.conv`
-     - The conversion gain in one mode each, `gain_demanding_db` or `gain_relaxed_db`, with the input resistance at 2.4 GHz (`rin_<mode>_ohm`) and the conversion phase (`phase_<mode>_deg`). See below.
+     - The conversion gain in one mode each, `gain_demanding_db` or `gain_relaxed_db`, with the port impedance at 2.4 GHz (`rin_<mode>_ohm` and `xin_<mode>_ohm`) and the conversion phase (`phase_<mode>_deg`). The same window gives the RF port's reflection, `s11_db` and `s11_deg` in the demanding mode and `s11_relaxed_db` and `s11_relaxed_deg` in the relaxed mode. See below.
    * - `iip3`, `iip3_relaxed`
      - `xschem/two_tone_tb.sch` and `wesmi.two_tone`
      - Two tones at two levels, giving `iip3_<mode>_dbm` and `im3_slope_<mode>` for one mode each. See the two-tone benches below.
@@ -158,16 +158,13 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
    * - `leak`, `leak_relaxed`
      - `xschem/conv_tb.sch` and `wesmi.leak`
      - The LO-to-RF leakage in one mode each, `lo_rf_<mode>_db`, with the RF source at zero.
-   * - `match`
-     - `xschem/conv_tb.sch` and `wesmi.match`
-     - The RF port's reflection at 2.4 GHz with the LO running, `s11_db`, with its phase `s11_deg` and the port impedance `zin_re_ohm` and `zin_im_ohm`.
 
 The conversion-gain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The RF source is a 2.4 GHz cosine at -30 dBm from 50 ohm, and the LO is a 2.33 GHz sine at 0 dBm from 100 ohm differential, 0.447 V peak on each side behind 50 ohm. The IF outputs carry 0.5 pF each. The run settles for 12 LO periods and saves the next 233, which are exactly 100 ns, one period of the 10 MHz grid on which every tone of the bench sits. The time step is one fiftieth of an LO period, the setting `wesmi.stimulus.POINTS_PER_PERIOD` that every transient bench of the mixer reads, though the `iip3` bench takes twice as many points. `wesmi.conv` resamples the window onto that exact grid and reads each tone by a coherent DFT (`wesmi.measure.phasor`), which refuses a window that is not a whole number of grid periods.
 
-The gain is the power that the differential IF voltage at 70 MHz puts into the two loads, over the power available from the RF source. The loads' resistance comes from a replica of one load in the testbench, two rppd stages from `vcc` to a copy of `if_p`, with `mm_ok=0` so that mismatch samples leave it alone. The bench prints it as `load_ohm`, 199.8 ohm at tt, 184.1 ohm at fast and 216.7 ohm at slow and cold. The post script also checks the sense of the IF pair. A conversion phase more than 90 degrees from the documented sense, as from a swapped IF pair or the image sideband's phase, stops the run with an error, because the I/Q tile's image rejection depends on it.
+The gain is the power that the differential IF voltage at 70 MHz puts into the two loads, over the power available from the RF source. The loads' resistance comes from a replica of one load in the testbench, two rppd stages from `vcc` to a copy of `if_p`, with `mm_ok=0` so that mismatch samples leave it alone. The bench prints it as `load_ohm`, 199.8 ohm at tt, 184.1 ohm at fast and 216.7 ohm at slow and cold, with the replica's current as `replica_current_ma`. The post script also checks the sense of the IF pair. A conversion phase more than 90 degrees from the documented sense, as from a swapped IF pair or the image sideband's phase, stops the run with an error, because the I/Q tile's image rejection depends on it.
 
 The step and the settling are each set by a test in `tests/test_bench_steps.py`, which runs the bench at the fast corner and 85 C, where the gain is least. With the step halved to 100 points an LO period, the gain must stay within 0.01 dB and the phase within 0.5 degree, and it reads 0.8906 dB at -32.45 degrees against 0.8887 dB at -32.44 degrees. With the settling doubled to 24 periods, the gain must stay within 0.001 dB, and it reads 0.8884 dB. In prototype runs at the same point, 6 periods of settling read 0.8894 dB and 47 periods 0.8886 dB, and 25 points an LO period left the RF source 0.7 % low in the window, which the post script refuses. Fifty points is therefore the least step that the bench accepts. Six periods of settling would pass the settling test at two thirds of its limit, and 12 periods pass it at a quarter, which leaves room for the numerical noise of the extracted netlist.
 
@@ -182,12 +179,42 @@ The `iip3` deck steps at one hundredth of an LO period, twice as finely as the o
 
 The `iip2` deck runs the upper level alone, at 50 points an LO period. The product at 10 MHz reaches the differential IF mostly through mismatch, so it stands 45 to 83 dB below the tones, and its step test on sample 15 reads 30.23 dBm against 30.27 dBm. IIP2 is Pin + Pfund - Pim2 against the weaker of the two tones.
 
-The leakage and match benches
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The leakage bench and S11
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The `leak` decks are the conversion-gain testbench with the RF source at zero. `wesmi.leak` reads the voltage across the 50 ohm source resistor at 2.33 GHz and gives the power it delivers over the power that the LO source makes available. The LO is taken as read in the window, after a check that the deck made 0 dBm, because linear interpolation reads both tones at 2.33 GHz equally low. A matched quad cancels the LO at its emitters, so the nominal corners read near -160 dB, which is the simulator's floor, and the mismatch samples are the real test.
 
-The `match` deck is the conversion-gain deck in the demanding mode. `wesmi.match` takes the port's voltage and the source resistor's current at 2.4 GHz, and gives S11 against 50 ohm. The leakage and match steps are held at 50 points an LO period by the same step test, at the worst leakage sample and at tt.
+S11 comes from the conversion-gain run itself. `wesmi.conv` takes the port's voltage and the source resistor's current at 2.4 GHz from the window that gives the gain, and gives S11 against 50 ohm. The demanding mode prints it as `s11_db`, which the stretch row `s11` reads, and the relaxed mode as `s11_relaxed_db`, which no row reads. An earlier `match` bench reran the demanding `conv` deck for this figure alone, and row 31 of the design review found that its input resistance equalled the `conv` bench's to the last digit, so the bench was removed. On the tt run folder of `signoff sim signoff/mixer.toml conv --schematic --corner tt` of 22 December 2026, its post and `wesmi.conv` both read -9.37199 dB at -158.53 degrees, and `tests/test_port_decks.py` holds `wesmi.conv` to that reading on the same deck, kept in `tests/fixtures/conv_tt`.
+
+The step test holds the leakage at 50 points an LO period on the worst leakage sample, and S11 with the conversion gain at the fast corner and 85 C. There S11 reads -9.2392 dB, and -9.2385 dB with the step halved, against an allowance of 0.01 dB (`tests/test_bench_steps.py`, 22 December 2026).
+
+Dead operating points
+~~~~~~~~~~~~~~~~~~~~~
+
+Two posts divide by a DC figure of the deck's operating point, and each refuses the run when that point is dead, since a ratio over almost no current means nothing. Row 29 of the design review found that with an LO coupling array opened, the start-up deck's operating point carried almost no current, and the start-up ratio read -1.97e17 without complaint.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Post
+     - It divides by
+     - The deck prints
+     - Floor
+     - Least live figure
+   * - `wesmi.startup`
+     - each mode's operating-point supply current
+     - `idd_op_demanding_ma`, `idd_op_relaxed_ma`
+     - 0.5 mA
+     - 1.537 mA, relaxed, slow and cold, 85 C, 2.375 V
+   * - `wesmi.conv`
+     - the load replica's current, which gives `load_ohm`
+     - `replica_current_ma`
+     - 0.2 mA
+     - 0.607 mA, relaxed, slow and cold, 85 C
+
+Each floor is a third of the least live figure. The start-up figures come from `signoff sim signoff/mixer.toml startup --schematic --corner tt,slow,fast,cold` at the row's 16 points, and the replica's from `signoff sim signoff/mixer.toml conv_relaxed --schematic --corner tt,slow,fast,cold --at temp=-40,27,85`, both of 22 December 2026. In the demanding mode the replica carries 1.40 to 1.60 mA over the 10 mismatch samples at tt. A dead input stage with the bias loop alive leaves about 0.14 mA of supply current, which is also under the start-up floor. Both posts also refuse a current that is missing, printed twice or not a finite number.
+
+The leakage and two-tone posts divide only by tones of the window, each checked against its source's level. The `op` bench has no post, so a dead operating point there would meet the lone maximum of `idd_demanding`. Only the start-up and `conv` posts refuse one.
 
 The rows that hold the start-up and safe-operating-area figures carry an `at` key, so `signoff` runs those benches with each corner's models at all four pairs of supply and temperature limits. The row `gain_demanding_extremes` runs `conv` with each corner's models and supply at -40 C and 85 C.
 
@@ -372,7 +399,7 @@ The fault entry `cascode_at_vb` bases QC1 at VB, as the earlier plan had it. The
 Linearity, leakage and match
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures at each corner are below, from the same run. IIP3 is the lesser of the two products and the slope the one farthest from three.
+The figures at each corner are below, from the same run. The S11 and port impedance columns come from the `conv` bench in `signoff run signoff/mixer.toml --only spec` of 22 December 2026, made after the `match` bench was removed, and they read as the `match` bench did in the full run. IIP3 is the lesser of the two products and the slope the one farthest from three.
 
 .. list-table::
    :header-rows: 1
@@ -412,11 +439,11 @@ The slope is steepest at the cold corner, where the on quad device's collector-b
 
 The leakage at the nominal corners is the simulator's floor, since the matched quad cancels the LO at its emitters. The 10 mismatch samples at tt read -120.0 to -99.2 dB, so the worst sample leaves 59 dB of margin on the schematic. The coupling that the layout adds between the LO and RF routes comes with the mixer layout.
 
-S11 reads -7.75 to -11.12 dB over the corners, a little better than the plan's estimate of about -7 dB, and is worst at the fast corner, where the input resistance is lowest. The stretch row is unmet at the tt, fast and cold corners, and it is left unmet, since the binding gain row needs the low input resistance, as the plan decided.
+S11 reads -7.75 to -11.12 dB over the corners, a little better than the plan's estimate of about -7 dB, and is worst at the fast corner, where the input resistance is lowest. The stretch row is unmet at the tt, fast and cold corners, and it is left unmet, since the binding gain row needs the low input resistance, as the plan decided. The relaxed mode reads -15.77 dB at tt, with a port impedance of 37.8 - j7.6 ohm, which no row judges.
 
 IIP2 is set by mismatch. Without mismatch the `iip2` deck reads 67.5 dBm at tt, in a prototype run on 22 December 2026, since the differential IF cancels a product that reaches both sides alike. The 40 samples at tt read 30.3 to 68.2 dBm with a median near 44 dBm, and 32 of them fall under the stretch row's 51 dBm. In prototype runs of samples 15 and 2 at both levels on 22 December 2026, the product rose by 1.99 and 2.09 dB per dB between -20 and -15 dBm, and IIP2 read at -20 dBm lay within 0.5 dB of the bench's figure, so the product is of second order and not a settling artefact.
 
-As a second simulation, `tests/test_port_decks.py` holds the running port against an `.ac` analysis at a static LO, both with `lo_p` held high by a DC current and at zero differential LO. At tt the `.ac` gives 25.27 - j7.15 and 25.30 - j7.15 ohm, and the `match` bench 25.30 - j7.12 ohm, with S11 of -9.36, -9.37 and -9.37 dB. The test allows 0.5 ohm and 0.1 dB. The same file runs the `match` deck with a 25 ohm resistor in place of the mixer, which reads 25.000 ohm and a reflection of a third at 180 degrees, so the sense of the port's current is right, and the `leak` deck with a 10 kOhm resistor from `lo_p` to the RF port, which reads -49.107 dB, as a nodal solution by hand does, and must stay within 0.01 dB of it. `tests/test_two_tone_deck.py` runs the two-tone decks' stimulus and post on an ideal mixer whose transconductor is x - 4/3 x^3, with a square-law term straight to the IF. It reads 9.970 dBm against 9.973 dBm by hand, with the fundamental's compression counted, and a slope of 2.996, and its IIP2 reads 50.91 dBm against 50.92 dBm by hand.
+As a second simulation, `tests/test_port_decks.py` holds the running port against an `.ac` analysis at a static LO, both with `lo_p` held high by a DC current and at zero differential LO. At tt the `.ac` gives 25.27 - j7.15 and 25.30 - j7.15 ohm, and the `conv` bench 25.30 - j7.12 ohm, with S11 of -9.36, -9.37 and -9.37 dB. The test allows 0.5 ohm and 0.1 dB. The same file runs the `conv` deck with a 25 ohm resistor in place of the mixer, which reads 25.000 ohm and a reflection of a third at 180 degrees, so the sense of the port's current is right, and the `leak` deck with a 10 kOhm resistor from `lo_p` to the RF port, which reads -49.107 dB, as a nodal solution by hand does, and must stay within 0.01 dB of it. `tests/test_two_tone_deck.py` runs the two-tone decks' stimulus and post on an ideal mixer whose transconductor is x - 4/3 x^3, with a square-law term straight to the IF. It reads 9.970 dBm against 9.973 dBm by hand, with the fundamental's compression counted, and a slope of 2.996, and its IIP2 reads 50.91 dBm against 50.92 dBm by hand.
 
 The fault entry `input_resistors_halved` doubles the rppd units of R1 to R4 and of the replica's two resistors in the sizing, so R1 to R4 halve and the branch currents stay. As row 7 of the design review expected, IIP3 does not fall. It rises by 0.1 to 0.8 dB, so `iip3_demanding` cannot catch the entry, and the miss stays in `signoff/pending`. The design is not moved toward the limit to catch it.
 
