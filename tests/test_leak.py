@@ -72,3 +72,35 @@ def test_a_missing_or_garbled_run_fails(tmp_path):
     assert leak.main(["--mode", "demanding", "--folder", str(tmp_path)]) == 1
     with pytest.raises(MeasureError, match="has 3 values"):
         conv.read_waves(tmp_path / conv.WAVES)
+
+
+def write_run(folder, waves, log):
+    """Write a leak run's log and its waves as the deck writes them."""
+    (folder / "run.log").write_text(log)
+    rows = np.column_stack([waves[name] for name in conv.COLUMNS])
+    np.savetxt(folder / conv.WAVES, rows, header=" ".join(conv.COLUMNS), comments="")
+
+
+@pytest.mark.parametrize("current, passes", [(0.201, True), (0.199, False)])
+def test_a_replica_current_just_past_the_floor_fails(tmp_path, capsys, current, passes):
+    print(f"leak run with the load replica at {current} mA")
+    write_run(tmp_path, leaking(1e-3), f"load_ohm = 200\nreplica_current_ma = {current}\n")
+    code = leak.main(["--mode", "demanding", "--folder", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == (0 if passes else 1)
+    assert ("lo_rf_demanding_db = -50" in captured.out) is passes
+    assert ("dead" in captured.err) is not passes
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "cannot read the deck's log"),
+    ("load_ohm = 200\n", "replica_current_ma 0 times"),
+    ("load_ohm = 200\nreplica_current_ma = 1.5mA\n", "no number"),
+    ("load_ohm = 200\nreplica_current_ma = nan\n", "no finite current"),
+])
+def test_a_missing_or_garbled_operating_point_fails(tmp_path, capsys, log, message):
+    write_run(tmp_path, leaking(1e-3), log or "")
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    assert leak.main(["--mode", "demanding", "--folder", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err

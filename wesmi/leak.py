@@ -41,6 +41,12 @@ def main(argv=None) -> int:
     print(f"leak: {args.mode} mode, window {conv.WINDOW_PERIODS} LO periods after "
           f"{conv.SETTLE_PERIODS}", flush=True)
     try:
+        # Refuse a dead operating point, whose leakage would read low and pass
+        try:
+            log = (folder / "run.log").read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read the deck's log: {error}") from error
+        conv.read_load(log)
         figures = measure(conv.read_waves(folder / conv.WAVES))
     except MeasureError as error:
         print(f"leak: {error}", file=sys.stderr)
