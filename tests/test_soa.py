@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from conftest import CASES, ROOT
-from wesmi import corners, soa
+from wesmi import corners, soa, spice
 
 PROBE = CASES / "soa_probe.spice"
 FORWARD = CASES / "soa_forward.spice"
@@ -81,7 +81,7 @@ Values:
 
 
 def test_raw_parser_reads_an_op_and_a_transient_in_both_naming_styles():
-    op, = soa.parse_raw(OP_RAW)
+    op, = spice.parse_raw(OP_RAW)
     assert op.name == "Operating Point" and op.points == 1
     assert op.voltage("xdut.vb")[0] == pytest.approx(1.763)
     assert op.voltage("XDUT.VB")[0] == pytest.approx(1.763)
@@ -89,12 +89,12 @@ def test_raw_parser_reads_an_op_and_a_transient_in_both_naming_styles():
     assert op.voltage("absent") is None
     assert list(op.times()) == [0.0]
 
-    tran, = soa.parse_raw(TRAN_RAW)
+    tran, = spice.parse_raw(TRAN_RAW)
     assert tran.points == 2
     assert list(tran.voltage("xdut.vb")) == pytest.approx([0.0, 1.7])
     assert list(tran.times()) == pytest.approx([0.0, 1e-9])
 
-    both = soa.parse_raw(OP_RAW + TRAN_RAW)
+    both = spice.parse_raw(OP_RAW + TRAN_RAW)
     assert [plot.name for plot in both] == ["Operating Point", "Transient Analysis"]
 
 
@@ -115,15 +115,15 @@ def test_raw_parser_reads_an_op_and_a_transient_in_both_naming_styles():
 ])
 def test_raw_parser_refuses_a_garbled_file(garble, message):
     with pytest.raises(soa.SoaError, match=message):
-        soa.parse_raw(garble(OP_RAW))
+        spice.parse_raw(garble(OP_RAW))
 
 
 def test_raw_reader_refuses_a_missing_or_empty_file(tmp_path):
     with pytest.raises(soa.SoaError, match="cannot read"):
-        soa.read_raw(tmp_path / "soa_op.raw")
+        spice.read_raw(tmp_path / "soa_op.raw")
     (tmp_path / "soa_op.raw").write_text("\n")
     with pytest.raises(soa.SoaError, match="empty"):
-        soa.read_raw(tmp_path / "soa_op.raw")
+        spice.read_raw(tmp_path / "soa_op.raw")
 
 
 # Netlist reading

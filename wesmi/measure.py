@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wesmi.soa import SoaError, cell_body
+from wesmi.spice import SpiceError, cell_body
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -33,7 +33,7 @@ def subcircuit(text: str, cell: str) -> list:
     """Return the element lines of subcircuit CELL, continuations joined."""
     try:
         _, body = cell_body(text, cell)
-    except SoaError as error:
+    except SpiceError as error:
         raise MeasureError(f"the netlist holds no complete subcircuit {cell}: {error}") from error
     return [line for _, line in body]
 
