@@ -38,7 +38,8 @@ TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_
                "iip2": ("two_tone_tb", two_tone.deck_values("demanding", bench="iip2")),
                "leak": ("conv_tb", conv.deck_values("demanding", bench="leak")),
                "leak_relaxed": ("conv_tb", conv.deck_values("relaxed", bench="leak")),
-               "match": ("conv_tb", conv.deck_values("demanding", bench="match"))}
+               "match": ("conv_tb", conv.deck_values("demanding", bench="match")),
+               "region": ("region_tb", {})}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 
 # Keys of the sizing file: table -> key -> kind. A kind is "length" (a positive
