@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from wesmi import mixer, stimulus, two_tone
+from wesmi import corners, mixer, region, spice, stimulus, two_tone
 from wesmi.mixer import NetlistError, SizingError
 from wesmi.pcell import cmim_farads, rppd_ohms
 from wesmi.primitives.hbt_quad import HbtQuad
@@ -225,6 +225,11 @@ def test_benches_are_decks_with_a_title(built):
     assert "tran 2.308e-09 3.869e-06 uic" in soa
     assert re.search(r"^tran 8.58369\d*e-12 3.43347\d*e-08 0 8.58369\d*e-12$", soa, re.M)
     assert "write soa_two_tone.raw" in soa
+    region = (built / "benches" / "region.sp").read_text()
+    assert re.search(r"^Vmode mode 0 1.2$", region, re.M)
+    assert re.search(r"^op\nwrite region_op_demanding.raw\n", region, re.M)
+    assert re.search(r"^alter vmode dc = 0\nop\nwrite region_op_relaxed.raw$", region, re.M)
+    assert "tran" not in region
 
 
 def test_one_sizing_file_drives_the_netlist(tmp_path):
@@ -276,3 +281,45 @@ def test_crossed_lo_fault_patch_says_so_and_swaps_one_pairs_bases(tmp_path):
     text = patched_schematic(tmp_path, "lo_pair_crossed")
     assert "{name=l60 lab=lo_base_p}" in text
     assert "{name=l64 lab=lo_base_n}" in text
+
+
+def patched_netlist(tmp_path, name):
+    """Apply fault patch NAME to a copy of the schematics, and netlist the mixer from it."""
+    text = patched_schematic(tmp_path, name)
+    filled = tmp_path / "filled"
+    filled.mkdir()
+    shutil.copy(tmp_path / "xschem" / "mixer.sym", filled / "mixer.sym")
+    (filled / "mixer.sch").write_text(mixer.fill(text, mixer.values(mixer.read_sizing(SIZING)),
+                                                 "mixer.sch")[0])
+    print(f"netlisting the mixer with {name}")
+    path = tmp_path / "mixer.spice"
+    mixer.xschem_netlist(filled / "mixer.sch", path, subcircuit=True)
+    return path
+
+
+@pytest.mark.parametrize("name, device, nets", [
+    ("q1a_collector_emitter_swapped", "XQ1A", {"c": "e1a", "b": "vb", "e": "tail_a"}),
+    ("q2b_collector_emitter_swapped", "XQ2B", {"c": "e2b", "b": "input", "e": "input"}),
+])
+def test_swapped_terminal_fault_patch_says_so_and_is_counted_by_the_region_bench(
+        tmp_path, built, kit, capsys, name, device, nets):
+    netlist = patched_netlist(tmp_path, name)
+    found = {item.name: item.nets for item in
+             spice.read_cell(netlist.read_text(), "mixer").devices}
+    original = {item.name: item.nets for item in
+                spice.read_cell((built / "netlist" / "mixer.spice").read_text(), "mixer").devices}
+    assert {key: found[device][key] for key in "cbe"} == nets
+    assert [key for key in original if found[key] != original[key]] == [device]
+
+    # Run the built region deck on the patched netlist at tt
+    header = tmp_path / "tt.spice"
+    header.write_text(corners.header(corners.read_corners(
+        ROOT / "signoff" / "mixer.limits.toml"), "tt", kit.models))
+    assert region.main(["--cell", "mixer", "--bench", str(built / "benches" / "region.sp"),
+                        "--netlist", str(netlist), "--header", str(header),
+                        "--dir", str(tmp_path / "run")]) == 0
+    output = capsys.readouterr().out
+    assert "region_violations = 2" in output.splitlines()
+    counted = [line.split()[1:3] for line in output.splitlines() if line.startswith("violation:")]
+    assert counted == [[device, "in"], [device, "in"]]
+

@@ -218,8 +218,9 @@ def read_cell(text: str, cell: str) -> Cell:
         if model in PASSIVE_MODELS:
             continue
         if model not in TERMINALS:
-            raise SpiceError(f"line {number}: instance '{name}' of subcircuit {model} in cell {cell} "
-                             "is neither npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd nor cap_cmim")
+            raise SpiceError(f"line {number}: instance '{name}' of subcircuit {model} in cell "
+                             f"{cell} is neither npn13G2, sg13_lv_nmos, sg13_lv_pmos, rppd "
+                             "nor cap_cmim")
 
         terminals = TERMINALS[model]
         if len(instance_nets) != len(terminals):
