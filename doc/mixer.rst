@@ -124,7 +124,7 @@ Sizing file
 Building the netlist
 --------------------
 
-`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and eleven bench decks under `build/benches/`. The conversion-gain, leakage and match decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
+`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and twelve bench decks under `build/benches/`. The conversion-gain, leakage and match decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
 
 Benches
 -------
@@ -161,6 +161,9 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
    * - `match`
      - `xschem/conv_tb.sch` and `wesmi.match`
      - The RF port's reflection at 2.4 GHz with the LO running, `s11_db`, with its phase `s11_deg` and the port impedance `zin_re_ohm` and `zin_im_ohm`.
+   * - `region`
+     - `xschem/region_tb.sch` and `wesmi.region`
+     - The operating points of both modes, giving `region_violations`, the count of devices out of their region, with the least npn13G2 collector-emitter voltage `vce_min_v` and the least VDS margin of a conducting lv MOS `mos_vds_margin_min_v`. See the region bench below.
 
 The conversion-gain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -189,7 +192,21 @@ The `leak` decks are the conversion-gain testbench with the RF source at zero. `
 
 The `match` deck is the conversion-gain deck in the demanding mode. `wesmi.match` takes the port's voltage and the source resistor's current at 2.4 GHz, and gives S11 against 50 ohm. The leakage and match steps are held at 50 points an LO period by the same step test, at the worst leakage sample and at tt.
 
-The rows that hold the start-up and safe-operating-area figures carry an `at` key, so `signoff` runs those benches with each corner's models at all four pairs of supply and temperature limits. The row `gain_demanding_extremes` runs `conv` with each corner's models and supply at -40 C and 85 C.
+The region bench
+~~~~~~~~~~~~~~~~
+
+The `region` bench checks that every device of the mixer works in the region that the design gives it at DC. Row 30 of the design review found that Q1A or Q2B wired with collector and emitter swapped passed every other bench, and this bench catches both faults. The testbench `xschem/region_tb.sch` holds the sources and loads of the `op` bench and writes the operating point with `mode` at 1.2 V and then at 0 V, each to an ascii raw file. `wesmi.region` reads the devices from the netlist that it is given, so it never relies on an instance name and also serves the extracted netlist, whose devices are renumbered. It adds a `.save` card of each device's operating-point values to its run deck, runs ngspice once, and counts two kinds of device at each mode's operating point.
+
+* An npn13G2 counts unless it conducts at least 1 uA forward active, with VBE of 0.5 V or more and VCE of 0.2 V or more. The collector current is the kit model's own `ic`, and VBE and VCE are taken at the device's outer nodes.
+* An lv MOS counts if it conducts at least 1 uA and its VDS is smaller than its VDSAT. The drain current and VDSAT are the PSP model's `ids` and `vdss`, and VDS is taken at the outer nodes. The model gives a PMOS device's `ids`, `vds` and `vdss` as positive numbers, so the command compares magnitudes.
+
+A device counts once in each mode in which it fails. The command prints `region_violations`, `vce_min_v` and `mos_vds_margin_min_v`, then a line naming the device and mode behind each least value, and a line for each counted device with its values and the reasons. It writes the same, with every device's values in both modes, to `region.json` in the run folder. A failed simulation, a missing or garbled raw file, a plot that is not one operating point, and a missing node or device value each stop it with an error, so a missing value never reads as a pass.
+
+You run it by hand after `make netlists` with `python3 -m wesmi.region --cell mixer --bench build/benches/region.sp`, giving the netlist, a corner header and a run folder with `--netlist`, `--header` and `--dir`. Each of them defaults to the variable that `signoff` sets, `SIGNOFF_NETLIST`, `SIGNOFF_HEADER` and `SIGNOFF_DIR`. One run is two operating points and took 0.44 s of CPU time at tt on one core on 22 December 2026, measured with `/usr/bin/time`.
+
+`tests/test_region.py` puts a small cell of kit devices just past each limit on both sides, and holds the least VCE of a collector on a resistor divider to the hand figure of 1.0 V less 500 ohm times the collector current, over its emitter at 0.3 V. It also checks the command's MOS values against a separate ngspice run that prints the kit's own values, and counts an npn13G2 whose collector and emitter are swapped.
+
+The rows that hold the start-up, safe-operating-area and DC region figures carry an `at` key, so `signoff` runs those benches with each corner's models at all four pairs of supply and temperature limits. The row `gain_demanding_extremes` runs `conv` with each corner's models and supply at -40 C and 85 C.
 
 Results at schematic level
 --------------------------
@@ -287,6 +304,10 @@ These figures come from `signoff run signoff/mixer.toml` of 22 December 2026 on 
      - 1.32 V or less
      - 1.201 V across MINVN, at the mode step
      - fast, 85 C, 2.375 V
+   * - `dc_region_violations`
+     - 0 devices or fewer at each supply and temperature limit
+     - 0 devices at all 16 points
+     -
 
 Against the same run before the repairs for the cold corner, the current rows moved by 0.06 mA and 0.002 or less, since the bias was not touched. `startup_demanding` fell from 1.000 to 0.995, because the bench now steps `mode` to its least high level of 1.0 V, where MPASS passes the gate line slowly at the slow and cold corners. `vce_max` fell from 1.460 V during the ramp to 1.448 V at the mode step, because the 2 us ramp no longer lifts the quad above its operating points. The gain rows fell by 0.1 to 0.2 dB with the smaller LO swing, as the section on conversion gain below shows.
 
@@ -319,6 +340,36 @@ The `soa` bench also prints the quad's collector-base forward bias, which no loc
 Each figure falls under the two tones, where the on device's base rides the LO's crest while its collector swings down with the largest IF current, except at 85 C and 2.625 V, where it falls during the ramp.
 
 The largest collector-emitter voltage of the block is 1.448 V, on the cascode QC1 for a moment after the step from the relaxed into the demanding mode at the fast corner, 85 C and 2.625 V. QC1 holds 1.386 V there at the relaxed operating point. The quad's largest is 1.409 V, under the two tones at the same point, where the LO common mode is lowest and the IF outputs highest. The start-up ramp no longer sets the peak. Over the 2 us ramp the quad reads at most 1.37 V, below its own operating-point figure in the relaxed mode. The largest lv MOS voltage is the 1.2 V logic level of `mode` across the mode inverter.
+
+The `region` bench counts no device at any of its 16 points, the four pairs of supply and temperature limits at each of the four corners. The least VCE and the least MOS margin of each corner over its four points are below, from the same run. The slow and cold corners share their models, and the `at` key sets the same supply and temperature for both, so they read the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least VCE
+     - Where
+     - Least VDS margin of a conducting lv MOS
+     - Where
+   * - tt
+     - 0.269 V on Q4A
+     - demanding, 85 C, 2.375 V
+     - 0.126 V on MP3
+     - relaxed, -40 C, 2.375 V
+   * - slow and cold
+     - 0.276 V on Q4A
+     - demanding, 85 C, 2.375 V
+     - 0.083 V on MP3
+     - relaxed, -40 C, 2.375 V
+   * - fast
+     - 0.251 V on Q4A
+     - demanding, 85 C, 2.375 V
+     - 0.149 V on M0
+     - demanding, 85 C, either supply
+
+The common-base Q1 and Q4 run closest to the 0.2 V floor, in the demanding mode, with Q1 within 0.1 mV of Q4. Their least VCE is 0.251 V at the fast corner, 85 C and 2.375 V, where VBE is lowest, and their collector-base junction is forward biased by 0.51 to 0.62 V over the 16 points. MP3, which feeds the LO common-mode replica, has the least MOS margin, 83 mV in the relaxed mode at the slow and cold corners, -40 C and 2.375 V, where it holds 0.208 V against a VDSAT of 0.125 V.
+
+The fault entries `q1a_collector_emitter_swapped` and `q2b_collector_emitter_swapped` draw Q1A or Q2B with collector and emitter swapped. Each is counted in both modes, so `dc_region_violations` reads 2 devices at all 16 points and catches both entries. In a run at tt on the same day, the swapped Q1A ran in reverse with a negative collector current and VCE, and the swapped Q2B had its base and emitter on the `input` node, so its VBE read zero.
 
 Conversion gain
 ~~~~~~~~~~~~~~~
