@@ -1,7 +1,7 @@
 Design review
 =============
 
-The mixer plan was read five times, once before design work began and four times as the work went on, and the plan's design review holds the 26 rows that those readings gave. This page is the project's own record of them. Each row says what failed, the severity that the review gave it (serious, moderate or minor), how the plan or the design was fixed, and which test or run covers it in this repository. Where the covering test comes with a later part of the work, the row names that part. A row that nothing here covers yet says so.
+The mixer plan was read six times, once before design work began and five times as the work went on, and the plan's design review holds the 31 rows that those readings gave. This page is the project's own record of them. Each row says what failed, the severity that the review gave it (serious, moderate or minor), how the plan or the design was fixed, and which test or run covers it in this repository. Where the covering test comes with a later part of the work, the row names that part. A row that nothing here covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,9 @@ The mixer plan was read five times, once before design work began and four times
    * - Review of the landed schematic
      - 24 to 26
      - The schematic as built after the gain bench
+   * - Review of the landed benches
+     - 27 to 31
+     - The schematic's benches as built after the two-tone, IIP2 and leakage benches
 
 The What failed column gives the review's own figures. The mixer is not laid out yet, so the figures of the mixer in the Covered by column come from `signoff run signoff/mixer.toml` of 22 December 2026 on the schematic, unless the row names another run, such as a unit test or a prototype run outside the benches. A row of the specification that such a figure meets stays in `signoff/pending` until the extracted netlist meets it too.
 
@@ -49,7 +52,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - The gain estimate used the short-circuit input. With the source in series, a matched input gives -0.91 dB, so a 50 ohm match fails the 0 dB row.
      - serious
      - Gain formula corrected, R_in at or below 22 ohm at the fast corner, R1 to R4 near 30 ohm at 1.5 mA, and the S11 stretch row expected to stay unmet.
-     - `tests/test_conv.py` holds the gain measurement to -0.91 dB at 50 ohm and +5.11 dB at zero input resistance for an ideal transconductor and switch. After R1 to R4 went from 30 to 24 ohm, the `conv` bench reads the input resistance at the fast corner as 21.6 ohm, and `gain_demanding` reads 1.15 dB at worst, at the slow corner. The Micromixer page lists the sizing attempts in its section Input resistance attempts. The S11 stretch row is not measured yet, because its `match` bench is not written.
+     - `tests/test_conv.py` holds the gain measurement to -0.91 dB at 50 ohm and +5.11 dB at zero input resistance for an ideal transconductor and switch. After R1 to R4 went from 30 to 24 ohm, the `conv` bench reads the input resistance at the fast corner as 21.6 ohm, and `gain_demanding` reads 1.15 dB at worst, at the slow corner. The Micromixer page lists the sizing attempts in its section Input resistance attempts. The S11 stretch row reads -7.75 dB at fast from the `conv` bench, as row 31 gives, and stays on the pending list.
    * - 3
      - Noise records far too short. A fixed seed freezes the draw but every layout edit redraws it, so a design near its limit passes or fails by chance.
      - serious
@@ -262,3 +265,42 @@ One reviewer worked the schematic as built after the gain bench, with ngspice de
      - minor
      - The port table of the Micromixer page gives 1.0 V as the least `mode` high level, and the start-up bench steps `mode` to 1.0 V. At the cold corner, -40 C and 2.375 V, the bench reads 0.995 of the demanding current 40 time constants (0.92 us) after a step to 1.0 V, and prototype runs read 0.89 after a step to 0.95 V and 0.74 after one to 0.9 V.
      - The `startup` bench's mode step at 1.0 V, under the row `startup_demanding`, which reads 0.995 at worst, at the slow and cold corners at -40 C. `tests/test_mixer.py` holds the bench's mode level to 1.0 V.
+
+Review of the landed benches
+----------------------------
+
+The fourth review ran the benches of the landed schematic, a second two-tone simulation, a static noise probe, a random draw of circuit faults on the new benches and an IIP2 mismatch probe. It found three serious faults, one moderate and one minor, and all five were accepted. The specification gained the rows `quad_forward_bias_max` and `dc_region_violations`, and the `s11` row now reads the `conv` bench. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - What failed
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The quad's collector-base forward bias, the figure that set the cold corner's sizing in row 24, was held to 0.6 V only by a unit test at three of the 16 supply and temperature points. An extracted netlist that pushed it past 0.6 V would still have signed off. The schematic reads 0.566 V at slow, -40 C and 2.375 V.
+     - serious
+     - The locked row `quad_forward_bias_max` holds `soa.vbc_forward_max_v` to 0.6 V at the four supply and temperature limits of every corner. The unit test's own copy of the limit at three points was removed, and the tests of the measurement stay, the listed miss of a bench set exactly at 0.6 V among them.
+     - The row at all 16 points, which reads at most 0.566 V at the slow and cold corners, -40 C and 2.375 V, in the signoff run of 22 December 2026. It stays in `signoff/pending` until the extracted netlist meets it. `tests/test_soa.py` holds the measurement.
+   * - 28
+     - Two stretch rows missed on the schematic and were printed only among the notes of `signoff`. IIP2 read 30.3 dBm on the worst of 40 samples against +51 dBm, and S11 read -7.75 dB at fast against -10 dB. `signoff` refuses a `mixer:spec:` pending row under a stretch row, because nothing fails there.
+     - moderate
+     - The locked pending list holds `stretch:mixer:iip2` and `stretch:mixer:s11`, each with its worst figure and run, until the row is met or analysis and three recorded attempts show it out of reach.
+     - The printed pending list. IIP2 reads 30.3 dBm on sample 15 at tt, with 32 of 40 samples under the row, and S11 reads -7.75 dB at fast, in the signoff run of 22 December 2026. No attempt on either row has been made yet.
+   * - 29
+     - With an LO coupling array opened, the start-up deck's operating point carried almost no current, and `wesmi.startup` printed a start-up ratio of -1.97e17 without complaint. The row failed, but for a wrong reason.
+     - moderate
+     - Each post that divides by an operating-point figure refuses a dead or non-finite one with a clear error and a non-zero exit. The start-up deck prints the operating-point supply current of each mode, and `wesmi.startup` refuses one under 0.5 mA, a third of the least relaxed current of 1.537 mA at the slow and cold corners, 85 C and 2.375 V. The `conv` deck prints the load replica's current, and `wesmi.conv` refuses one under 0.2 mA, a third of the least of 0.607 mA. The leakage post divides by no operating-point figure, but a dead mixer would read as low leakage and pass, so it refuses the same replica current.
+     - `tests/test_startup.py`, `tests/test_conv.py` and `tests/test_leak.py`, each with a current just past its floor on both sides, and a log with the current missing, garbled or not finite. The start-up case also holds the review's -1.97e17 ratio over a dead operating point.
+   * - 30
+     - Q1A or Q2B drawn with collector and emitter swapped passed every bench. Q1A moved the current by -3.7 %, the gain by -0.22 dB and IIP3 by -0.58 dB. Q2B moved the gain by +0.37 dB and IIP3 by -0.91 dB. Each stayed inside every limit, and LVS of a layout drawn from that schematic would pass too.
+     - serious
+     - The locked row `dc_region_violations` on `region.region_violations`, at most 0, from the DC-only command bench `region`. At the operating point of each mode it counts every npn13G2 that does not conduct 1 uA forward active with VBE of 0.5 V or more and VCE of 0.2 V or more, and every lv MOS that conducts 1 uA with VDS under its VDSAT. It reads the devices from the netlist, so it also serves the extracted netlist. The netlist and raw-file readers that it shares with `soa` moved to `wesmi.spice`. Two fault entries draw Q1A and Q2B with collector and emitter swapped.
+     - The row at all 16 points, which counts no device in the signoff run of 22 December 2026. The least VCE is 0.251 V on Q4A at fast, 85 C and 2.375 V in the demanding mode, and the least lv MOS margin 0.083 V on MP3 at slow and cold, -40 C and 2.375 V in the relaxed mode. The fault entries `q1a_collector_emitter_swapped` and `q2b_collector_emitter_swapped` each read 2 devices at all 16 points and are caught. `tests/test_region.py` holds each threshold just past on both sides, and the least VCE against a hand calculation.
+   * - 31
+     - The `match` bench reran the `conv` deck to read S11, and its input resistance equalled the `conv` bench's `rin_demanding_ohm` to the last digit, so four transients a run bought a figure that the `conv` run already held.
+     - minor
+     - `wesmi.conv` prints `s11_db` from its own window, the locked `s11` row reads `conv.s11_db`, and the `match` bench, its deck and its post were removed.
+     - `tests/test_conv.py` holds the post's S11 of a 25 ohm port to the hand value, 20 log10(1/3) dB, and `tests/test_port_decks.py` holds it to the reading of the removed `match` post on the same deck, -9.37199 dB at tt. The `s11` row reads -7.75 dB at fast in the signoff run of 22 December 2026, as the `match` bench did.

@@ -2,7 +2,7 @@
 
 wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block is the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist, and hands both to `signoff`, which judges the cells after RC extraction.
 
-This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, conversion-gain, two-tone, IIP2, leakage and match benches. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and each transient bench's step is held by a test that halves it. The mixer is not laid out yet, so its rows are held on the schematic only. Its noise benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, DC region, conversion-gain, two-tone, IIP2 and leakage benches. The conversion-gain bench also gives the RF input's return loss from its own window. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and the DC region bench counts every device that is out of its amplifying region at either mode's operating point. Each transient bench's step is held by a test that halves it, and every post that divides by an operating-point figure refuses a dead operating point. The mixer is not laid out yet, so its rows are held on the schematic only. Its noise benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
 
 ## What you need
 
@@ -12,7 +12,7 @@ This release holds the six primitives of the plan, the layout check that holds t
 | KLayout with its Python module | PCell export, layout checks and pictures |
 | Magic 8.3 | Drawing, GDS output and extraction |
 | xschem 3.4 | The mixer schematic, its symbol and its testbenches, netlisted by the build |
-| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa` bench and the node-voltage table |
+| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa` and `region` benches and the node-voltage table |
 | `signoff` | The project's sign-off command |
 | Python 3.11 with pip | The library itself, with the klayout and numpy modules from PyPI, and pytest from PyPI for the tests |
 
@@ -99,7 +99,7 @@ The times below were taken on 22 December 2026 on an unchanged copy of `sizing/d
 
 | Path | Contents |
 |---|---|
-| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder, the mixer build, the stimulus that the mixer's transient benches share, the bench commands and measurements, and the layout check |
+| `wesmi/` | Kit paths, PCell export, the Magic Tcl writer, the primitives, the cell builder, the mixer build, the stimulus that the mixer's transient benches share, the netlist and raw-file readers that the bench commands share, the bench commands and measurements, and the layout check |
 | `xschem/` | The mixer schematic, its symbol and its testbench schematics |
 | `sizing/` | Sizing files |
 | `benches/` | ngspice decks of the primitives that `signoff` runs. The mixer's decks are netlisted into `build/benches/` |
