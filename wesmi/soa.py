@@ -22,7 +22,7 @@ MOS_PAIRS = tuple(itertools.combinations(("d", "g", "s", "b"), 2))
 FORWARD_PAIR = ("b", "c")
 
 # The kit's npn13G2 model keeps its current gain up to 0.6 V of collector-base
-# forward bias, so the project holds the quad's figure to that.
+# forward bias, the limit of the locked row quad_forward_bias_max
 FORWARD_BIAS_LIMIT = 0.6
 
 RAW_NAME = re.compile(r"^soa_\w+\.raw$")
@@ -293,8 +293,8 @@ def main(argv=None) -> int:
         if quad is not None:
             print(f"worst vbc_forward: {quad.describe()}")
 
-            # Report the limit only, since signoff judges the locked rows and the
-            # project's test holds this one
+            # Say where the figure stands for a reader of the log. signoff judges
+            # the row itself at every supply and temperature limit.
             verdict = "within" if forward_bias_within(quad.value) else "past"
             print(f"soa: quad forward bias {quad.value!r} V is {verdict} the "
                   f"{FORWARD_BIAS_LIMIT:g} V limit")
