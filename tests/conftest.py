@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from wesmi import corners
 from wesmi import kit as kits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,15 @@ CASES = ROOT / "tests" / "cases"
 @pytest.fixture(scope="session")
 def kit():
     return kits.load()
+
+
+@pytest.fixture(scope="session")
+def header(kit, tmp_path_factory):
+    """Write the mixer's tt corner header once, for the bench commands' tests."""
+    path = tmp_path_factory.mktemp("header") / "tt.spice"
+    path.write_text(corners.header(corners.read_corners(ROOT / "signoff/mixer.limits.toml"),
+                                   "tt", kit.models))
+    return path
 
 
 @pytest.fixture(scope="session")

@@ -5,8 +5,8 @@ import json
 import numpy
 import pytest
 
-from conftest import CASES, ROOT
-from wesmi import corners, region, spice
+from conftest import CASES
+from wesmi import region, spice
 from wesmi.region import HbtPoint, MosPoint
 
 PROBE = CASES / "region_probe.spice"
@@ -14,14 +14,6 @@ BASE = CASES / "region_base.sp"
 HAND = CASES / "region_hand.sp"
 
 CONTROL = BASE.read_text()[BASE.read_text().index(".control"):]
-
-
-@pytest.fixture(scope="session")
-def header(kit, tmp_path_factory):
-    path = tmp_path_factory.mktemp("header") / "tt.spice"
-    path.write_text(corners.header(corners.read_corners(ROOT / "signoff/mixer.limits.toml"),
-                                   "tt", kit.models))
-    return path
 
 
 def run(bench, folder, header, netlist=PROBE, cell="region_probe"):

@@ -5,19 +5,11 @@ import json
 import numpy
 import pytest
 
-from conftest import CASES, ROOT
-from wesmi import corners, soa, spice
+from conftest import CASES
+from wesmi import soa, spice
 
 PROBE = CASES / "soa_probe.spice"
 FORWARD = CASES / "soa_forward.spice"
-
-
-@pytest.fixture(scope="session")
-def header(kit, tmp_path_factory):
-    path = tmp_path_factory.mktemp("header") / "tt.spice"
-    path.write_text(corners.header(corners.read_corners(ROOT / "signoff/mixer.limits.toml"),
-                                   "tt", kit.models))
-    return path
 
 
 def run(bench, folder, header, netlist=PROBE, cell="soa_probe", options=()):

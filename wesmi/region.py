@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -149,20 +148,8 @@ def compose(cell: Cell, bench: Bench, probe: Probe, header: Path, netlist: Path)
 
 
 def read_inputs(netlist: Path, cell_name: str, bench_path: Path, report=print) -> tuple:
-    report(f"region: reading netlist {netlist}")
-    try:
-        text = Path(netlist).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RegionError(f"cannot read netlist {netlist}: {error}") from error
-    cell = read_cell(text, cell_name)
-    report(f"region: cell {cell.name} holds {len(cell.hbts)} npn13G2 and {len(cell.mos)} lv MOS")
-
-    report(f"region: reading bench {bench_path}")
-    try:
-        bench_text = Path(bench_path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RegionError(f"cannot read bench {bench_path}: {error}") from error
-    bench = spice.read_bench(bench_text, cell, RAW_NAME)
+    cell, bench = spice.read_inputs(netlist, bench_path, lambda text: read_cell(text, cell_name),
+                                    RAW_NAME, report, "region")
     if not bench.raws:
         raise RegionError(f"the bench {bench_path} writes no region_op_*.raw file")
     return cell, bench
@@ -185,18 +172,9 @@ def simulate(netlist: Path, cell_name: str, bench_path: Path, header: Path, fold
     """Run the bench on the cell in FOLDER, and read the operating point of each mode."""
     cell, bench = read_inputs(netlist, cell_name, bench_path, report)
     probe = Probe(cell, bench)
-    if not Path(header).is_file():
-        raise RegionError(f"the corner header {header} does not exist")
-
-    # Clear the folder's old raw files, so that none can stand in for a missing one
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("region_op_*.raw"):
-        old.unlink()
-    (folder / "run.sp").write_text(compose(cell, bench, probe, header, netlist))
-
-    report(f"region: running ngspice in {folder}")
-    spice.run_ngspice(folder)
+    spice.run_bench(folder, compose(cell, bench, probe, header, netlist), "region_op_*.raw",
+                    header, report, "region")
 
     missing = [name for name in bench.raws if not (folder / name).is_file()]
     if missing:
@@ -293,24 +271,11 @@ def main(argv=None) -> int:
         description="Count the npn13G2 out of forward active and the conducting lv MOS out of "
                     "saturation at the operating point of each mode that the bench writes as "
                     "region_op_MODE.raw, and give the least VCE and VDS margin.")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--bench", type=Path, required=True)
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"),
-                        help="corner header, $SIGNOFF_HEADER by default")
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder, $SIGNOFF_DIR by default; its region_op_*.raw files "
-                             "are removed")
+    spice.add_arguments(parser, "region_op_*.raw")
     args = parser.parse_args(argv)
 
     try:
-        if args.netlist is None:
-            raise RegionError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        if args.header is None:
-            raise RegionError("no corner header: give --header or set SIGNOFF_HEADER")
-        if args.dir is None:
-            raise RegionError("no run folder: give --dir or set SIGNOFF_DIR")
-
+        spice.check_arguments(args)
         run = simulate(args.netlist, args.cell, args.bench, args.header, args.dir,
                        report=lambda line: print(line, flush=True))
         result = measure(run)

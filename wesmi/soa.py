@@ -3,7 +3,6 @@
 import argparse
 import itertools
 import json
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -122,51 +121,23 @@ def forward_bias_within(value: float, limit: float = FORWARD_BIAS_LIMIT) -> bool
     return value <= limit
 
 
-def read_inputs(netlist: Path, cell_name: str, bench_path: Path, report=print) -> tuple:
-    report(f"soa: reading netlist {netlist}")
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise SoaError(f"cannot read netlist {netlist}: {error}") from error
-    cell = read_cell(text, cell_name)
-    report(f"soa: cell {cell.name} holds {len(cell.devices)} devices, "
-           f"{len(cell.hbts)} npn13G2 and {len(cell.mos)} lv MOS")
-
-    report(f"soa: reading bench {bench_path}")
-    try:
-        bench_text = Path(bench_path).read_text()
-    except OSError as error:
-        raise SoaError(f"cannot read bench {bench_path}: {error}") from error
-    bench = read_bench(bench_text, cell)
-    return cell, bench
-
-
 def simulate(netlist: Path, cell_name: str, bench_path: Path, header: Path, folder: Path,
              report=print, forward=None) -> Run:
     """Run the bench on the cell in FOLDER and read every soa_*.raw that it writes.
 
     FORWARD, when given, names the collector nets of the quad whose forward bias is judged.
     """
-    cell, bench = read_inputs(netlist, cell_name, bench_path, report)
+    cell, bench = spice.read_inputs(netlist, bench_path, lambda text: read_cell(text, cell_name),
+                                    RAW_NAME, report, "soa")
     quad = ()
     if forward is not None:
         quad = select_quad(cell, forward)
         report(f"soa: quad of {len(quad)} npn13G2 on {', '.join(forward)}: "
                f"{' '.join(device.name for device in quad)}")
-    if not Path(header).is_file():
-        raise SoaError(f"the corner header {header} does not exist")
 
-    # Clear the folder's old raw files, so that none can stand in for a missing one
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("soa_*.raw"):
-        old.unlink()
-    (folder / "run.sp").write_text(compose(cell, bench, header, netlist))
-
-    report(f"soa: running ngspice in {folder}")
-    run_ngspice(folder)
-
-    found = sorted(path.name for path in folder.glob("soa_*.raw"))
+    found = spice.run_bench(folder, compose(cell, bench, header, netlist), "soa_*.raw", header,
+                            report, "soa")
     if not found:
         raise SoaError(f"the bench wrote no soa_*.raw file in {folder}")
     missing = [name for name in bench.raws if name not in found]
@@ -245,13 +216,7 @@ def main(argv=None) -> int:
         description="Largest npn13G2 collector-emitter voltage and largest lv MOS terminal "
                     "voltage of a cell, over every soa_*.raw that its bench writes, and "
                     "optionally the largest collector-base forward bias of its quad.")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--bench", type=Path, required=True)
-    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"),
-                        help="corner header, $SIGNOFF_HEADER by default")
-    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder, $SIGNOFF_DIR by default; its soa_*.raw files are removed")
+    spice.add_arguments(parser, "soa_*.raw")
     parser.add_argument("--forward-bias", metavar="NET[,NET...]",
                         help="cell nets of the quad's collectors, such as if_p,if_n; prints "
                              "vbc_forward_max_v over the npn13G2 devices whose collector "
@@ -259,12 +224,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        if args.netlist is None:
-            raise SoaError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        if args.header is None:
-            raise SoaError("no corner header: give --header or set SIGNOFF_HEADER")
-        if args.dir is None:
-            raise SoaError("no run folder: give --dir or set SIGNOFF_DIR")
+        spice.check_arguments(args)
         forward = None if args.forward_bias is None else forward_nets(args.forward_bias)
 
         run = simulate(args.netlist, args.cell, args.bench, args.header, args.dir,

@@ -475,3 +475,71 @@ def run_ngspice(folder: Path, deck: str = "run.sp") -> str:
     if errors:
         raise SpiceError(f"ngspice reported an error in {folder}: " + " | ".join(errors[:5]))
     return log
+
+
+# Bench commands
+
+def add_arguments(parser, raws: str):
+    """Add the options that every bench command takes, with signoff's variables as defaults.
+
+    RAWS names the raw files that the command clears from its run folder.
+    """
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--bench", type=Path, required=True)
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"),
+                        help="corner header, $SIGNOFF_HEADER by default")
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help=f"run folder, $SIGNOFF_DIR by default; its {raws} files are removed")
+
+
+def check_arguments(args):
+    """Refuse a command line that names no netlist, header or run folder."""
+    if args.netlist is None:
+        raise SpiceError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+    if args.header is None:
+        raise SpiceError("no corner header: give --header or set SIGNOFF_HEADER")
+    if args.dir is None:
+        raise SpiceError("no run folder: give --dir or set SIGNOFF_DIR")
+
+
+def read_inputs(netlist: Path, bench_path: Path, read_cell, raw_name: re.Pattern, report,
+                command: str) -> tuple:
+    """Read the cell from NETLIST with READ_CELL, and the bench that runs it.
+
+    READ_CELL takes the netlist's text and returns the cell, and COMMAND names
+    the bench command in the progress lines.
+    """
+    report(f"{command}: reading netlist {netlist}")
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"cannot read netlist {netlist}: {error}") from error
+    cell = read_cell(text)
+    report(f"{command}: cell {cell.name} holds {len(cell.devices)} devices, "
+           f"{len(cell.hbts)} npn13G2 and {len(cell.mos)} lv MOS")
+
+    report(f"{command}: reading bench {bench_path}")
+    try:
+        bench_text = Path(bench_path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpiceError(f"cannot read bench {bench_path}: {error}") from error
+    return cell, read_bench(bench_text, cell, raw_name)
+
+
+def run_bench(folder: Path, deck: str, raws: str, header: Path, report, command: str) -> list:
+    """Write DECK to FOLDER as run.sp, run it, and return the names of the RAWS files written.
+
+    The folder's old RAWS files go first, so that none can stand in for a missing one.
+    """
+    if not Path(header).is_file():
+        raise SpiceError(f"the corner header {header} does not exist")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob(raws):
+        old.unlink()
+    (folder / "run.sp").write_text(deck)
+
+    report(f"{command}: running ngspice in {folder}")
+    run_ngspice(folder)
+    return sorted(path.name for path in folder.glob(raws))
