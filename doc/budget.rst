@@ -6,6 +6,10 @@ CI budget
 Timed runs
 ----------
 
+The release that repairs the benches from the fourth review was timed on 22 December 2026 on a fresh clone of commit bf17f3a, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. It took 948 s of wall time and 1590 s of CPU time, with 692 passed and 2 listed misses in 245 s of unit tests, 507 s and 118 s for the mixer's spec and fault items, SIGNOFF OPEN on the mixer and SIGNOFF PASS on the 21 primitive cells. A run of the commit before the refactor of the bench commands, d9555f2, took 896 s the same way.
+
+This release adds the `region` bench and removes the `match` bench. One `region` run is two operating points and took 0.44 s of CPU time at tt on one core, measured with `/usr/bin/time` on 22 December 2026. The spec item runs it at the 16 supply and temperature points, and its two fault entries each rebuild the netlist and run it at the same 16 points, about 12 s of wall time each. The `match` bench's four transients, about 5 s of CPU time each, leave the spec item, since `conv` now gives S11 from its own window. The step tests no longer run the `soa` bench at three points of their own, since the locked row `quad_forward_bias_max` judges the quad's forward bias at all 16, and they no longer run the `match` deck at two steps. `tests/test_region.py` adds 24 small ngspice runs of a few kit devices, and `tests/test_build.py` builds three mirrors at their widest resistor. The whole run took 67 s more than the release before it, within this machine's drift from hour to hour.
+
 The release that adds the two-tone, IIP2, leakage and match benches was timed on 22 December 2026 on a fresh clone of the commit that made them, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. It took 881 s of wall time and 1490 s of CPU time, with 586 passed and 2 listed misses in 224 s of unit tests, 470 s and 113 s for the mixer's spec and fault items, SIGNOFF OPEN on the mixer and SIGNOFF PASS on the 21 primitive cells. The mixer's spec item now holds 74 more bench runs, yet the whole run took about as long as the 870 s of the release before, because this machine ran about twice as fast in this session, as the `conv` timing below shows.
 
 The table below gives the CPU time of one run of each new bench on the schematic at tt, the median of three runs made one at a time on one pinned core, on 22 December 2026. The `conv` deck was timed in the same session for comparison. It took 5.2 s there against 11.8 s in the table of the schematic repairs below, so this machine ran about twice as fast in that session, and you should compare benches within one table only. The last column counts the runs of each bench in the mixer's spec item.
@@ -148,4 +152,4 @@ ngspice 45 on this machine starts an OpenMP worker thread in every run, and `OMP
 Against the plan
 ----------------
 
-The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. In the latest timed run, the mixer's DC, start-up, safe-operating-area and gain items cost 350 s of wall time on two cores at schematic level, and its two fault entries 68 s. The plan's recount of the extracted mixer takes the `conv` deck's cost on the schematic times 4.7. The deck now takes about 12 CPU-seconds at 50 points in each LO period, against about 23 s at 100 points in the same session, so the extracted transient may cost about 55 s on this machine. That is measured when the mixer is first extracted. The two-tone, IIP2, leakage and match benches now run on the schematic, and the noise benches are not built yet. The plan's lever of 50 points in each LO period does not hold for the `iip3` bench. At 50 points its IIP3 at the cold corner moved by 0.12 dB and its IM3 slope by 0.09 when the step was halved, past the plan's 0.1 dB, and the slope read 3.32 against the row's 3.3. The bench therefore steps at 100 points, and its two levels cost about 3.4 times a `conv` run on the schematic, which the recount of the extracted mixer must carry.
+The plan's first item, the build, unit tests, DRC, LVS and extraction of the primitives and the mixer, is estimated at 10 wall-minutes. The primitives' share of it is under two minutes on two cores. In the latest timed run, the mixer's DC, start-up, safe-operating-area and gain items cost 350 s of wall time on two cores at schematic level, and its two fault entries 68 s. The plan's recount of the extracted mixer takes the `conv` deck's cost on the schematic times 4.7. The deck now takes about 12 CPU-seconds at 50 points in each LO period, against about 23 s at 100 points in the same session, so the extracted transient may cost about 55 s on this machine. That is measured when the mixer is first extracted. The two-tone, IIP2, leakage and DC region benches now run on the schematic, S11 comes from the `conv` run, and the noise benches are not built yet. The plan's lever of 50 points in each LO period does not hold for the `iip3` bench. At 50 points its IIP3 at the cold corner moved by 0.12 dB and its IM3 slope by 0.09 when the step was halved, past the plan's 0.1 dB, and the slope read 3.32 against the row's 3.3. The bench therefore steps at 100 points, and its two levels cost about 3.4 times a `conv` run on the schematic, which the recount of the extracted mixer must carry.
