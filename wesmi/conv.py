@@ -121,16 +121,20 @@ def read_load(text: str) -> float:
     ohms = read_logged(text, "load_ohm")
     if not ohms > 0 or math.isinf(ohms):
         raise MeasureError(f"load_ohm reads {ohms}, which is no resistance")
+    read_replica_current(text)
+    return ohms
 
-    # Refuse a dead operating point, over which the resistance is noise
+
+def read_replica_current(text: str) -> float:
+    """Return the load replica's current in mA that the deck's log prints, refusing a dead one."""
     current = read_logged(text, "replica_current_ma")
     if not math.isfinite(current):
         raise MeasureError(f"replica_current_ma reads {current}, which is no finite current")
     if current < REPLICA_FLOOR_MA:
         raise MeasureError(f"the load replica carries {current:.4g} mA at the operating point, "
                            f"under the floor of {REPLICA_FLOOR_MA:g} mA, so the operating point "
-                           "is dead and load_ohm means nothing")
-    return ohms
+                           "is dead and the run's figures mean nothing")
+    return current
 
 
 def window(waves: dict, points: int = POINTS_PER_PERIOD, settle: int = SETTLE_PERIODS) -> tuple:

@@ -46,7 +46,7 @@ def main(argv=None) -> int:
             log = (folder / "run.log").read_text()
         except OSError as error:
             raise MeasureError(f"cannot read the deck's log: {error}") from error
-        conv.read_load(log)
+        conv.read_replica_current(log)
         figures = measure(conv.read_waves(folder / conv.WAVES))
     except MeasureError as error:
         print(f"leak: {error}", file=sys.stderr)
