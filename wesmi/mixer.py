@@ -18,6 +18,12 @@ CELL = "mixer"
 PORTS = ("rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "mode", "vcc", "gnd")
 
 
+def noise_check_values() -> dict:
+    """Return the noise_check testbench's tokens, in the demanding mode."""
+    return {**stimulus.lo_tokens(), "mode_level": f"{conv.MODES['demanding']:g}",
+            "rf_ohms": f"{stimulus.SOURCE_OHMS:g}", "source_celsius": "16.85"}
+
+
 def soa_values(points: int = stimulus.POINTS_PER_PERIOD) -> dict:
     """Return the two-tone tokens of the soa testbench, the iip3 stimulus at its upper level."""
     return {**stimulus.lo_tokens(), **stimulus.tone_tokens(stimulus.UPPER_TONE_DBM),
@@ -37,7 +43,8 @@ TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_
                "iip2": ("two_tone_tb", two_tone.deck_values("demanding", bench="iip2")),
                "leak": ("conv_tb", conv.deck_values("demanding", bench="leak")),
                "leak_relaxed": ("conv_tb", conv.deck_values("relaxed", bench="leak")),
-               "region": ("region_tb", {})}
+               "region": ("region_tb", {}),
+               "noise_check": ("noise_check_tb", noise_check_values())}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 
 # Keys of the sizing file: table -> key -> kind. A kind is "length" (a positive

@@ -341,8 +341,23 @@ class Probe:
 
 # Raw files
 
-def parse_raw(text: str, source: str = "raw file") -> list:
-    """Read every real plot of an ngspice ascii raw file."""
+def variable_line(line: str) -> list:
+    """Split a raw file's variable line into its number, name and kind.
+
+    ngspice separates the fields by tabs, and a .noise generator's name may
+    hold spaces, such as 'onoise_n.xdut.xr1a.nr1_body thermal noise'.
+    """
+    if "\t" in line.strip():
+        return [field.strip() for field in line.strip().split("\t") if field.strip()]
+    return line.split()
+
+
+def parse_raw(text: str, source: str = "raw file", complex_values: bool = False) -> list:
+    """Read every plot of an ngspice ascii raw file.
+
+    A complex plot, such as an .ac run's, is refused unless COMPLEX_VALUES is
+    set, and then its values are complex.
+    """
     lines = text.splitlines()
     plots, index = [], 0
 
@@ -372,7 +387,8 @@ def parse_raw(text: str, source: str = "raw file") -> list:
         for key in ("plotname", "flags", "no. variables", "no. points"):
             if key not in header:
                 fail(f"no '{key}' in the header")
-        if "complex" in header["flags"].lower():
+        is_complex = "complex" in header["flags"].lower()
+        if is_complex and not complex_values:
             fail(f"plot '{header['plotname']}' is complex, and node voltages need a real plot")
         try:
             count, points = int(header["no. variables"]), int(header["no. points"])
@@ -386,7 +402,7 @@ def parse_raw(text: str, source: str = "raw file") -> list:
         for number in range(count):
             if index >= len(lines):
                 fail("the variable list ends early")
-            words = lines[index].split()
+            words = variable_line(lines[index])
             if len(words) < 3 or words[0] != str(number):
                 fail(f"line {index + 1}: '{lines[index].strip()}' is not variable {number}")
             names.append(words[1])
@@ -412,15 +428,18 @@ def parse_raw(text: str, source: str = "raw file") -> list:
         if len(words) > needed:
             fail(f"plot '{header['plotname']}' holds more values than its {points} points")
 
-        values = numpy.empty((points, count))
+        values = numpy.empty((points, count), dtype=complex if is_complex else float)
         for point in range(points):
             row = words[point * (count + 1):(point + 1) * (count + 1)]
             if row[0] != str(point):
                 fail(f"point {point} is numbered '{row[0]}'")
             for column, word in enumerate(row[1:]):
-                if not NUMBER.match(word):
+                parts = word.split(",") if is_complex else [word]
+                if len(parts) != (2 if is_complex else 1) or not all(NUMBER.match(part)
+                                                                      for part in parts):
                     fail(f"'{word}' for {names[column]} at point {point} is not a number")
-                values[point, column] = float(word)
+                values[point, column] = (complex(float(parts[0]), float(parts[1])) if is_complex
+                                         else float(word))
         if not numpy.all(numpy.isfinite(values)):
             fail(f"plot '{header['plotname']}' holds a value out of range")
 
@@ -436,14 +455,14 @@ def parse_raw(text: str, source: str = "raw file") -> list:
     return plots
 
 
-def read_raw(path: Path) -> list:
+def read_raw(path: Path, complex_values: bool = False) -> list:
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise SpiceError(f"cannot read {path}: {error}") from error
     if not text.strip():
         raise SpiceError(f"{path} is empty")
-    return parse_raw(text, str(path))
+    return parse_raw(text, str(path), complex_values)
 
 
 # Simulation
