@@ -500,7 +500,8 @@ def inject_two_terminal(element: Element, density: float, step: float, group: st
     name = element.name.lower()
     plus, minus = (element.terminals["d"], element.terminals["s"]) if element.kind in MOS \
         else element.nets[:2]
-    kind = "channel" if element.kind in MOS else "thermal"
+    kind = {"resistor": "parasitic"}.get(element.kind,
+                                          "channel" if element.kind in MOS else "thermal")
     found = Generator(element.name, kind, source_name(name, kind), density, False,
                       references(element, instance), group)
     return [" ".join(element.words), *current_source(found, plus, minus, step)], [found]
@@ -560,13 +561,13 @@ def device_points(netlist: Netlist, plot: spice.Plot, probe: spice.Probe, instan
 
 
 def inject(netlist: Netlist, points: dict, tables: dict, celsius: float, step: float,
-           instance: str, pruned=()) -> tuple:
+           instance: str) -> tuple:
     """Write subcircuit CELL with a random source for every generator, and list the generators.
 
     POINTS come from device_points and TABLES map each npn13G2 to its Table.
-    PRUNED names parasitic resistors left without a source. Capacitors get
-    no source: the kit's cap_cmim noise lies in a series resistance that
-    .noise ranks with the other generators left out.
+    Every parasitic resistor gets a source. Capacitors get none: the kit's
+    cap_cmim noise lies in a series resistance that .noise ranks with the
+    other generators left out.
     """
     named = groups(netlist)
     lines = [f".subckt {netlist.cell} {' '.join(netlist.ports)}", *netlist.other]
@@ -583,7 +584,7 @@ def inject(netlist: Netlist, points: dict, tables: dict, celsius: float, step: f
         elif element.kind in MOS:
             cards, found = inject_two_terminal(element, point.channel, step,
                                                named[element.name], instance)
-        elif element.kind == "resistor" and element.name not in pruned:
+        elif element.kind == "resistor":
             cards, found = inject_two_terminal(
                 element, thermal_current_density(point.ohms, celsius), step,
                 named[element.name], instance)

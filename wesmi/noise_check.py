@@ -660,6 +660,7 @@ def check(args, report=lambda line: print(line, flush=True)) -> dict:
         "error_balanced_db": results["states"]["balanced"]["error_db"],
         "generator_error_db": worst, "generator_error_of": label,
         "left_out": {state: left_out[state][0] for state in STATES},
+        "kinds": {state: kind_shares(share[state], generators[state]) for state in STATES},
         "comparisons": {state: [dict(generator=f"{key[0]}.{key[1]}", **row)
                                 for key, row in comparisons[state].items()]
                         for state in STATES},
@@ -680,6 +681,15 @@ def left_out_shares(share: dict, generators: dict) -> dict:
                              "stands for")
         largest = max(missing.items(), key=lambda item: item[1]) if missing else ("none", 0.0)
         found[state] = (sum(missing.values()), largest)
+    return found
+
+
+def kind_shares(share: dict, generators) -> dict:
+    """Sum the share of each kind of generator, such as every npn13G2's rbp."""
+    found = {}
+    for generator in generators:
+        found[generator.kind] = found.get(generator.kind, 0.0) + sum(
+            share.get(name, 0.0) for name in generator.references)
     return found
 
 

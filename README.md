@@ -2,7 +2,7 @@
 
 wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block is the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist, and hands both to `signoff`, which judges the cells after RC extraction.
 
-This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, DC region, conversion-gain, two-tone, IIP2 and leakage benches. The conversion-gain bench also gives the RF input's return loss from its own window. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and the DC region bench counts every device that is out of its amplifying region at either mode's operating point. Each transient bench's step is held by a test that halves it, and every post that divides by an operating-point figure refuses a dead operating point. The mixer is not laid out yet, so its rows are held on the schematic only. Its noise benches and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, DC region, conversion-gain, two-tone, IIP2 and leakage benches, and the static noise check that accepts the mixer's transient noise sources. The conversion-gain bench also gives the RF input's return loss from its own window. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and the DC region bench counts every device that is out of its amplifying region at either mode's operating point. Each transient bench's step is held by a test that halves it, and every post that divides by an operating-point figure refuses a dead operating point. The mixer is not laid out yet, so its rows are held on the schematic only. Its transient noise-figure bench and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
 
 ## What you need
 
@@ -12,7 +12,7 @@ This release holds the six primitives of the plan, the layout check that holds t
 | KLayout with its Python module | PCell export, layout checks and pictures |
 | Magic 8.3 | Drawing, GDS output and extraction |
 | xschem 3.4 | The mixer schematic, its symbol and its testbenches, netlisted by the build |
-| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa` and `region` benches and the node-voltage table |
+| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa`, `region` and `noise_check` benches and the node-voltage table |
 | `signoff` | The project's sign-off command |
 | Python 3.11 with pip | The library itself, with the klayout and numpy modules from PyPI, and pytest from PyPI for the tests |
 
@@ -91,9 +91,32 @@ The times below were taken on 22 December 2026 on an unchanged copy of `sizing/d
 
 | Step | Wall time | CPU time | Result |
 |---|---|---|---|
-| `make netlists MIXER_SIZING=sizing/trial.toml` | 1.6 s | 1.3 s | The netlist and 11 bench decks |
+| `make netlists MIXER_SIZING=sizing/trial.toml` | 2.0 s | 1.7 s | The netlist and 12 bench decks |
 | `signoff sim signoff/mixer.toml conv --schematic --corner tt` | 46 s | 86 s | 13 runs of the `conv` bench |
 | `signoff run signoff/mixer.toml` | 725 s | 1117 s | SIGNOFF OPEN, with 575 s in the spec item and 150 s in the fault entries |
+
+## Noise sources
+
+ngspice has no periodic noise analysis, so the mixer's noise figure will come from a transient with explicit random sources. `wesmi.noise` writes a copy of the cell with a source for every generator, sized from the operating point in the bench that you give it.
+
+```
+python3 -m wesmi.noise --cell mixer --bench build/benches/noise_check.sp --netlist build/netlist/mixer.spice \
+    --header HEADER --dir build/noise --lo vlop,vlon --lo-bases lo_base_p,lo_base_n
+```
+
+The copy goes to `build/noise/injected.spice`. `HEADER` is a corner header as `signoff` writes it, and `--lo-current` sets a DC current between the quad bases, zero by default.
+
+| Generator | Source |
+|---|---|
+| npn13G2 collector and base shot noise | A terminal current with correlated voltages in the base and emitter leads, scaled by a 25-point table of the device's quasi-static current |
+| npn13G2 rbx, rbi and re thermal noise | A voltage in the base or emitter lead |
+| npn13G2 rbp thermal noise | A voltage in the emitter lead, across re, where ngspice 45 puts it |
+| rppd and parasitic resistor thermal noise | A current across the resistor |
+| lv MOS channel noise | A current from drain to source, from the model's own density |
+
+Every source is an ngspice TRRANDOM Gaussian source, held for its sample time, and currents come from a random voltage driving a G element. ngspice 45 fills trnoise's random pool from its process number, which no seed reaches, so trnoise could not give fixed seeds. Other generators, such as MOS gate noise and flicker noise, get no source, and the `noise_check` bench refuses the copy when they add up to 0.05 dB or more at either static LO state.
+
+The `noise_check` bench compares the copy with `.noise` at the running LO's peak and at zero differential LO, and `doc/noise_check.rst` gives its figures at the four corners.
 
 ## Repository
 
