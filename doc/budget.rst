@@ -6,6 +6,28 @@ CI budget
 Timed runs
 ----------
 
+The release that adds the static noise check puts one `noise_check` run at each of the four corners into the spec item, and one more at each corner into each of its two fault entries, `noise_shot_halved` and `noise_collector_shot_outside`. One run is two LO states, each with its `.noise` run, its transfers and two transients of 0.52 us with the random sources held for 100 ps, and it runs those six jobs in parallel itself. In `signoff run signoff/mixer.toml` of 22 December 2026 on 8 cores with other work on the machine, a run took 104 to 118 CPU-seconds, about 7.3 CPU-minutes for the four corners and 14.6 for the fault entries. The whole configuration took 417 s of wall time and 2588 s of user CPU time, with 258 s in the spec item and 157 s in the fault entries. The two-core CI time of this release is given at its landing.
+
+The plan's table counts the noise benches after extraction. To see how the static check grows with an extracted netlist, `doc/noise_cost.py` puts 1 ohm resistors in series with the cell's HBT and rppd terminals, each with its own noise source, and times one run at tt with two workers. The runs shared the machine with other work, so their spread of about 10 % is noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parasitic resistors
+     - CPU time of one run
+   * - 0
+     - 111 s
+   * - 60
+     - 106 s
+   * - 150
+     - 125 s
+   * - 300
+     - 123 s
+
+The transients' cost is set by the devices and by the steps that the held sources force every 100 ps, so a few hundred resistors add little. The first extracted netlist will show whether its capacitance changes that.
+
+The longer sample time is the plan's lever for the static check. At tt, one run with the sources held for 25 ps took 331 CPU-seconds against 91 for 100 ps (`python3 -m wesmi.noise_check` with `--step 25e-12` and the default, 22 December 2026). The plan's table puts both noise benches at 25 to 37 CPU-minutes after extraction, and the static check's 7.3 CPU-minutes at the four corners leave most of that for the transient noise figure, whose sources must be held for 10 ps or less.
+
 The release that repairs the benches from the fourth review was timed on 22 December 2026 on a fresh clone of commit bf17f3a, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`. It took 948 s of wall time and 1590 s of CPU time, with 692 passed and 2 listed misses in 245 s of unit tests, 507 s and 118 s for the mixer's spec and fault items, SIGNOFF OPEN on the mixer and SIGNOFF PASS on the 21 primitive cells. A run of the commit before the refactor of the bench commands, d9555f2, took 896 s the same way.
 
 This release adds the `region` bench and removes the `match` bench. One `region` run is two operating points and took 0.44 s of CPU time at tt on one core, measured with `/usr/bin/time` on 22 December 2026. The spec item runs it at the 16 supply and temperature points, and its two fault entries each rebuild the netlist and run it at the same 16 points, about 12 s of wall time each. The `match` bench's four transients, about 5 s of CPU time each, leave the spec item, since `conv` now gives S11 from its own window. The step tests no longer run the `soa` bench at three points of their own, since the locked row `quad_forward_bias_max` judges the quad's forward bias at all 16, and they no longer run the `match` deck at two steps. `tests/test_region.py` adds 24 small ngspice runs of a few kit devices, and `tests/test_build.py` builds three mirrors at their widest resistor. The whole run took 67 s more than the release before it, within this machine's drift from hour to hour.

@@ -47,7 +47,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - Shot sources sized from terminal currents. A quad device's base current swings negative under a 0 dBm LO, so ngspice aborts on the square root, and a clamp with abs() makes base shot noise about 12 dB too large.
      - serious
      - Shot sources follow the quasi-static collector and base currents from a DC table of the same instance, floored at zero, and the injector stops on a negative argument.
-     - Not covered yet. The trnoise injector and its unit case come with the noise benches, which are not written yet.
+     - Started. `wesmi.noise` tabulates the root of each npn13G2's quasi-static collector and base current against its outer base-emitter voltage, floored at zero, so ngspice takes no root, and refuses a negative current in any root it takes itself (`tests/test_noise.py`). The running-LO unit case comes with the transient noise-figure bench.
    * - 2
      - The gain estimate used the short-circuit input. With the source in series, a matched input gives -0.91 dB, so a 50 ohm match fails the 0 dB row.
      - serious
@@ -57,12 +57,12 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - Noise records far too short. A fixed seed freezes the draw but every layout edit redraws it, so a design near its limit passes or fails by chance.
      - serious
      - Every noise figure carries its spread, the static check refuses T B below 840, and the running figure adds seeds while it lies within 4 sigma of its limit.
-     - Not covered yet. The spread, the refusal and the growing record come with the noise benches, which are not written yet.
+     - Started. `noise_check` prints its spread and refuses a record under T B of 840 (`tests/test_noise_check.py`), and pools two runs with distinct fixed seeds for each state. The growing record comes with the transient noise-figure bench.
    * - 4
      - The 50 ohm source at the corner temperature biases the noise figure by about 0.9 dB at 85 C and -40 C.
      - serious
      - The source resistor is held at 290 K in every noise run.
-     - Not covered yet. The source at 290 K and its attenuator test come with the noise benches.
+     - Covered for the static check. The `noise_check` bench holds the RF and LO source resistors at 290 K, and the attenuator case in `tests/test_noise_hand.py` gives F = 1 + (L - 1) T / 290 K at 85 C. ngspice 45 reads a resistor's temp= as that many degrees above 300.15 K for its noise, so `wesmi.noise` rewrites it as the dtemp= of the corner.
    * - 5
      - An LO common mode that tracks VCC saturates Q1 and Q4 when cold at low supply, and the headroom table used base-emitter voltages 30 to 50 mV low.
      - serious
@@ -111,7 +111,7 @@ A later reading of the plan gave five more cases, numbered 10 to 14 in the plan'
      - The static noise check holds the LO at its peak, where each conducting quad device is a cascode, so a quad noise source that is missing or half size goes unseen.
      - serious
      - A second static case with zero differential LO, held to the same 0.5 dB, and parasitic resistors ranked at both cases.
-     - Not covered yet. The trnoise injector and its static check come with the noise benches, and the row `noise_model_error_balanced` stays pending.
+     - Covered on the schematic. `noise_model_error_balanced` reads zero differential LO at every corner, and the fault entry `noise_shot_halved` fails it, at -0.63 dB at tt, while the peak state reads -0.13 dB and would pass. The row stays pending only for the extracted netlist.
    * - 12
      - Gain is worst with fast resistors at 85 C, and no CI bench read gain there.
      - serious
@@ -150,7 +150,7 @@ One reviewer worked the plan, as fixed after the second set of cases, through sh
      - The npn13G2 is a VBIC model whose collector and base shot sources sit at the internal emitter node, inside its emitter resistance. Sources at the external terminals count the collector shot noise about 1.8 times too strongly in a balanced quad, and ngspice 45 places the thermal noise of `rbp` across the emitter resistance. Two injectors, one right and one wrong, gave the same total within 0.5 dB, so the totals alone cannot accept a sizing.
      - serious
      - Each generator is injected where ngspice places it, as a terminal current with a fully correlated series voltage in the emitter lead. Every generator above 5 % of the total is compared by `.ac` transfer against `.noise` and held to 0.5 dB, and the share of the `rbp` artefact is reported.
-     - Not covered yet. The trnoise injector and its per-generator comparison come with the noise benches, and the row `noise_model_generator_error` stays pending.
+     - Covered on the schematic. `noise_model_generator_error` compares every generator of 5 % or more, and the fault entry `noise_collector_shot_outside` fails it at +1.52 dB at tt. `doc/noise_check.rst` gives the `rbp` share. The row stays pending only for the extracted netlist.
    * - 17
      - Every `at` point and every mismatch sample reruns a whole bench. With both modes in one deck, the start-up, safe-operating-area and mismatch rows ran both modes each time, about 197 CPU-minutes on the extracted mixer.
      - serious

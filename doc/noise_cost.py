@@ -13,27 +13,26 @@ TERMINALS = {"npn13g2": (0, 1, 2), "rppd": (0, 1)}
 
 
 def with_parasitics(text: str, cell: str, count: int) -> str:
-    """Return the netlist with COUNT 1 ohm resistors, one in series with each of the first terminals.
+    """Return the netlist with COUNT 1 ohm resistors in series with its device terminals.
 
     An extracted netlist splits each net into pieces joined by resistors, and
-    this stands in for it: every resistor adds a node and a noise source.
+    this stands in for it: every resistor adds a node and a noise source. The
+    resistors go one to a terminal in turn, and a terminal takes a second one
+    only when every terminal has one.
     """
     netlist = noise.read_cell(text, cell)
-    lines, added = [f".subckt {cell} {' '.join(netlist.ports)}"], 0
-    for element in netlist.elements:
-        words = list(element.words)
-        for index in TERMINALS.get(element.kind, ()):
-            if added == count:
-                break
-            net = words[1 + index]
-            piece = f"{net}_piece{added}"
-            words[1 + index] = piece
-            lines.append(f"Rpiece{added} {net} {piece} 1")
-            added += 1
-        lines.append(" ".join(words))
-    if added < count:
-        raise SystemExit(f"the cell has only {added} terminals to split, not {count}")
-    lines.append(f".ends {cell}")
+    words = {element.name: list(element.words) for element in netlist.elements}
+    slots = [(element.name, index) for element in netlist.elements
+             for index in TERMINALS.get(element.kind, ())]
+    pieces = []
+    for added in range(count):
+        name, index = slots[added % len(slots)]
+        net = words[name][1 + index]
+        piece = f"piece{added}"
+        pieces.append(f"Rpiece{added} {net} {piece} 1")
+        words[name][1 + index] = piece
+    lines = [f".subckt {cell} {' '.join(netlist.ports)}", *pieces,
+             *(" ".join(words[element.name]) for element in netlist.elements), f".ends {cell}"]
     return "\n".join(lines) + "\n"
 
 
