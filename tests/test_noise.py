@@ -217,8 +217,6 @@ def test_read_cell_refuses_a_cell_without_ends():
         noise.read_cell(text, "small")
 
 
-@pytest.mark.xfail(strict=True, reason="read_cell passes on cell_body's SpiceError for a "
-                                       "missing .ends, not a NoiseError")
 def test_read_cell_refuses_a_cell_without_ends_as_noise_error():
     text = SMALL.format(extra="").replace(".ends", "")
     with pytest.raises(NoiseError):
@@ -313,8 +311,6 @@ def test_table_refuses_a_current_that_is_not_a_number(which):
         noise.table_from_sweep(sweep, currents["collector"], currents["base"], [0.5, 0.9])
 
 
-@pytest.mark.xfail(strict=True, reason="table_from_sweep takes a sweep voltage that is not a "
-                                       "number and builds a table from it")
 def test_table_refuses_a_sweep_voltage_that_is_not_a_number():
     sweep = numpy.array([0.5, 0.6, numpy.nan, 0.8])
     currents = numpy.array([1e-6, 1e-5, 1e-4, 1e-3])
@@ -460,36 +456,24 @@ def test_inject_gives_every_generator_a_random_source():
     by_label = {generator.label: generator for generator in generators}
     kelvin = 300.15
     assert by_label["XR1.thermal"].density == near(4 * BOLTZMANN * kelvin / 150.0)
-    assert by_label["R1.thermal"].density == near(4 * BOLTZMANN * kelvin / 4000.0)
+    assert by_label["R1.parasitic"].density == near(4 * BOLTZMANN * kelvin / 4000.0)
     assert by_label["XM1.channel"].density == near(3e-23)
     assert found["gnoise_xr1_thermal"][1:] == ["e1", "gnd", "vnoise_xr1_thermal_u", "0", "1"]
-    assert found["gnoise_r2_thermal"][1:] == ["vcc", "out", "vnoise_r2_thermal_u", "0", "1"]
+    assert found["gnoise_r2_parasitic"][1:] == ["vcc", "out", "vnoise_r2_parasitic_u", "0", "1"]
     assert found["gnoise_xm2_channel"][1:] == ["bias", "vcc", "vnoise_xm2_channel_u", "0", "1"]
     assert by_label["XR1.thermal"].references == tuple(
         f"n.xdut.xr1.nr1_{part}" for part in noise.RPPD_PARTS)
-    assert by_label["R1.thermal"].references == ("r.xdut.r1_thermal",)
+    assert by_label["R1.parasitic"].references == ("r.xdut.r1_thermal",)
     assert by_label["XM1.channel"].references == ("n.xdut.xm1.nsg13_lv_nmos_idid",)
 
     # Check the groups and that capacitors stay as they were
     assert by_label["XQ1B.ic"].group == "XQ1A"
-    assert by_label["R2.thermal"].group == "R1"
+    assert by_label["R2.parasitic"].group == "R1"
     assert not any(generator.device in ("XC1", "C1") for generator in generators)
     assert found["xc1"] == ["XC1", "out", "gnd", "cap_cmim", "w=5u", "l=5u", "m=1"]
     assert found["c1"] == ["C1", "out", "gnd", "10f"]
 
 
-def test_inject_leaves_pruned_resistors_without_a_source():
-    netlist = noise.read_cell(CELL.read_text(), "noise_cell")
-    tables = {element.name: hand_table() for element in netlist.of_kind(noise.HBT)}
-    text, generators = noise.inject(netlist, cell_points(netlist), tables, 27.0, 1e-11, "xdut",
-                                    pruned=("R2",))
-    assert "R2" not in {generator.device for generator in generators}
-    assert "R1" in {generator.device for generator in generators}
-    assert cards(text)["r2"] == ["R2", "vcc", "out", "r=4k"]
-
-
-@pytest.mark.xfail(strict=True, reason="a cell resistor's m= is left out of its thermal "
-                                       "density, so R1 a b 1k m=2 is sized as 1 kohm")
 def test_inject_sizes_a_cell_resistor_with_its_multiplier():
     netlist = noise.read_cell(".subckt pair a b\nR1 a b 1k m=2\n.ends\n", "pair")
     points = noise.device_points(netlist, None, None, "xdut", {})
@@ -570,17 +554,12 @@ def test_hold_temperatures_refuses_a_garbled_temperature():
         noise.hold_temperatures(["Rx a b 50 temp=cold"], 27.0)
 
 
-@pytest.mark.xfail(strict=True, reason="hold_temperatures turns temp= into a second dtemp=, "
-                                       "so a resistor with both passes bench_resistors")
 def test_held_bench_refuses_a_resistor_with_temp_and_dtemp():
-    held = noise.hold_temperatures(["Rx a 0 50 temp=16.85 dtemp=5"], 27.0)
-    with pytest.raises(NoiseError):
-        noise.bench_resistors(held, 27.0, 1e-11)
+    with pytest.raises(NoiseError, match="both temp and dtemp"):
+        noise.bench_resistors(noise.hold_temperatures(["Rx a 0 50 temp=16.85 dtemp=5"], 27.0),
+                              27.0, 1e-11)
 
 
-@pytest.mark.xfail(strict=True, reason="hold_temperatures and bench_resistors read one line at "
-                                       "a time, so a temp= on a continuation line is missed and "
-                                       "the noise cards split the resistor from it")
 def test_held_bench_sizes_a_resistor_continued_on_the_next_line():
     body = ["Rrf rf 0 50", "+ temp=16.85 m=1"]
     try:

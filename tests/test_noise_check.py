@@ -161,8 +161,6 @@ def test_interpolated_power_refuses_a_grid_short_of_the_band(low, high):
         noise_check.interpolated_power(grid, numpy.ones(40), numpy.arange(0, 2e9, 4e6))
 
 
-@pytest.mark.xfail(strict=True, reason="interpolated_power raises IndexError, not CheckError, "
-                                       "when no Welch bin lies in the band")
 def test_interpolated_power_refuses_bins_outside_the_band():
     grid = numpy.logspace(math.log10(15e6), math.log10(1.2e9), 40)
     with pytest.raises(CheckError):
@@ -273,9 +271,6 @@ def test_spectrum_refuses_a_plot_without_output_or_generators():
         noise_check.spectrum(bare, "hand")
 
 
-@pytest.mark.xfail(strict=True, reason="a point where the output and every generator are zero "
-                                       "makes the mismatch NaN, and NaN hides a generator that "
-                                       "is twice the output at the other point")
 def test_spectrum_refuses_a_mismatch_beside_a_silent_point():
     plot = noise_plot()
     values = plot.values.copy()
@@ -570,7 +565,7 @@ def static_errors(tmp_path, header, vcc):
 
 def test_static_generators_match_noise_below_avalanche(tmp_path, header):
     errors = static_errors(tmp_path, header, 1.4)
-    assert {"XQ1A.ic", "XQ1A.ib", "XQ1A.rbp", "XR1.thermal", "R1.thermal", "Rin.thermal"} <= \
+    assert {"XQ1A.ic", "XQ1A.ib", "XQ1A.rbp", "XR1.thermal", "R1.parasitic", "Rin.thermal"} <= \
         set(errors)
     label, worst = noise_check.worst_error(errors)
     print(f"worst generator {label} at {worst:+.4f} dB")

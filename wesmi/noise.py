@@ -200,7 +200,12 @@ def element_value(words, line: int) -> float:
 
 def read_cell(text: str, cell: str) -> Netlist:
     """Read subcircuit CELL, refusing any element that the injector has no model for."""
-    ports, body = spice.cell_body(text, cell)
+    try:
+        ports, body = spice.cell_body(text, cell)
+    except NoiseError:
+        raise
+    except SpiceError as error:
+        raise NoiseError(str(error)) from error
     elements, other = [], []
     for number, line in body:
         words = tuple(spice.tokens(line))
@@ -386,6 +391,8 @@ def table_from_sweep(vbe, collector, base, knots) -> Table:
     every root defined. The root is tabulated, so ngspice never takes one.
     """
     vbe = numpy.asarray(vbe, dtype=float)
+    if not numpy.all(numpy.isfinite(vbe)):
+        raise NoiseError("the table sweep's base-emitter voltage is not a number")
     order = numpy.argsort(vbe)
     vbe = vbe[order]
     if len(vbe) < 2 or numpy.any(numpy.diff(vbe) <= 0):
@@ -556,7 +563,13 @@ def device_points(netlist: Netlist, plot: spice.Plot, probe: spice.Probe, instan
                 plot, f"@n.{path}.{MOS_INNER[element.kind]}[sid]",
                 f"channel noise of {element.name}"))
         elif element.kind == "resistor":
-            points[element.name] = DevicePoint(ohms=element.parameters["value"])
+            try:
+                multiplier = spice_number(element.parameters.get("m", "1"))
+            except MeasureError as error:
+                raise NoiseError(f"{element.name} has a garbled multiplier") from error
+            if not multiplier > 0:
+                raise NoiseError(f"{element.name} has a multiplier of {multiplier!r}")
+            points[element.name] = DevicePoint(ohms=element.parameters["value"] / multiplier)
     return points
 
 
@@ -605,7 +618,7 @@ def bench_resistors(body, celsius: float, step: float) -> tuple:
     the 50 ohm source resistor held at 290 K is sized at 290 K.
     """
     lines, generators, depth = [], [], 0
-    for line in body:
+    for line in joined(body):
         lines.append(line)
         words = spice.tokens(line.strip()) if line.strip() and not line.strip().startswith("*") \
             else []
@@ -643,6 +656,17 @@ def bench_resistors(body, celsius: float, step: float) -> tuple:
     return lines, generators
 
 
+def joined(body) -> list:
+    """Join each continuation line of a bench's top level to the card above it."""
+    lines = []
+    for line in body:
+        if line.strip().startswith("+") and lines:
+            lines[-1] = lines[-1].rstrip() + " " + line.strip()[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def hold_temperatures(body, celsius: float) -> list:
     """Rewrite each top-level resistor's temp= as the dtemp= that gives it at CELSIUS.
 
@@ -651,7 +675,7 @@ def hold_temperatures(body, celsius: float) -> list:
     .noise. dtemp= gives the intended temperature.
     """
     lines, depth = [], 0
-    for line in body:
+    for line in joined(body):
         words = spice.tokens(line.strip()) if line.strip() and not line.strip().startswith("*") \
             else []
         keyword = words[0].lower() if words else ""
@@ -661,6 +685,8 @@ def hold_temperatures(body, celsius: float) -> list:
             depth -= 1
         elif not depth and keyword.startswith("r"):
             parameters = parameters_of(words, 4)
+            if {"temp", "dtemp"} <= set(parameters):
+                raise NoiseError(f"bench resistor {words[0]} has both temp and dtemp")
             if "temp" in parameters:
                 try:
                     offset = spice_number(parameters["temp"]) - celsius

@@ -152,6 +152,8 @@ def interpolated_power(frequencies, density, bins_hz) -> float:
     density = numpy.asarray(density, dtype=float)
     bins_hz = numpy.asarray(bins_hz, dtype=float)
     inside = bins_hz[band_bins(bins_hz)]
+    if len(inside) == 0:
+        raise CheckError("no Welch bin lies in the band")
     if frequencies[0] > inside[0] * (1 + 1e-9) or frequencies[-1] < inside[-1] * (1 - 1e-9):
         raise CheckError(f"the grid {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz does not "
                          f"cover the band {inside[0]:.4g} to {inside[-1]:.4g} Hz")
@@ -217,6 +219,8 @@ def spectrum(plot: spice.Plot, what: str) -> tuple:
         raise CheckError(f"the {what} .noise plot holds no frequency or onoise_spectrum")
     frequency = numpy.real(frequency)
     total = numpy.abs(total) ** 2
+    if not numpy.all(total > 0):
+        raise CheckError(f"the {what} .noise plot reads no output noise at some frequency")
     generators = leaves(plot)
     if not generators:
         raise CheckError(f"the {what} .noise plot holds no generator; run it with a summary")
