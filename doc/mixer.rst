@@ -124,7 +124,7 @@ Sizing file
 Building the netlist
 --------------------
 
-`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and eleven bench decks under `build/benches/`. The conversion-gain and leakage decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
+`make netlists` runs `python3 -m wesmi.mixer sizing/default.toml`. It checks the sizing file, fills the sizing values into copies of the schematics under `build/xschem/`, and netlists them with xschem into `build/netlist/mixer.spice` and twelve bench decks under `build/benches/`. The conversion-gain and leakage decks come from one testbench, `xschem/conv_tb.sch`, and the `iip3`, `iip3_relaxed` and `iip2` decks from `xschem/two_tone_tb.sch`, each filled with its own mode and stimulus. The build refuses a sizing file with an unknown or missing key, a count that is not a whole number, a quad unit count other than the quad primitive's, a VB replica that is not a scaled copy of the input stage, and a sizing value that the schematic does not use. A MOS device's size is given as a finger width and a finger count, so you change a mirror ratio by changing its fingers.
 
 Benches
 -------
@@ -161,6 +161,9 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
    * - `region`
      - `xschem/region_tb.sch` and `wesmi.region`
      - The operating points of both modes, giving `region_violations`, the count of devices out of their region, with the least npn13G2 collector-emitter voltage `vce_min_v` and the least VDS margin of a conducting lv MOS `mos_vds_margin_min_v`. See the region bench below.
+   * - `noise_check`
+     - `xschem/noise_check_tb.sch`, `wesmi.noise_check` and `wesmi.noise`
+     - The random noise sources of the mixer against `.noise` at two static LO states, the running LO's peak and zero differential LO, over 20 MHz to 1 GHz, giving `error_db`, `error_balanced_db`, their `spread_db` and `generator_error_db`. The RF and LO source resistors are held at 290 K. `doc/noise_check.rst` gives the figures, the `rbp` share and the largest generators at each corner.
 
 The conversion-gain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
