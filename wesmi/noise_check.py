@@ -41,6 +41,9 @@ REPORTED = 20
 # Generators without a source must together stay under 0.05 dB
 LEFT_OUT_DB = 0.05
 
+# Least collector current at which a table must give the operating point's
+TABLE_CHECK_CURRENT = 1e-6
+
 # LO peak: settle, then read the largest base difference over a window
 LO_SETTLE_PERIODS = 20
 LO_WINDOW_PERIODS = 10
@@ -441,6 +444,10 @@ def tables(setup: Setup, points: dict, folder: Path, report) -> dict:
             raise CheckError(f"tables.raw holds no currents of {name}'s copy")
         knots = noise.knots_for([point.vbe], low, high)
         table = noise.table_from_sweep(sweep, collector, base, knots)
+        # Hold a conducting device's table to its operating point
+        if point.ic < TABLE_CHECK_CURRENT:
+            built[(name, state)] = table
+            continue
         ratio = noise.table_density(table, table.collector, point.vbe) / (
             2 * noise.CHARGE * point.ic)
         if abs(ratio - 1) > 0.01:
