@@ -97,8 +97,8 @@ def test_amplitude_patch_without_the_two_fails_the_hand_check(tmp_path):
 
 
 @pytest.mark.parametrize("density, step, words", [
-    (-1e-30, 1e-11, "negative or not a number"),
-    (float("nan"), 1e-11, "negative or not a number"),
+    (-1e-30, 1e-11, "negative or not a finite number"),
+    (float("nan"), 1e-11, "negative or not a finite number"),
     (1e-17, 0.0, "not positive"),
     (1e-17, -1e-11, "not positive"),
     (1e-17, float("nan"), "not positive")])
@@ -636,3 +636,11 @@ def test_references_name_generators_of_ngspice_noise(tmp_path, header):
     assert "r.xdut.r1_thermal" in found
     assert "n.xdut.xr1.nr1_body thermal noise" in found
     assert "q.xdut.xq1a.qnpn13g2_rbp" in found
+
+
+@pytest.mark.parametrize("call", [lambda: noise.amplitude(math.inf, 1e-11),
+                                  lambda: noise.shot_amplitude(math.inf),
+                                  lambda: noise.thermal_current_density(50.0, -273.16)])
+def test_infinite_sizes_and_temperatures_below_absolute_zero_are_refused(call):
+    with pytest.raises(NoiseError):
+        call()

@@ -133,16 +133,16 @@ def amplitude(density: float, step: float) -> float:
     """
     if not step > 0:
         raise NoiseError(f"the sample time {step!r} s is not positive")
-    if not density >= 0:
-        raise NoiseError(f"a noise density of {density!r} is negative or not a number")
+    if not (density >= 0 and math.isfinite(density)):
+        raise NoiseError(f"a noise density of {density!r} is negative or not a finite number")
     return math.sqrt(density / (2.0 * step))
 
 
 def shot_amplitude(current: float) -> float:
     """Return sqrt(2 q I) of a current, which must not be negative."""
-    if not current >= 0:
-        raise NoiseError(f"a shot current of {current!r} A is negative or not a number, and "
-                         "its root is refused rather than clamped")
+    if not (current >= 0 and math.isfinite(current)):
+        raise NoiseError(f"a shot current of {current!r} A is negative or not a finite number, "
+                         "and its root is refused rather than clamped")
     return math.sqrt(2.0 * CHARGE * current)
 
 
@@ -150,6 +150,8 @@ def thermal_current_density(ohms: float, celsius: float) -> float:
     """Return 4 k T / R of a resistor."""
     if not ohms > 0:
         raise NoiseError(f"a resistance of {ohms!r} ohm is not positive")
+    if not celsius + KELVIN > 0:
+        raise NoiseError(f"a temperature of {celsius!r} C lies below absolute zero")
     return 4.0 * BOLTZMANN * (celsius + KELVIN) / ohms
 
 
@@ -705,7 +707,7 @@ def main(argv=None) -> int:
         description="Run the operating point of a cell in its bench with a DC current between "
                     "its quad bases, and write a copy of the cell with a random source for every "
                     "noise generator.")
-    spice.add_arguments(parser, "run")
+    spice.add_arguments(parser, "step folders'")
     parser.add_argument("--lo", required=True, type=lambda text: text.split(","),
                         help="the bench's two LO sources, held at DC")
     parser.add_argument("--lo-bases", required=True, type=lambda text: text.split(","),

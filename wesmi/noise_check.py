@@ -6,6 +6,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -305,7 +306,10 @@ def lo_source(setup: Setup, current: float) -> str:
 
 
 def run(folder: Path, text: str, report) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
+    """Run one step's deck in its own folder, emptied first so that no old output stands in."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     (folder / "run.sp").write_text(text)
     report(f"noise_check: running ngspice in {folder}")
     return spice.run_ngspice(folder)
@@ -718,7 +722,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         description="Compare the random noise sources that wesmi.noise injects with .noise, at "
                     "the LO's peak and at zero differential LO, over 20 MHz to 1 GHz.")
-    spice.add_arguments(parser, "run")
+    spice.add_arguments(parser, "step folders'")
     parser.add_argument("--input", required=True, help="the bench's RF source, for .noise")
     parser.add_argument("--output", required=True, type=lambda text: text.split(","),
                         help="the two output nets, as p,n")
