@@ -246,7 +246,13 @@ def test_benches_are_decks_with_a_title(built):
         print(f"{bench}: {len(deck.splitlines())} lines")
         assert deck.startswith("** sch_path:")
         assert re.search(r"^xdut rf lo_p lo_n if_p if_n iref mode vcc 0 mixer$", deck, re.M)
-        assert ".control" in deck and "{{" not in deck
+        assert "{{" not in deck
+
+        # Check the analyses: noise_check writes its own and refuses a bench with any
+        if bench == "noise_check":
+            assert ".control" not in deck
+        else:
+            assert ".control" in deck
     startup = (built / "benches" / "startup.sp").read_text()
     assert "tran 2.308e-09 3.869e-06 uic" in startup
     soa = (built / "benches" / "soa.sp").read_text()
