@@ -6,7 +6,7 @@ CI budget
 Timed runs
 ----------
 
-The release that adds the static noise check puts one `noise_check` run at each of the four corners into the spec item, and one more at each corner into each of its two fault entries, `noise_shot_halved` and `noise_collector_shot_outside`. One run is two LO states, each with its `.noise` run, its transfers and two transients of 0.52 us with the random sources held for 100 ps, and it runs those six jobs in parallel itself. In `signoff run signoff/mixer.toml` of 22 December 2026 on 8 cores with other work on the machine, a run took 104 to 118 CPU-seconds, about 7.3 CPU-minutes for the four corners and 14.6 for the fault entries. The whole configuration took 417 s of wall time and 2588 s of user CPU time, with 258 s in the spec item and 157 s in the fault entries. The two-core CI time of this release is given at its landing.
+The release that adds the static noise check puts one `noise_check` run at each of the four corners into the spec item, and one more at each corner into each of its two fault entries, `noise_shot_halved` and `noise_collector_shot_outside`. One run is two LO states, each with its `.noise` run, its transfers and two transients of 0.52 us with the random sources held for 100 ps, and it runs those six jobs in parallel itself. In `signoff run signoff/mixer.toml` of 22 December 2026 on 8 cores with other work on the machine, a run took 104 to 118 CPU-seconds, about 7.3 CPU-minutes for the four corners and 14.6 for the fault entries. The whole configuration took 417 s of wall time and 2588 s of user CPU time, with 258 s in the spec item and 157 s in the fault entries. `.ci/run` on a fresh clone of this release, on 8 cores with `HOME` empty and `CI=true`, took 654 s of wall time and 2875 s of CPU time on 22 December 2026, with 837 passed and 4 listed misses. No two-core timed run was made for it. Half its CPU time is 24 minutes, under the 50-minute target.
 
 The plan's table counts the noise benches after extraction. To see how the static check grows with an extracted netlist, `doc/noise_cost.py` puts 1 ohm resistors in series with the cell's HBT and rppd terminals, each with its own noise source, and times one run at tt with two workers. The runs shared the machine with other work, so their spread of about 10 % is noise.
 
