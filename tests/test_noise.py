@@ -644,3 +644,9 @@ def test_references_name_generators_of_ngspice_noise(tmp_path, header):
 def test_infinite_sizes_and_temperatures_below_absolute_zero_are_refused(call):
     with pytest.raises(NoiseError):
         call()
+
+
+@pytest.mark.parametrize("card", ["Rx a 0 50 m=0", "Rx a 0 50 m=-2", "Rx a 0 50 m=two"])
+def test_bench_resistor_with_a_zero_negative_or_garbled_multiplier_is_refused(card):
+    with pytest.raises(NoiseError, match="multiplier"):
+        noise.bench_resistors([card], 27.0, 1e-11)

@@ -535,18 +535,25 @@ class DevicePoint:
     channel: float = None
 
 
+def multiplier_of(name: str, parameters: dict) -> float:
+    """Return an element's m=, 1 when it has none, refusing a garbled or non-positive one."""
+    text = parameters.get("m", "1")
+    try:
+        value = spice_number(text)
+    except MeasureError as error:
+        raise NoiseError(f"{name} is garbled: its multiplier '{text}' is not a number") from error
+    if not value > 0:
+        raise NoiseError(f"{name} has a multiplier of {value!r}")
+    return value
+
+
 def rppd_ohms(element: Element, plot: spice.Plot, instance: str) -> float:
     """Return an rppd's resistance, its unit's r_dc over its multiplier."""
     path = device_path(instance, element.name)
     unit = saved(plot, f"@n.{path}.nr1[r_dc]", f"resistance of {element.name}")
-    multiplier = element.parameters.get("m", "1")
-    try:
-        multiplier = spice_number(multiplier)
-    except MeasureError as error:
-        raise NoiseError(f"{element.name} has a garbled multiplier '{multiplier}'") from error
-    if not multiplier > 0 or not unit > 0:
-        raise NoiseError(f"{element.name} reads {unit!r} ohm with multiplier {multiplier!r}")
-    return unit / multiplier
+    if not unit > 0:
+        raise NoiseError(f"{element.name} reads {unit!r} ohm")
+    return unit / multiplier_of(element.name, element.parameters)
 
 
 def device_points(netlist: Netlist, plot: spice.Plot, probe: spice.Probe, instance: str,
@@ -565,13 +572,9 @@ def device_points(netlist: Netlist, plot: spice.Plot, probe: spice.Probe, instan
                 plot, f"@n.{path}.{MOS_INNER[element.kind]}[sid]",
                 f"channel noise of {element.name}"))
         elif element.kind == "resistor":
-            try:
-                multiplier = spice_number(element.parameters.get("m", "1"))
-            except MeasureError as error:
-                raise NoiseError(f"{element.name} has a garbled multiplier") from error
-            if not multiplier > 0:
-                raise NoiseError(f"{element.name} has a multiplier of {multiplier!r}")
-            points[element.name] = DevicePoint(ohms=element.parameters["value"] / multiplier)
+            points[element.name] = DevicePoint(
+                ohms=element.parameters["value"] / multiplier_of(element.name,
+                                                                 element.parameters))
     return points
 
 
@@ -640,8 +643,8 @@ def bench_resistors(body, celsius: float, step: float) -> tuple:
             raise NoiseError(f"bench resistor {words[0]} has "
                              f"{', '.join(unknown or ['both temp and dtemp'])}, which the "
                              "injector cannot size")
+        multiplier = multiplier_of(f"bench resistor {words[0]}", parameters)
         try:
-            multiplier = spice_number(parameters.get("m", "1"))
             temperature = celsius
             if "temp" in parameters:
                 temperature = spice_number(parameters["temp"])
