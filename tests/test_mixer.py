@@ -248,8 +248,8 @@ def test_benches_are_decks_with_a_title(built):
         assert re.search(r"^xdut rf lo_p lo_n if_p if_n iref mode vcc 0 mixer$", deck, re.M)
         assert "{{" not in deck
 
-        # Check the analyses: noise_check writes its own and refuses a bench with any
-        if bench == "noise_check":
+        # Check the analyses: the noise benches write their own and refuse a bench with any
+        if bench in ("noise_check", "noise"):
             assert ".control" not in deck
         else:
             assert ".control" in deck

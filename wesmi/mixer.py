@@ -19,7 +19,7 @@ PORTS = ("rf", "lo_p", "lo_n", "if_p", "if_n", "iref", "mode", "vcc", "gnd")
 
 
 def noise_check_values() -> dict:
-    """Return the noise_check testbench's tokens, in the demanding mode."""
+    """Return the tokens of the noise_check and noise testbenches, in the demanding mode."""
     return {**stimulus.lo_tokens(), "mode_level": f"{conv.MODES['demanding']:g}",
             "rf_ohms": f"{stimulus.SOURCE_OHMS:g}", "source_celsius": "16.85"}
 
@@ -44,7 +44,8 @@ TESTBENCHES = {"op": ("op_tb", {}), "startup": ("startup_tb", {}), "soa": ("soa_
                "leak": ("conv_tb", conv.deck_values("demanding", bench="leak")),
                "leak_relaxed": ("conv_tb", conv.deck_values("relaxed", bench="leak")),
                "region": ("region_tb", {}),
-               "noise_check": ("noise_check_tb", noise_check_values())}
+               "noise_check": ("noise_check_tb", noise_check_values()),
+               "noise": ("noise_tb", noise_check_values())}
 TOKEN = re.compile(r"\{\{([a-z0-9_]+)\}\}")
 
 # Keys of the sizing file: table -> key -> kind. A kind is "length" (a positive
