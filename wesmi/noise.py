@@ -449,13 +449,15 @@ def random_source(name: str, plus: str, minus: str, density: float, step: float)
 
 
 def inject_hbt(element: Element, point: HbtPoint, table: Table, celsius: float, step: float,
-               group: str, instance: str) -> tuple:
+               group: str, instance: str, rbp_at_base: bool = False) -> tuple:
     """Return the cards of one npn13G2 with its generators, and the generators.
 
     The shot sources are terminal currents with fully correlated voltages in
     the base and emitter leads, which put them between the inner base or
     collector and the inner emitter, where .noise has them. ngspice 45 puts the
     thermal noise of rbp across the emitter resistance, and so does this.
+    RBP_AT_BASE puts it in the base lead instead, where rbp sits, for a figure
+    that is printed for information and that no .noise run can check.
     """
     name = element.name.lower()
     nets = element.terminals
@@ -478,28 +480,34 @@ def inject_hbt(element: Element, point: HbtPoint, table: Table, celsius: float, 
     rb = generator("rb", 4 * BOLTZMANN * kelvin * resistances["rbx"], False)
     rbi = generator("rbi", 4 * BOLTZMANN * kelvin / point.gx, False)
     re_ = generator("re", 4 * BOLTZMANN * kelvin * resistances["re"], False)
-    rbp = generator("rbp", 4 * BOLTZMANN * kelvin / resistances["rbp"] * resistances["re"] ** 2,
-                    False)
+    rbp_density = (4 * BOLTZMANN * kelvin * resistances["rbp"] if rbp_at_base
+                   else 4 * BOLTZMANN * kelvin / resistances["rbp"] * resistances["re"] ** 2)
+    rbp = generator("rbp", rbp_density, False)
     ic = generator("ic", table_density(table, table.collector, point.vbe), True)
     ib = generator("ib", table_density(table, table.base, point.vbe), True)
 
     cards = [f"* {element.name} and its noise",
              " ".join(words),
              random_source(rb, nets["b"], f"{node}_b1", generators[0].density, step),
-             random_source(rbi, f"{node}_b1", f"{node}_b2", generators[1].density, step),
-             f"B{node}_bl {node}_b2 {node}_b v = {base_lead!r} * i(V{node}_sib)",
-             random_source(re_, f"{node}_e", f"{node}_e1", generators[2].density, step),
-             random_source(rbp, f"{node}_e1", f"{node}_e2", generators[3].density, step),
-             f"B{node}_el {node}_e2 {nets['e']} v = {resistances['re']!r} * "
-             f"(i(V{node}_sic) + i(V{node}_sib))",
-             random_source(ic, f"{node}_uic", "0", 1.0, step),
-             random_source(ib, f"{node}_uib", "0", 1.0, step),
-             f"B{node}_ic {nets['c']} {node}_ic i = v({node}_uic) * "
-             + pwl(control, table.vbe, table.collector),
-             f"V{node}_sic {node}_ic {nets['e']} dc 0",
-             f"B{node}_ib {nets['b']} {node}_ib i = v({node}_uib) * "
-             + pwl(control, table.vbe, table.base),
-             f"V{node}_sib {node}_ib {nets['e']} dc 0"]
+             random_source(rbi, f"{node}_b1", f"{node}_b2", generators[1].density, step)]
+    if rbp_at_base:
+        cards += [random_source(rbp, f"{node}_b2", f"{node}_b3", generators[3].density, step),
+                  f"B{node}_bl {node}_b3 {node}_b v = {base_lead!r} * i(V{node}_sib)",
+                  random_source(re_, f"{node}_e", f"{node}_e2", generators[2].density, step)]
+    else:
+        cards += [f"B{node}_bl {node}_b2 {node}_b v = {base_lead!r} * i(V{node}_sib)",
+                  random_source(re_, f"{node}_e", f"{node}_e1", generators[2].density, step),
+                  random_source(rbp, f"{node}_e1", f"{node}_e2", generators[3].density, step)]
+    cards += [f"B{node}_el {node}_e2 {nets['e']} v = {resistances['re']!r} * "
+              f"(i(V{node}_sic) + i(V{node}_sib))",
+              random_source(ic, f"{node}_uic", "0", 1.0, step),
+              random_source(ib, f"{node}_uib", "0", 1.0, step),
+              f"B{node}_ic {nets['c']} {node}_ic i = v({node}_uic) * "
+              + pwl(control, table.vbe, table.collector),
+              f"V{node}_sic {node}_ic {nets['e']} dc 0",
+              f"B{node}_ib {nets['b']} {node}_ib i = v({node}_uib) * "
+              + pwl(control, table.vbe, table.base),
+              f"V{node}_sib {node}_ib {nets['e']} dc 0"]
     return cards, generators
 
 
@@ -579,7 +587,7 @@ def device_points(netlist: Netlist, plot: spice.Plot, probe: spice.Probe, instan
 
 
 def inject(netlist: Netlist, points: dict, tables: dict, celsius: float, step: float,
-           instance: str) -> tuple:
+           instance: str, rbp_at_base: bool = False) -> tuple:
     """Write subcircuit CELL with a random source for every generator, and list the generators.
 
     POINTS come from device_points and TABLES map each npn13G2 to its Table.
@@ -594,7 +602,7 @@ def inject(netlist: Netlist, points: dict, tables: dict, celsius: float, step: f
         point = points.get(element.name)
         if element.kind == HBT:
             cards, found = inject_hbt(element, point.hbt, tables[element.name], celsius, step,
-                                      named[element.name], instance)
+                                      named[element.name], instance, rbp_at_base)
         elif element.kind == RPPD:
             cards, found = inject_two_terminal(
                 element, thermal_current_density(point.ohms, celsius), step,

@@ -328,14 +328,18 @@ def swing(rows: numpy.ndarray, names) -> dict:
 
 def running_tables(setup, points: dict, swings: dict, folder: Path, report) -> dict:
     """Sweep a copy of every npn13G2 at its operating point's collector and substrate
-    voltages, and put 25 knots over its running swing with the margin."""
+    voltages, and put 25 knots over its running swing with the margin.
+
+    The sweep starts with every copy off. Its first point at a few hundred
+    millivolts failed to converge at the slow corner for some start values,
+    and from zero each point starts from a converged neighbour.
+    """
     cell = setup.cell
     hbt = {(name, "running"): point.hbt for name, point in points.items() if point.hbt}
     missing = sorted({name for name, _ in hbt} - set(swings))
     if missing:
         raise CheckError(f"no running swing of {missing[0]}")
     cards, copies = noise.table_cards(cell, hbt)
-    low = max(0.0, min(low for low, _ in swings.values()) - TABLE_MARGIN)
     high = max(high for _, high in swings.values()) + TABLE_MARGIN
     saves = [".save v(table_sweep)"] + [
         f".save @q.x{copy}.qnpn13g2[ic] @q.x{copy}.qnpn13g2[ib]" for copy in copies.values()]
@@ -343,7 +347,7 @@ def running_tables(setup, points: dict, swings: dict, folder: Path, report) -> d
                       f'.include "{setup.header.resolve()}"',
                       f'.include "{setup.netlist.resolve()}"',
                       *cards, *saves, ".control", "set filetype=ascii",
-                      noise.sweep_line(low, high), "write tables.raw", ".endc", ".end", ""])
+                      noise.sweep_line(0.0, high), "write tables.raw", ".endc", ".end", ""])
     noise_check.run(folder, text, report)
     plot, = spice.read_raw(folder / "tables.raw")
     sweep = plot.vector("table_sweep")
@@ -409,8 +413,12 @@ class Mode:
                                  control, path, seed=seed))
 
 
-def prepare(mode: Mode, args, step: float, report) -> dict:
-    """Run a mode's operating point and noiseless tones, then size and write its sources."""
+def prepare(mode: Mode, args, step: float, report, rbp_at_base: bool = False) -> dict:
+    """Run a mode's operating point and noiseless tones, then size and write its sources.
+
+    RBP_AT_BASE moves each npn13G2's rbp noise into its base lead, for the long
+    form's figure for information.
+    """
     setup = mode.setup
     frequencies = band_frequencies()
     amplitude = stimulus.open_circuit_amplitude(TONE_DBM, args.source_ohms)
@@ -434,7 +442,7 @@ def prepare(mode: Mode, args, step: float, report) -> dict:
     swings = swing(rows, names)
     tables = running_tables(setup, points, swings, mode.folder / "tables", report)
     text, generators = noise.inject(setup.cell, points, tables, setup.celsius, step,
-                                    setup.instance)
+                                    setup.instance, rbp_at_base)
     body, bench_generators = noise.bench_resistors(mode.body, setup.celsius, step)
     path = mode.folder / "injected.spice"
     path.write_text(f"* {setup.cell.cell} with {len(generators)} noise sources, {mode.name} "
