@@ -206,8 +206,6 @@ def test_noise_factors_refuse_a_mismatched_empty_or_non_positive_input(density, 
         noise_figure.noise_factors(density, gain, ohms)
 
 
-@pytest.mark.xfail(strict=True, reason="figure_db reads nan from an empty array instead of "
-                                       "raising; only noise_factors refuses it")
 def test_figure_db_refuses_an_empty_array():
     print("figure_db: refuse an empty array")
     with pytest.raises(CheckError):
@@ -217,7 +215,7 @@ def test_figure_db_refuses_an_empty_array():
 @pytest.mark.parametrize("factors", [[0.0], [-1.0, 0.5]])
 def test_figure_db_refuses_a_mean_that_is_not_positive(factors):
     print(f"figure_db: refuse {factors}")
-    with pytest.raises((CheckError, ValueError)):
+    with pytest.raises(CheckError):
         noise_figure.figure_db(numpy.array(factors))
 
 
@@ -444,9 +442,6 @@ def test_transfer_of_a_silent_output_fails():
         noise_figure.transfer(rows, frequencies, 1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="transfer refuses only an exactly zero tone, and takes a "
-                                       "tone missing from a live output at its round-off of "
-                                       "about 5e-16 as a transfer")
 def test_transfer_with_one_tone_missing_fails():
     frequencies = noise_figure.band_frequencies()
     gains = numpy.ones(len(frequencies))
@@ -605,8 +600,6 @@ def test_command_refuses_a_missing_or_garbled_input(command, capsys, tmp_path, c
     assert message in capsys.readouterr().err
 
 
-@pytest.mark.xfail(strict=True, reason="the command takes a mode named twice, and would run both "
-                                       "copies at once in one folder")
 def test_command_refuses_a_mode_named_twice(command, capsys):
     print("command: refuse --modes demanding,demanding")
     assert noise_figure.main(command(modes="demanding,demanding")) == 2

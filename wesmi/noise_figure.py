@@ -39,8 +39,10 @@ FIRST_TB = 210
 CAPS = {"short": 840, "long": 3360}
 CLOSE_SPREADS = 4.0
 
-# Multi-tone run for the signal-sideband transfer, one tone a bin
+# Multi-tone run for the signal-sideband transfer, one tone a bin. A tone
+# 120 dB under the strongest counts as missing.
 TONE_DBM = -45.0
+MISSING_TONE = 1e-6
 TONE_STEP_DIVISION = 4
 
 # Noise figure reference temperature, and the source resistor's own
@@ -271,7 +273,10 @@ def transfer(rows: numpy.ndarray, frequencies, amplitude: float) -> numpy.ndarra
     count = len(values)
     phasors = numpy.array([2.0 / count * numpy.sum(values * numpy.exp(-2j * numpy.pi * f * times))
                            for f in frequencies])
-    if not numpy.all(numpy.abs(phasors) > 0):
+    # Refuse a tone lost in the others' round-off, as well as a dead output
+    magnitudes = numpy.abs(phasors)
+    strongest = numpy.max(magnitudes)
+    if not (strongest > 0 and numpy.all(magnitudes > MISSING_TONE * strongest)):
         raise CheckError("a tone gives no IF output")
     return phasors / amplitude
 
@@ -290,7 +295,13 @@ def noise_factors(density, gain, ohms: float) -> numpy.ndarray:
 
 
 def figure_db(factors) -> float:
-    return 10.0 * math.log10(float(numpy.mean(factors)))
+    factors = numpy.asarray(factors, dtype=float)
+    if len(factors) == 0 or not numpy.all(numpy.isfinite(factors)):
+        raise CheckError("the band holds no finite noise factor")
+    mean = float(numpy.mean(factors))
+    if not mean > 0:
+        raise CheckError(f"the band's mean noise factor is {mean!r}")
+    return 10.0 * math.log10(mean)
 
 
 def seed_density(path: Path, sample: float) -> tuple:
@@ -576,6 +587,8 @@ def main(argv=None) -> int:
             if len(getattr(args, option)) != 2:
                 raise CheckError(f"--{option.replace('_', '-')} takes two names")
         unknown = [mode for mode in args.modes if mode not in conv.MODES]
+        if len(set(args.modes)) != len(args.modes):
+            raise CheckError(f"--modes names a mode twice: {','.join(args.modes)}")
         if unknown or not args.modes:
             raise CheckError(f"no mode {unknown[0] if unknown else '(none)'}; the modes are "
                              f"{', '.join(conv.MODES)}")
