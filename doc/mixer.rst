@@ -164,6 +164,9 @@ You run one bench at schematic level with `signoff sim signoff/mixer.toml op --s
    * - `noise_check`
      - `xschem/noise_check_tb.sch`, `wesmi.noise_check` and `wesmi.noise`
      - The random noise sources of the mixer against `.noise` at two static LO states, the running LO's peak and zero differential LO, over 20 MHz to 1 GHz, giving `error_db`, `error_balanced_db`, their `spread_db` and `generator_error_db`. The RF and LO source resistors are held at 290 K. `doc/noise_check.rst` gives the figures, the `rbp` share and the largest generators at each corner.
+   * - `noise`
+     - `xschem/noise_tb.sch`, `wesmi.noise_figure` and `wesmi.noise`
+     - The SSB noise figure of the running mixer in both modes, `nf_ssb_demanding_db` and `nf_ssb_relaxed_db`, each with its `spread_db` and `tb`, read bin by bin over 20 to 440 MHz of IF and normalised by each bin's signal-sideband transfer from a noiseless multi-tone run. The RF and LO source resistors are held at 290 K. Each record starts at a T B of 210 and doubles while its figure lies within four spreads of its limit, up to 840. `doc/noise.rst` gives the figures at each corner with the largest static contributors.
 
 The conversion-gain bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~

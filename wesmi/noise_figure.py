@@ -418,7 +418,9 @@ class Mode:
         path, body = self.injected
         seed = self.seed(number)
         stop = settle() + RUN_RECORD + step / 2
-        control = output_control(self.setup, step, stop, "output.txt")
+        plus, minus = self.setup.output
+        control = [f"save v({plus}) v({minus})",
+                   *output_control(self.setup, step, stop, "output.txt")]
         return (self.folder / f"seed_{seed}",
                 noise_check.deck(self.setup, f"noise, {self.name} mode, seed {seed}", body,
                                  control, path, seed=seed))

@@ -2,7 +2,7 @@
 
 wesmi is a Python library of SG13G2 layout primitives and the mixer blocks built from them. Its first block is the adaptive double-balanced micromixer of "A Multi-Standard Adaptive Image-Reject Downconverter" (Section III.B), redrawn for IHP SG13G2 at 2.5 V. You give the library a sizing file, and it draws each cell's layout with Magic, writes the cell's schematic netlist, and hands both to `signoff`, which judges the cells after RC extraction.
 
-This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, DC region, conversion-gain, two-tone, IIP2 and leakage benches, and the static noise check that accepts the mixer's transient noise sources. The conversion-gain bench also gives the RF input's return loss from its own window. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and the DC region bench counts every device that is out of its amplifying region at either mode's operating point. Each transient bench's step is held by a test that halves it, and every post that divides by an operating-point figure refuses a dead operating point. The mixer is not laid out yet, so its rows are held on the schematic only. Its transient noise-figure bench and the later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
+This release holds the six primitives of the plan, the layout check that holds their guard rings and LO shields, and the micromixer's schematic with its operating-point, start-up, safe-operating-area, DC region, conversion-gain, two-tone, IIP2 and leakage benches, the static noise check that accepts the mixer's transient noise sources, and the transient SSB noise-figure bench that reads both modes' noise figure from those sources. The conversion-gain bench also gives the RF input's return loss from its own window. The safe-operating-area bench applies the two-tone bench's stimulus at its upper level and reports the quad's collector-base forward bias, and the DC region bench counts every device that is out of its amplifying region at either mode's operating point. Each transient bench's step is held by a test that halves it, and every post that divides by an operating-point figure refuses a dead operating point. The mixer is not laid out yet, so its rows are held on the schematic only. The later blocks are not built yet, and `signoff/pending` lists every row of the specification that is still open.
 
 ## What you need
 
@@ -12,7 +12,7 @@ This release holds the six primitives of the plan, the layout check that holds t
 | KLayout with its Python module | PCell export, layout checks and pictures |
 | Magic 8.3 | Drawing, GDS output and extraction |
 | xschem 3.4 | The mixer schematic, its symbol and its testbenches, netlisted by the build |
-| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa`, `region` and `noise_check` benches and the node-voltage table |
+| ngspice 45, Netgen | Simulation and LVS, both run by `signoff`, and ngspice for the `soa`, `region`, `noise_check` and `noise` benches and the node-voltage table |
 | `signoff` | The project's sign-off command |
 | Python 3.11 with pip | The library itself, with the klayout and numpy modules from PyPI, and pytest from PyPI for the tests |
 
@@ -97,7 +97,7 @@ The times below were taken on 22 December 2026 on an unchanged copy of `sizing/d
 
 ## Noise sources
 
-ngspice has no periodic noise analysis, so the mixer's noise figure will come from a transient with explicit random sources. `wesmi.noise` writes a copy of the cell with a source for every generator, sized from the operating point in the bench that you give it.
+ngspice has no periodic noise analysis, so the mixer's noise figure comes from a transient with explicit random sources. `wesmi.noise` writes a copy of the cell with a source for every generator, sized from the operating point in the bench that you give it.
 
 ```
 python3 -m wesmi.noise --cell mixer --bench build/benches/noise_check.sp --netlist build/netlist/mixer.spice \
@@ -117,6 +117,27 @@ The copy goes to `build/noise/injected.spice`. `HEADER` is a corner header as `s
 Every source is an ngspice TRRANDOM Gaussian source, held for its sample time, and currents come from a random voltage driving a G element. ngspice 45 fills trnoise's random pool from its process number, which no seed reaches, so trnoise could not give fixed seeds. Other generators, such as MOS gate noise and flicker noise, get no source, and the `noise_check` bench refuses the copy when they add up to 0.05 dB or more at either static LO state.
 
 The `noise_check` bench compares the copy with `.noise` at the running LO's peak and at zero differential LO, and `doc/noise_check.rst` gives its figures at the four corners.
+
+## Noise figure
+
+The `noise` bench reads the SSB noise figure of the running mixer in both modes, with the LO at 2.33 GHz and 0 dBm and the 50 ohm source held at 290 K. It is a command, `wesmi.noise_figure`, and `signoff` runs it at each corner. You can run it yourself on a corner header.
+
+```
+python3 -m wesmi.noise_figure --cell mixer --bench build/benches/noise.sp --netlist build/netlist/mixer.spice \
+    --header HEADER --dir build/noise_figure --input vrf --source-resistor rrf --output if_p,if_n \
+    --lo vlop,vlon --lo-bases lo_base_p,lo_base_n --mode-source vmode --limits signoff/mixer.limits.toml
+```
+
+For each mode it sizes the sources at the operating point, reads each bin's signal-sideband transfer from a noiseless multi-tone run, and pools seeded transients of 0.25 us. It refuses a bench whose source resistor is not held at 290 K.
+
+| Printed figure | Meaning |
+|---|---|
+| `nf_ssb_demanding_db`, `nf_ssb_relaxed_db` | Mean noise factor over 20 to 440 MHz of IF, in dB |
+| `nf_ssb_demanding_spread_db`, `nf_ssb_relaxed_spread_db` | The spread 4.34 / sqrt(T B) of each figure |
+| `nf_ssb_demanding_tb`, `nf_ssb_relaxed_tb` | The record's T B |
+| `cpu_s` | CPU time of the whole run |
+
+Each record starts at a T B of 210. While a figure lies within four spreads of its limit, the bench doubles that record, up to 840 with `--form short`, the default that CI runs, and 3360 with `--form long`. It prints a note when a figure is still that close at the cap. Each mode's record is kept under `build/noise_record/`, keyed by the netlist's checksum, the corner and the seeds. `doc/noise.rst` gives the figures at the four corners, the largest static contributors and the long form's checks, which `doc/noise_long.py` runs outside CI.
 
 ## Repository
 
