@@ -47,7 +47,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - Shot sources sized from terminal currents. A quad device's base current swings negative under a 0 dBm LO, so ngspice aborts on the square root, and a clamp with abs() makes base shot noise about 12 dB too large.
      - serious
      - Shot sources follow the quasi-static collector and base currents from a DC table of the same instance, floored at zero, and the injector stops on a negative argument.
-     - Started. `wesmi.noise` tabulates the root of each npn13G2's quasi-static collector and base current against its outer base-emitter voltage, floored at zero, so ngspice takes no root, and refuses a negative current in any root it takes itself (`tests/test_noise.py`). The running-LO unit case comes with the transient noise-figure bench.
+     - Started. `wesmi.noise` tabulates the root of each npn13G2's quasi-static collector and base current against its outer base-emitter voltage, floored at zero, so ngspice takes no root, and refuses a negative current in any root it takes itself (`tests/test_noise.py`). In the `noise` bench each table spans the device's swing in a noiseless run of the running mixer, and `tests/test_noise_figure_hand.py` holds a hard-switched pair's shot density to 2 q times its mean current.
    * - 2
      - The gain estimate used the short-circuit input. With the source in series, a matched input gives -0.91 dB, so a 50 ohm match fails the 0 dB row.
      - serious
@@ -57,7 +57,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - Noise records far too short. A fixed seed freezes the draw but every layout edit redraws it, so a design near its limit passes or fails by chance.
      - serious
      - Every noise figure carries its spread, the static check refuses T B below 840, and the running figure adds seeds while it lies within 4 sigma of its limit.
-     - Started. `noise_check` prints its spread and refuses a record under T B of 840 (`tests/test_noise_check.py`), and pools two runs with distinct fixed seeds for each state. The growing record comes with the transient noise-figure bench.
+     - Started. `noise_check` prints its spread and refuses a record under T B of 840 (`tests/test_noise_check.py`), and pools two runs with distinct fixed seeds for each state. The `noise` bench prints each figure with its spread, starts its record at T B of 210 and doubles it while the figure lies within four spreads of its limit, up to 840 in CI (`tests/test_noise_figure.py`). Its long form, `doc/noise_long.py`, reads the band in sub-bands and at 60 to 80 MHz, and `doc/noise.rst` gives the readings.
    * - 4
      - The 50 ohm source at the corner temperature biases the noise figure by about 0.9 dB at 85 C and -40 C.
      - serious
@@ -126,7 +126,7 @@ A later reading of the plan gave five more cases, numbered 10 to 14 in the plan'
      - The CI budget counted the running noise figure at T B of 210, while the bench may grow its record to 840 near a limit. The IIP2 part was wrong, because samples run at the typical corner only.
      - serious
      - The budget counts every noise row at 840.
-     - Not covered yet. The noise benches are not written, and the budget of the extracted mixer comes with the mixer layout issue.
+     - Started. The budget page counts the `noise` bench on the schematic at T B of 840 for both modes at every corner, beside the cost of the records that the bench ran. The budget of the extracted mixer comes with the mixer layout issue.
 
 Review of the revised plan
 --------------------------
@@ -150,7 +150,7 @@ One reviewer worked the plan, as fixed after the second set of cases, through sh
      - The npn13G2 is a VBIC model whose collector and base shot sources sit at the internal emitter node, inside its emitter resistance. Sources at the external terminals count the collector shot noise about 1.8 times too strongly in a balanced quad, and ngspice 45 places the thermal noise of `rbp` across the emitter resistance. Two injectors, one right and one wrong, gave the same total within 0.5 dB, so the totals alone cannot accept a sizing.
      - serious
      - Each generator is injected where ngspice places it, as a terminal current with a fully correlated series voltage in the emitter lead. Every generator above 5 % of the total is compared by `.ac` transfer against `.noise` and held to 0.5 dB, and the share of the `rbp` artefact is reported.
-     - Covered on the schematic. `noise_model_generator_error` compares every generator of 5 % or more, and the fault entry `noise_collector_shot_outside` fails it at +1.52 dB at tt. `doc/noise_check.rst` gives the `rbp` share. The row stays pending only for the extracted netlist.
+     - Covered on the schematic. `noise_model_generator_error` compares every generator of 5 % or more, and the fault entry `noise_collector_shot_outside` fails it at +1.52 dB at tt. `doc/noise_check.rst` gives the `rbp` share, and the long form of the `noise` bench reads the figure with `rbp` in the base lead for information (`doc/noise.rst`). The row stays pending only for the extracted netlist.
    * - 17
      - Every `at` point and every mismatch sample reruns a whole bench. With both modes in one deck, the start-up, safe-operating-area and mismatch rows ran both modes each time, about 197 CPU-minutes on the extracted mixer.
      - serious

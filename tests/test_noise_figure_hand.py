@@ -378,13 +378,6 @@ def test_hard_switched_pair_gives_2_q_times_its_mean_collector_current(pair):
     assert abs(error) <= SPREADS * spread
 
 
-KNOTS_DROPPED = ("noise.knots_for drops the evenly spaced knot that lies within TABLE_STEP of "
-                 "an operating point and puts no other in its place, so the table holds 24 "
-                 "knots, not the 25 of TABLE_POINTS; this file's pair bench with its pulse "
-                 "rounded to 194.59 ps wide in a 429.18 ps period gave two such tables")
-
-
-@pytest.mark.xfail(strict=True, reason=KNOTS_DROPPED)
 def test_knots_stay_25_with_an_operating_point_beside_an_even_knot():
     # Put even knots every 50 mV from 0 to 1.15 V, one of them 0.3 mV from the operating point
     knots = noise.knots_for([0.5003], 0.0, 1.15)

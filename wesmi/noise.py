@@ -414,11 +414,21 @@ def table_from_sweep(vbe, collector, base, knots) -> Table:
 
 
 def knots_for(vbes, low: float, high: float, count: int = TABLE_POINTS) -> list:
-    """Return COUNT knots from LOW to HIGH that include each operating point's VBE."""
+    """Return COUNT knots from LOW to HIGH that include each operating point's VBE.
+
+    Each operating point takes the place of the nearest evenly spaced inner
+    knot, so that the table keeps its COUNT knots and both of its ends.
+    """
     fixed = sorted(set(round(value, 9) for value in vbes))
-    spread = numpy.linspace(low, high, max(count - len(fixed), 2))
-    spread = [value for value in spread if all(abs(value - point) > TABLE_STEP for point in fixed)]
-    return sorted(fixed + spread)
+    if len(fixed) > count - 2:
+        raise NoiseError(f"{len(fixed)} operating points do not fit among {count} knots")
+    knots = [float(value) for value in numpy.linspace(low, high, count)]
+    free = list(range(1, count - 1))
+    for point in fixed:
+        nearest = min(free, key=lambda index: abs(knots[index] - point))
+        knots[nearest] = point
+        free.remove(nearest)
+    return sorted(knots)
 
 
 def table_density(table: Table, roots, vbe: float) -> float:
