@@ -6,6 +6,12 @@ CI budget
 Timed runs
 ----------
 
+The release that adds the `noise` bench puts one run at each of the four corners into the spec item. A run holds both modes. For each mode it runs an operating point, a noiseless multi-tone transient and a table sweep, and then two seeded transients of 0.26 us, which give a T B of 210. The record doubles only while a figure lies within four spreads of its limit. In `signoff run signoff/mixer.toml` of 22 December 2026 no record grew, and a run took 389 to 422 CPU-seconds, 26.5 CPU-minutes for the four corners. The whole configuration took 605 s of wall time and 3720 s of user CPU time on 8 cores, while the long form ran beside it for part of the time.
+
+The transients are costly because every random source steps together every 8.58 ps, and ngspice cuts its time step to a tenth after each step of a source and then doubles it back. A noise transient therefore takes about five points in each sample time, against one in the noiseless multi-tone run. One seed cost about 88 CPU-seconds in the long form's run of 50 seeds at tt on 22 December 2026, and a mode's operating point, tones and tables about 20.
+
+The plan counts every noise row at the short form's cap, a T B of 840, which is eight seeds for each mode. Counted that way, a run costs about 16 times 88 s plus 40 s, near 1450 CPU-seconds, and the four corners about 97 CPU-minutes, against the 26.5 that the records of this release took. The plan's table gives 25 to 37 CPU-minutes for both noise benches after extraction. With every record at the cap, the schematic's CI would come to about 146 CPU-minutes, 73 minutes on two cores, which is over the 60-minute limit. That count is an upper bound. The relaxed figures lie about 17 dB under their limit, so their records cannot grow. With only the demanding records at the cap, the noise runs come to about 61 CPU-minutes and the whole CI to about 111, 56 minutes on two cores. The extracted mixer's recount must take this up before the layout enters the configuration.
+
 The release that adds the static noise check puts one `noise_check` run at each of the four corners into the spec item, and one more at each corner into each of its two fault entries, `noise_shot_halved` and `noise_collector_shot_outside`. One run is two LO states, each with its `.noise` run, its transfers and two transients of 0.52 us with the random sources held for 100 ps, and it runs those six jobs in parallel itself. In `signoff run signoff/mixer.toml` of 22 December 2026 on 8 cores with other work on the machine, a run took 104 to 118 CPU-seconds, about 7.3 CPU-minutes for the four corners and 14.6 for the fault entries. The whole configuration took 417 s of wall time and 2588 s of user CPU time, with 258 s in the spec item and 157 s in the fault entries. `.ci/run` on a fresh clone of this release, on 8 cores with `HOME` empty and `CI=true`, took 654 s of wall time and 2875 s of CPU time on 22 December 2026, with 837 passed and 4 listed misses. No two-core timed run was made for it. Half its CPU time is 24 minutes, under the 50-minute target.
 
 The plan's table counts the noise benches after extraction. To see how the static check grows with an extracted netlist, `doc/noise_cost.py` puts 1 ohm resistors in series with the cell's HBT and rppd terminals, each with its own noise source, and times one run at tt with two workers. The runs shared the machine with other work, so their spread of about 10 % is noise.

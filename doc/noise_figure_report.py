@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import statistics
 import sys
 from pathlib import Path
 
@@ -141,14 +142,29 @@ def main(argv=None) -> int:
         lines += [f"{corner}, shares by kind:", ""]
         lines += table(["Kind", "Peak", "Zero differential LO"], rows)
 
+    # Limiting generators
+    kinds = check["slow"]["kinds"]
+    quad = sum(kinds["balanced"].get(kind, 0.0) for kind in ("rbi", "rb", "rbp", "re"))
+    lines += ["What limits the demanding figure", "--------------------------------", "",
+              "The running mixer passes through both static states in each LO period. At "
+              "zero differential LO, at slow, the npn13G2 collector shot noise gives "
+              f"{100 * kinds['balanced']['ic']:.0f} % of the output noise and the base and "
+              f"emitter resistances {100 * quad:.0f} %, nearly all of it in the quad. At the "
+              f"LO's peak the resistors give {100 * kinds['peak']['thermal']:.0f} %, mostly R3, "
+              "R2, the loads and the source, and the npn13G2 generators the rest. The "
+              "demanding figure is therefore set by the quad's own noise around each LO "
+              "crossing and by the input stage and loads in between. The static shares do not "
+              "say how the running figure splits between the two, since no transient here "
+              "switches off one generator at a time.", ""]
+
     # Long form
     if args.long:
         long = read(args.long)
         band, narrow = long["band"], long["narrow"]
         lines += ["Long form", "---------", "",
                   f"The long form ran at {long['corner']} in the demanding mode, "
-                  f"{args.long_run}. It pooled {long['seeds']} seeds, enough for a 60 to "
-                  "80 MHz reading with the spread of the short form's first record.", ""]
+                  f"{args.long_run}. It pooled {long['seeds']} seeds, which give the 60 to "
+                  "80 MHz reading at least the T B of the short form's first record.", ""]
         rows = [[f"{entry['low_hz'] / 1e6:.0f} to {entry['high_hz'] / 1e6:.0f} MHz",
                  f"{entry['figure_db']:.3f} dB", f"{entry['spread_db']:.3f} dB",
                  f"{entry['tb']:.0f}"]
@@ -161,6 +177,19 @@ def main(argv=None) -> int:
                   f"{slope['error_db']:.3f} dB. The 60 to 80 MHz reading differs from the "
                   f"band's by {narrow['figure_db'] - band['figure_db']:+.3f} dB, against "
                   f"its own spread of {narrow['spread_db']:.3f} dB.", ""]
+        scatter = statistics.stdev(entry["figure_db"] for entry in long["sub_bands"])
+        bound = abs(slope["change_db"]) + 2 * slope["error_db"]
+        if bound <= 0.2:
+            verdict = (f"The band is therefore flat within 0.2 dB at two standard errors, "
+                       f"{bound:.3f} dB.")
+        else:
+            verdict = (f"The record shows no change across the band beyond its spread, but at "
+                       f"two standard errors it bounds the change only to {bound:.2f} dB, not "
+                       "to 0.2 dB. A bound of 0.2 dB would take a record about "
+                       f"{(bound / 0.2) ** 2:.0f} times as long.")
+        lines += [f"The six sub-bands scatter by {scatter:.3f} dB about their mean, against "
+                  f"their own spread of about {long['sub_bands'][1]['spread_db']:.2f} dB. "
+                  + verdict, ""]
         moved, placed = long["rbp_at_base"], long["rbp_as_placed"]
         lines += [f"With rbp's thermal noise in the base lead, where the prototype put it, "
                   f"the first {round(moved['tb'] / noise_figure.record_tb(1))} seeds read {moved['figure_db']:.3f} dB, against {placed['figure_db']:.3f} "

@@ -1,11 +1,12 @@
 """Long form of the noise bench"""
 
 # Runs outside CI, at one corner, in the demanding mode. It holds a fixed
-# record long enough for a 60 to 80 MHz reading with the spread of the short
-# form's first record, reads the band in sub-bands to show it flat, and reads
-# the figure again with rbp in the base lead, for information.
+# record, by default just long enough for a 60 to 80 MHz reading with the
+# spread of the short form's first record, reads the band in sub-bands and
+# fits a line through its bins to show it flat, and reads the figure again
+# with rbp in the base lead, for information.
 #
-#   python3 doc/noise_long.py --header HEADER --corner tt --dir build/noise_long
+#   python3 doc/noise_long.py --header HEADER --corner tt --dir build/noise_long [--seeds N]
 
 import argparse
 import json
@@ -69,6 +70,8 @@ def main(argv=None) -> int:
     parser.add_argument("--bench", type=Path, default=Path("build/benches/noise.sp"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/mixer.limits.toml"))
     parser.add_argument("--dir", type=Path, default=Path("build/noise_long"))
+    parser.add_argument("--seeds", type=int, default=narrow_seeds(),
+                        help="seeds of the long record, at least enough for the narrow band")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     report = lambda line: print(line, flush=True)
@@ -85,7 +88,9 @@ def main(argv=None) -> int:
     limit = noise_figure.limit_of(args.limits, "demanding")
 
     # Run the long record as the bench places every source
-    seeds = narrow_seeds()
+    seeds = args.seeds
+    if seeds < narrow_seeds():
+        parser.error(f"--seeds must be {narrow_seeds()} or more for the 60 to 80 MHz reading")
     placed = noise_figure.Mode("demanding", setup, body, args.dir / "demanding", limit)
     noise_figure.prepare(placed, options, step, report)
     noise_figure.run_seeds(placed, seeds, step, args.jobs, report)
