@@ -1,7 +1,10 @@
 """Noise figure report"""
 
 import argparse
+import csv
 import json
+import math
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -77,6 +80,31 @@ def read(path: Path) -> dict:
     return found
 
 
+def conv_figure(path: Path, name: str) -> float:
+    """Return a figure that a conv run printed in its log."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SystemExit(f"noise_figure_report: cannot read {path}: {error}")
+    match = re.search(rf"^{name} = (\S+)$", text, re.M)
+    if not match:
+        raise SystemExit(f"noise_figure_report: {path} prints no {name}")
+    return float(match.group(1))
+
+
+def values_figure(path: Path, row: str, corner: str) -> float:
+    """Return a row's value at a corner from a run's values.csv."""
+    try:
+        lines = list(csv.DictReader(path.read_text().splitlines()))
+    except OSError as error:
+        raise SystemExit(f"noise_figure_report: cannot read {path}: {error}")
+    found = [line for line in lines if line["row"] == row and line["where"] == corner]
+    if len(found) != 1:
+        raise SystemExit(f"noise_figure_report: {path} holds {len(found)} values of {row} at "
+                         f"{corner}")
+    return float(found[0]["value"])
+
+
 def contributors(record: dict, state: str) -> list:
     """Return the largest generators of a static state, by their share of the output noise."""
     rows = sorted(record["comparisons"][state], key=lambda row: -row["share"])
@@ -114,6 +142,20 @@ def main(argv=None) -> int:
     lines += ["The limits are 15 dB in the demanding mode and 28.8 dB in the relaxed "
               "mode. The gain column is the voltage gain from the source's open-circuit "
               "voltage to the differential IF output, read from the multi-tone run.", ""]
+    # Transfer against the conv bench
+    rows = []
+    for corner in CORNERS:
+        load = conv_figure(args.folder / "conv" / corner / "run.log", "load_ohm")
+        gain = values_figure(args.folder / "values.csv", "gain_demanding", corner)
+        transfer = noise[corner]["modes"]["demanding"]["gain_db"][5]
+        rows.append([corner, f"{transfer:.3f} dB", f"{load:.1f} ohm",
+                     f"{transfer + 10 * math.log10(100 / load):.3f} dB", f"{gain:.3f} dB"])
+    lines += ["The multi-tone run's transfer at 70 MHz gives the power gain into the two "
+              "loads as |H|^2 times 100 ohm over one load's resistance. The table holds it "
+              "against the `conv` bench's `gain_demanding_db` of the same run, a second "
+              "simulation of the same gain.", ""]
+    lines += table(["Corner", "Transfer at 70 MHz", "Load", "Power gain from the transfer",
+                    "`conv` bench"], rows)
     rows = [[corner, f"{noise[corner]['cpu_s']:.0f} s",
              " and ".join(f"{noise[corner]['modes'][mode]['seeds']}"
                           for mode in MODES)] for corner in CORNERS]

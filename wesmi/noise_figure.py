@@ -5,7 +5,6 @@ import hashlib
 import json
 import math
 import os
-import re
 import resource
 import sys
 import tomllib
@@ -55,8 +54,8 @@ TABLE_MARGIN = 0.03
 # Seeds of each mode start here, so that no two modes share a seed
 SEED_BASES = {"demanding": 1, "relaxed": 1001}
 
+# Each mode's row in the limits file
 FIGURE = "noise.nf_ssb_{mode}_db"
-SHORT_FORM_CAP = CAPS["short"]
 
 
 # Band and record
@@ -439,15 +438,15 @@ def prepare(mode: Mode, args, step: float, report, rbp_at_base: bool = False) ->
     lets, names = vbe_lets(setup)
     stop = settle() + SEGMENT + tone_step / 2
     tones = tone_body(mode.body, args.input, tone_frequencies(frequencies), amplitude)
-    jobs = [(mode.folder / "op", None),
-            (mode.folder / "tones",
-             noise_check.deck(setup, f"tones, {mode.name} mode", tones,
-                              output_control(setup, tone_step, stop, "tones.txt", lets)))]
+    tone_deck = noise_check.deck(setup, f"tones, {mode.name} mode", tones,
+                                 output_control(setup, tone_step, stop, "tones.txt", lets))
+
+    # Run the operating point and the tones together
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(operating_point, setup, mode.body, jobs[0][0], report),
-                   pool.submit(noise_check.run, jobs[1][0], jobs[1][1], report)]
-        points = futures[0].result()
-        futures[1].result()
+        point_run = pool.submit(operating_point, setup, mode.body, mode.folder / "op", report)
+        tone_run = pool.submit(noise_check.run, mode.folder / "tones", tone_deck, report)
+        points = point_run.result()
+        tone_run.result()
 
     rows = window(read_columns(mode.folder / "tones" / "tones.txt", len(names) + 2),
                   settle(), SEGMENT, tone_step)
@@ -532,7 +531,7 @@ def measure(args, report=lambda line: print(line, flush=True)) -> dict:
         results[mode.name].update({"limit_db": mode.limit, "factors": mode.factors.tolist()})
 
     # Keep each mode's record for the model bench
-    corner = args.corner or "unnamed"
+    corner = args.corner or Path(args.header).stem
     frequencies = band_frequencies()
     for mode in modes:
         entry = results[mode.name]
