@@ -62,7 +62,7 @@ Three reviewers worked through ordinary operation, limits and mode changes, and 
      - The 50 ohm source at the corner temperature biases the noise figure by about 0.9 dB at 85 C and -40 C.
      - serious
      - The source resistor is held at 290 K in every noise run.
-     - Covered for the static check. The `noise_check` bench holds the RF and LO source resistors at 290 K, and the attenuator case in `tests/test_noise_hand.py` gives F = 1 + (L - 1) T / 290 K at 85 C. ngspice 45 reads a resistor's temp= as that many degrees above 300.15 K for its noise, so `wesmi.noise` rewrites it as the dtemp= of the corner.
+     - Covered on the schematic. The `noise_check` and `noise` benches hold the RF and LO source resistors at 290 K, and the `noise` bench refuses a source resistor that is not held there. With the deliberate bug `noise_source_at_corner.patch`, the ideal mixer of `tests/test_noise_figure_hand.py` reads 0.95 dB over its hand figure at 85 C. The attenuator case in `tests/test_noise_hand.py` gives F = 1 + (L - 1) T / 290 K at 85 C. ngspice 45 reads a resistor's temp= as that many degrees above 300.15 K for its noise, so `wesmi.noise` rewrites it as the dtemp= of the corner.
    * - 5
      - An LO common mode that tracks VCC saturates Q1 and Q4 when cold at low supply, and the headroom table used base-emitter voltages 30 to 50 mV low.
      - serious
