@@ -12,6 +12,8 @@ The transients are costly because every random source steps together every 8.58 
 
 The plan counts every noise row at the short form's cap, a T B of 840, which is eight seeds for each mode. Counted that way, a run costs about 16 times 88 s plus 40 s, near 1450 CPU-seconds, and the four corners about 97 CPU-minutes, against the 26.5 that the records of this release took. The plan's table gives 25 to 37 CPU-minutes for both noise benches after extraction. With every record at the cap, the schematic's CI would come to about 146 CPU-minutes, 73 minutes on two cores, which is over the 60-minute limit. That count is an upper bound. The relaxed figures lie about 17 dB under their limit, so their records cannot grow. With only the demanding records at the cap, the noise runs come to about 61 CPU-minutes and the whole CI to about 111, 56 minutes on two cores. The extracted mixer's recount must take this up before the layout enters the configuration.
 
+This release was timed on 23 December 2026 on a fresh clone of commit 61b970c, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`, while the long form ran on the machine's other six cores. It took 2554 s of wall time, 42.6 minutes, and 4794 s of CPU time, with 964 passed and 4 listed misses in 362 s of unit tests, 1587 s and 519 s for the mixer's spec and fault items, SIGNOFF OPEN on the mixer and SIGNOFF PASS on the 21 primitive cells. That is under the 60-minute limit and over the plan's 50-minute target. No record grew in that run. The fault items took 519 s against 146 s on 8 cores, because their two noise entries hold about 15 CPU-minutes of `noise_check` runs, which take two cores about 7 minutes.
+
 The release that adds the static noise check puts one `noise_check` run at each of the four corners into the spec item, and one more at each corner into each of its two fault entries, `noise_shot_halved` and `noise_collector_shot_outside`. One run is two LO states, each with its `.noise` run, its transfers and two transients of 0.52 us with the random sources held for 100 ps, and it runs those six jobs in parallel itself. In `signoff run signoff/mixer.toml` of 22 December 2026 on 8 cores with other work on the machine, a run took 104 to 118 CPU-seconds, about 7.3 CPU-minutes for the four corners and 14.6 for the fault entries. The whole configuration took 417 s of wall time and 2588 s of user CPU time, with 258 s in the spec item and 157 s in the fault entries. `.ci/run` on a fresh clone of this release, on 8 cores with `HOME` empty and `CI=true`, took 654 s of wall time and 2875 s of CPU time on 22 December 2026, with 837 passed and 4 listed misses. No two-core timed run was made for it. Half its CPU time is 24 minutes, under the 50-minute target.
 
 The plan's table counts the noise benches after extraction. To see how the static check grows with an extracted netlist, `doc/noise_cost.py` puts 1 ohm resistors in series with the cell's HBT and rppd terminals, each with its own noise source, and times one run at tt with two workers. The runs shared the machine with other work, so their spread of about 10 % is noise.
