@@ -8,9 +8,9 @@ Timed runs
 
 The release that adds the `noise` bench puts one run at each of the four corners into the spec item. A run holds both modes. For each mode it runs an operating point, a noiseless multi-tone transient and a table sweep, and then two seeded transients of 0.26 us, which give a T B of 210. The record doubles only while a figure lies within four spreads of its limit. In `signoff run signoff/mixer.toml` of 22 December 2026 no record grew, and a run took 389 to 422 CPU-seconds, 26.5 CPU-minutes for the four corners. The whole configuration took 605 s of wall time and 3720 s of user CPU time on 8 cores, while the long form ran beside it for part of the time.
 
-The transients are costly because every random source steps together every 8.58 ps, and ngspice cuts its time step to a tenth after each step of a source and then doubles it back. A noise transient therefore takes about five points in each sample time, against one in the noiseless multi-tone run. One seed cost about 88 CPU-seconds in the long form's run of 50 seeds at tt on 22 December 2026, and a mode's operating point, tones and tables about 20.
+The transients are costly because every random source steps together every 8.58 ps, and ngspice cuts its time step to a tenth after each step of a source and then doubles it back. A noise transient therefore takes about five points in each sample time, against one in the noiseless multi-tone run. One seed cost about 87 CPU-seconds in the long form's run of 258 seeds at tt on 23 December 2026, and a mode's operating point, tones and tables about 20.
 
-The plan counts every noise row at the short form's cap, a T B of 840, which is eight seeds for each mode. Counted that way, a run costs about 16 times 88 s plus 40 s, near 1450 CPU-seconds, and the four corners about 97 CPU-minutes, against the 26.5 that the records of this release took. The plan's table gives 25 to 37 CPU-minutes for both noise benches after extraction. With every record at the cap, the schematic's CI would come to about 146 CPU-minutes, 73 minutes on two cores, which is over the 60-minute limit. That count is an upper bound. The relaxed figures lie about 17 dB under their limit, so their records cannot grow. With only the demanding records at the cap, the noise runs come to about 61 CPU-minutes and the whole CI to about 111, 56 minutes on two cores. The extracted mixer's recount must take this up before the layout enters the configuration.
+The plan counts every noise row at the short form's cap, a T B of 840, which is eight seeds for each mode. Counted that way, a run costs about 16 times 87 s plus 40 s, near 1450 CPU-seconds, and the four corners about 97 CPU-minutes, against the 26.5 that the records of this release took. The plan's table gives 25 to 37 CPU-minutes for both noise benches after extraction. With every record at the cap, the schematic's CI would come to about 146 CPU-minutes, 73 minutes on two cores, which is over the 60-minute limit. That count is an upper bound. The relaxed figures lie about 17 dB under their limit, so their records cannot grow. With only the demanding records at the cap, the noise runs come to about 61 CPU-minutes and the whole CI to about 111, 56 minutes on two cores. The extracted mixer's recount must take this up before the layout enters the configuration.
 
 This release was timed on 23 December 2026 on a fresh clone of commit 61b970c, pinned to two cores with `taskset -c 0,1`, with `shared/` beside it, `HOME` empty and `CI=true`, while the long form ran on the machine's other six cores. It took 2554 s of wall time, 42.6 minutes, and 4794 s of CPU time, with 964 passed and 4 listed misses in 362 s of unit tests, 1587 s and 519 s for the mixer's spec and fault items, SIGNOFF OPEN on the mixer and SIGNOFF PASS on the 21 primitive cells. That is under the 60-minute limit and over the plan's 50-minute target. No record grew in that run. The fault items took 519 s against 146 s on 8 cores, because their two noise entries hold about 15 CPU-minutes of `noise_check` runs, which take two cores about 7 minutes.
 

@@ -184,6 +184,14 @@ def main(argv=None) -> int:
         lines += [f"{corner}, shares by kind:", ""]
         lines += table(["Kind", "Peak", "Zero differential LO"], rows)
 
+    lines += ["Known limits", "------------", "",
+              "A table's straight lines between knots read the shot noise of a swinging "
+              "device a little high. In `tests/test_noise_figure_hand.py` a hard-switched pair "
+              "reads its shot density 0.17 dB over 2 q times its mean current over all bins, "
+              "with knots about 21 mV apart, against 18 mV over the quad's swing in the "
+              "mixer at tt. The error makes the figure pessimistic. The resistances' noise is sized "
+              "at the operating point and does not follow the LO.", ""]
+
     # Limiting generators
     kinds = check["slow"]["kinds"]
     quad = sum(kinds["balanced"].get(kind, 0.0) for kind in ("rbi", "rb", "rbp", "re"))
