@@ -420,19 +420,32 @@ def lo_value(body) -> float:
 
 def tables(setup: Setup, points: dict, folder: Path, report) -> dict:
     """Sweep a copy of every npn13G2 at each state's collector and substrate voltages."""
-    cell = setup.cell
     hbt_points = {(name, state): points[state][name].hbt
                   for state in STATES for name in points[state] if points[state][name].hbt}
-    cards, copies = noise.table_cards(cell, hbt_points)
-    vbes = [point.vbe for point in hbt_points.values()]
-    low, high = noise.table_range(vbes)
+    low, high = noise.table_range([point.vbe for point in hbt_points.values()])
+    return swept_tables(setup, hbt_points, high,
+                        lambda key, point: noise.knots_for([point.vbe], low, high),
+                        folder, report)
+
+
+def swept_tables(setup: Setup, hbt_points: dict, high: float, knots_of, folder: Path,
+                 report) -> dict:
+    """Build a table for each (device, state) of HBT_POINTS from one .dc sweep of copies.
+
+    Each copy holds its collector and substrate at the point's voltages, and
+    KNOTS_OF gives each table's knots. The sweep starts with every copy off.
+    A first point at a few hundred millivolts failed to converge at the slow
+    corner for some start values, and from zero each point starts from a
+    converged neighbour.
+    """
+    cards, copies = noise.table_cards(setup.cell, hbt_points)
     saves = [".save v(table_sweep)"] + [
         f".save @q.x{copy}.qnpn13g2[ic] @q.x{copy}.qnpn13g2[ib]" for copy in copies.values()]
-    text = "\n".join([f"* noise_check tables",
+    text = "\n".join(["* noise tables",
                       f'.include "{setup.header.resolve()}"',
                       f'.include "{setup.netlist.resolve()}"',
                       *cards, *saves, ".control", "set filetype=ascii",
-                      noise.sweep_line(low, high), "write tables.raw", ".endc", ".end", ""])
+                      noise.sweep_line(0.0, high), "write tables.raw", ".endc", ".end", ""])
     run(folder, text, report)
     plot, = spice.read_raw(folder / "tables.raw")
     sweep = plot.vector("table_sweep")
@@ -446,18 +459,17 @@ def tables(setup: Setup, points: dict, folder: Path, report) -> dict:
         base = plot.vector(f"@q.x{copy}.qnpn13g2[ib]")
         if collector is None or base is None:
             raise CheckError(f"tables.raw holds no currents of {name}'s copy")
-        knots = noise.knots_for([point.vbe], low, high)
-        table = noise.table_from_sweep(sweep, collector, base, knots)
+        table = noise.table_from_sweep(sweep, collector, base, knots_of((name, state), point))
+        built[(name, state)] = table
+
         # Hold a conducting device's table to its operating point
         if point.ic < TABLE_CHECK_CURRENT:
-            built[(name, state)] = table
             continue
         ratio = noise.table_density(table, table.collector, point.vbe) / (
             2 * noise.CHARGE * point.ic)
         if abs(ratio - 1) > 0.01:
             raise CheckError(f"{name}'s table gives {ratio:.4f} of its {state} collector current "
                              "at its operating point")
-        built[(name, state)] = table
     return built
 
 

@@ -338,51 +338,20 @@ def swing(rows: numpy.ndarray, names) -> dict:
 
 def running_tables(setup, points: dict, swings: dict, folder: Path, report) -> dict:
     """Sweep a copy of every npn13G2 at its operating point's collector and substrate
-    voltages, and put 25 knots over its running swing with the margin.
-
-    The sweep starts with every copy off. Its first point at a few hundred
-    millivolts failed to converge at the slow corner for some start values,
-    and from zero each point starts from a converged neighbour.
-    """
-    cell = setup.cell
+    voltages, and put 25 knots over its running swing with the margin."""
     hbt = {(name, "running"): point.hbt for name, point in points.items() if point.hbt}
     missing = sorted({name for name, _ in hbt} - set(swings))
     if missing:
         raise CheckError(f"no running swing of {missing[0]}")
-    cards, copies = noise.table_cards(cell, hbt)
     high = max(high for _, high in swings.values()) + TABLE_MARGIN
-    saves = [".save v(table_sweep)"] + [
-        f".save @q.x{copy}.qnpn13g2[ic] @q.x{copy}.qnpn13g2[ib]" for copy in copies.values()]
-    text = "\n".join(["* noise tables",
-                      f'.include "{setup.header.resolve()}"',
-                      f'.include "{setup.netlist.resolve()}"',
-                      *cards, *saves, ".control", "set filetype=ascii",
-                      noise.sweep_line(0.0, high), "write tables.raw", ".endc", ".end", ""])
-    noise_check.run(folder, text, report)
-    plot, = spice.read_raw(folder / "tables.raw")
-    sweep = plot.vector("table_sweep")
-    if sweep is None:
-        raise CheckError("tables.raw holds no sweep voltage")
 
-    built = {}
-    for (name, _), point in hbt.items():
-        copy = copies[(name, round(point.vce, 4), round(point.vse, 4))]
-        collector = plot.vector(f"@q.x{copy}.qnpn13g2[ic]")
-        base = plot.vector(f"@q.x{copy}.qnpn13g2[ib]")
-        if collector is None or base is None:
-            raise CheckError(f"tables.raw holds no currents of {name}'s copy")
-        least, greatest = swings[name]
-        knots = noise.knots_for([point.vbe], max(0.0, min(least, point.vbe) - TABLE_MARGIN),
-                                max(greatest, point.vbe) + TABLE_MARGIN)
-        table = noise.table_from_sweep(sweep, collector, base, knots)
-        if point.ic >= noise_check.TABLE_CHECK_CURRENT:
-            ratio = noise.table_density(table, table.collector, point.vbe) / (
-                2 * noise.CHARGE * point.ic)
-            if abs(ratio - 1) > 0.01:
-                raise CheckError(f"{name}'s table gives {ratio:.4f} of its collector current at "
-                                 "its operating point")
-        built[name] = table
-    return built
+    def knots_of(key, point):
+        least, greatest = swings[key[0]]
+        return noise.knots_for([point.vbe], max(0.0, min(least, point.vbe) - TABLE_MARGIN),
+                               max(greatest, point.vbe) + TABLE_MARGIN)
+
+    built = noise_check.swept_tables(setup, hbt, high, knots_of, folder, report)
+    return {name: table for (name, _), table in built.items()}
 
 
 # Record store
