@@ -417,6 +417,27 @@ def test_inject_hbt_wires_the_leads_and_shot_currents():
         assert found[f"vnoise_xq1_{kind}"][1:3] == [f"{node}_u{kind}", "0"]
 
 
+def test_inject_hbt_puts_rbp_in_the_base_lead_on_request():
+    netlist = noise.read_cell(".subckt one c1 b1 e1 s1\nXQ1 c1 b1 e1 s1 npn13G2 Nx=1\n.ends\n",
+                              "one")
+    element, = netlist.elements
+    lines, generators = noise.inject_hbt(element, hand_point(), hand_table(), 27.0, 1e-11, "XQ1",
+                                         "xdut", rbp_at_base=True)
+    found = cards(lines)
+    node = "noise_xq1"
+    print("\n".join(lines))
+
+    # Check rbp's thermal voltage in the base lead, at 4 k T rbp
+    rbp, = [generator for generator in generators if generator.kind == "rbp"]
+    assert rbp.density == near(4 * BOLTZMANN * 300.15 * 50.0, rel=1e-9)
+    assert found["vnoise_xq1_rbp"][1:3] == [f"{node}_b2", f"{node}_b3"]
+    assert found[f"b{node}_bl"][1:3] == [f"{node}_b3", f"{node}_b"]
+
+    # Check that the emitter lead holds re alone
+    assert found["vnoise_xq1_re"][1:3] == [f"{node}_e", f"{node}_e2"]
+    assert found[f"b{node}_el"][1:3] == [f"{node}_e2", "e1"]
+
+
 def cell_points(netlist):
     """Return hand operating points of every element of the noise cell."""
     points = {}
