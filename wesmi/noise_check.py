@@ -730,28 +730,38 @@ def group_shares(share: dict, generators) -> dict:
     return found
 
 
+def add_noise_arguments(parser, input_help: str, lo_help: str):
+    """Add the options that both noise benches take: the bench's sources, nets and workers."""
+    spice.add_arguments(parser, "run folders'")
+    parser.add_argument("--input", required=True, help=input_help)
+    parser.add_argument("--output", required=True, type=lambda text: text.split(","),
+                        help="the two output nets, as p,n")
+    parser.add_argument("--lo", required=True, type=lambda text: text.split(","), help=lo_help)
+    parser.add_argument("--lo-bases", required=True, type=lambda text: text.split(","),
+                        help="the cell's two quad base nets, as p,n")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+
+
+def check_noise_arguments(args):
+    """Refuse a command line without its netlist, header or folder, or with a pair that is not."""
+    spice.check_arguments(args)
+    for option in ("output", "lo", "lo_bases"):
+        if len(getattr(args, option)) != 2:
+            raise CheckError(f"--{option.replace('_', '-')} takes two names")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         description="Compare the random noise sources that wesmi.noise injects with .noise, at "
                     "the LO's peak and at zero differential LO, over 20 MHz to 1 GHz.")
-    spice.add_arguments(parser, "step folders'")
-    parser.add_argument("--input", required=True, help="the bench's RF source, for .noise")
-    parser.add_argument("--output", required=True, type=lambda text: text.split(","),
-                        help="the two output nets, as p,n")
-    parser.add_argument("--lo", required=True, type=lambda text: text.split(","),
-                        help="the bench's two LO sources, held at DC in the static states")
-    parser.add_argument("--lo-bases", required=True, type=lambda text: text.split(","),
-                        help="the cell's two quad base nets, as p,n")
+    add_noise_arguments(parser, "the bench's RF source, for .noise",
+                        "the bench's two LO sources, held at DC in the static states")
     parser.add_argument("--step", type=float, default=STATIC_STEP,
                         help="sample time of the random sources in seconds")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
 
     try:
-        spice.check_arguments(args)
-        for option in ("output", "lo", "lo_bases"):
-            if len(getattr(args, option)) != 2:
-                raise CheckError(f"--{option.replace('_', '-')} takes two names")
+        check_noise_arguments(args)
         results = check(args)
         (Path(args.dir) / "noise_check.json").write_text(json.dumps(results, indent=1) + "\n")
         for state in STATES:

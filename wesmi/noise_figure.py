@@ -88,7 +88,7 @@ def grows(figure: float, limit: float, spread: float, tb: float, cap: float) -> 
             raise CheckError(f"the sequential record's {name} is {value!r}")
     if not (spread > 0 and tb > 0):
         raise CheckError(f"a record of T B {tb!r} with spread {spread!r} cannot grow")
-    return abs(figure - limit) < CLOSE_SPREADS * spread and 2 * tb <= cap * (1 + 1e-9)
+    return still_close(figure, limit, spread) and 2 * tb <= cap * (1 + 1e-9)
 
 
 def still_close(figure: float, limit: float, spread: float) -> bool:
@@ -529,16 +529,10 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
         description="Read the SSB noise figure of the running mixer from a transient with the "
                     "random noise sources of wesmi.noise, bin by bin over the IF band.")
-    spice.add_arguments(parser, "run folders'")
-    parser.add_argument("--input", required=True, help="the bench's RF source")
+    noise_check.add_noise_arguments(parser, "the bench's RF source",
+                                    "the bench's two LO sources")
     parser.add_argument("--source-resistor", required=True,
                         help="the RF source's resistor, held at 290 K")
-    parser.add_argument("--output", required=True, type=lambda text: text.split(","),
-                        help="the two output nets, as p,n")
-    parser.add_argument("--lo", required=True, type=lambda text: text.split(","),
-                        help="the bench's two LO sources")
-    parser.add_argument("--lo-bases", required=True, type=lambda text: text.split(","),
-                        help="the cell's two quad base nets, as p,n")
     parser.add_argument("--mode-source", required=True, help="the bench's mode source")
     parser.add_argument("--modes", default="demanding,relaxed",
                         type=lambda text: text.split(","))
@@ -548,14 +542,10 @@ def main(argv=None) -> int:
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--records", type=Path, default=Path("build/noise_record"),
                         help="folder that keeps each record for the model bench")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
 
     try:
-        spice.check_arguments(args)
-        for option in ("output", "lo", "lo_bases"):
-            if len(getattr(args, option)) != 2:
-                raise CheckError(f"--{option.replace('_', '-')} takes two names")
+        noise_check.check_noise_arguments(args)
         unknown = [mode for mode in args.modes if mode not in conv.MODES]
         if len(set(args.modes)) != len(args.modes):
             raise CheckError(f"--modes names a mode twice: {','.join(args.modes)}")
