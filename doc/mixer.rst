@@ -59,7 +59,7 @@ Ports
      - Description
    * - `rf`
      - input
-     - Single-ended RF input, AC-coupled on chip, from a 50 ohm source
+     - Single-ended RF input, AC-coupled on chip, from a 50 ohm source. The device voltage rows are held up to two tones of -15 dBm each, the upper level of the two-tone benches. A larger input can take a quad device past 1.5 V.
    * - `lo_p`, `lo_n`
      - input
      - Differential LO, AC-coupled on chip and biased from `lo_cm`
@@ -68,13 +68,13 @@ Ports
      - Differential IF, loaded on chip by 200 ohm per side. While `lo_p` is above `lo_n`, `if_p` minus `if_n` follows the RF voltage, so the IF's phase is the RF's less the LO's for an LO below the RF.
    * - `iref`
      - input
-     - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V over the corners and their supply and temperature limits.
+     - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V over the corners and their supply and temperature limits. Feed it from an on-chip current source beside the pin, because the pin oscillates when it is fed through a bond wire. The reference current must be present whenever VCC is up, from the start of the supply ramp. With VCC up and no reference current the block is off and its devices see more than the 1.5 V and 1.32 V limits, so removing the reference current is not a power-down.
    * - `mode`
      - input
      - 1.2 V logic, high selects the demanding mode. The least high level is 1.0 V.
    * - `vcc`
      - supply
-     - 2.5 V. The least supply ramp time from 0 V is 2 us, which the start-up and `soa` benches apply.
+     - 2.5 V. The least supply ramp time from 0 V is 2 us, which the start-up and `soa` benches apply with the reference current ramping along.
    * - `gnd`
      - supply
      - Ground and substrate
