@@ -68,7 +68,7 @@ Ports
      - Differential IF, loaded on chip by 200 ohm per side. While `lo_p` is above `lo_n`, `if_p` minus `if_n` follows the RF voltage, so the IF's phase is the RF's less the LO's for an LO below the RF.
    * - `iref`
      - input
-     - Reference current, 20 uA, fed into the pin from a source tied to VCC. The pin sits at 1.41 to 1.70 V over the corners and their supply and temperature limits. Feed it from an on-chip current source beside the pin, because the pin oscillates when it is fed through a bond wire. The reference current must be present whenever VCC is up, from the start of the supply ramp. With VCC up and no reference current the block is off and its devices see more than the 1.5 V and 1.32 V limits, so removing the reference current is not a power-down.
+     - Reference current, 20 uA, fed into the pin from a source tied to VCC. Feed it from an on-chip current source beside the pin, because the pin oscillates when it is fed through a bond wire. The reference current must be present whenever VCC is up, from the start of the supply ramp. With VCC up and no reference current the block is off and its devices see more than the 1.5 V and 1.32 V limits, so removing the reference current is not a power-down. The pin sits at 1.41 to 1.70 V over the corners and their supply and temperature limits.
    * - `mode`
      - input
      - 1.2 V logic, high selects the demanding mode. The least high level is 1.0 V.
